@@ -1,0 +1,618 @@
+//! Lee router on li1 and met1, with negotiated congestion between nets
+
+use std::cmp::Reverse;
+use std::collections::{BTreeMap, BinaryHeap};
+
+use crate::geom::Rect;
+use crate::layout::grid::{Grid, Level};
+use crate::tech::*;
+
+/// Distances that the router keeps between shapes of different nets
+#[derive(Clone, Copy, Debug)]
+pub struct Spacing {
+    pub li1: Nm,
+    pub met1: Nm,
+    pub mcon: Nm,
+}
+
+pub const RULES: Spacing = Spacing {
+    li1: LI_SPACE,
+    met1: MET1_SPACE,
+    mcon: MCON_SPACE,
+};
+
+/// Step costs: met1 is cheaper along the rows, so long nets climb to it
+#[derive(Clone, Copy, Debug)]
+pub struct Costs {
+    pub li1_step: u64,
+    pub met1_step: u64,
+    pub met1_turn_step: u64,
+    pub via: u64,
+}
+
+pub const COSTS: Costs = Costs {
+    li1_step: 30,
+    met1_step: 20,
+    met1_turn_step: 40,
+    via: 60,
+};
+
+/// Rounds of rip-up and reroute before the router gives up
+pub const ROUNDS: usize = 60;
+
+const MET1_HALF: Nm = MET1_WIDTH / 2;
+const PAD_HALF_X: Nm = MCON / 2 + MET1_ENCLOSE_MCON_END;
+const PAD_HALF_Y: Nm = MCON / 2 + MET1_ENCLOSE_MCON;
+
+/// Shapes on the routing layers, each with its net
+#[derive(Clone, Debug, Default)]
+pub struct Wiring {
+    pub li1: Vec<(Rect, String)>,
+    pub met1: Vec<(Rect, String)>,
+    pub mcon: Vec<(Rect, String)>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct State {
+    pub level: Level,
+    pub column: usize,
+    pub row: usize,
+    /// met1 steps across and along since the via up, saturating at 2 and 3,
+    /// so that the via down keeps ct.2 from it
+    pub run_x: u8,
+    pub run_y: u8,
+}
+
+pub fn li1_box(x: Nm, y: Nm) -> Rect {
+    Rect::centred(x, y, LI_WIDTH, LI_WIDTH)
+}
+
+pub fn met1_box(x: Nm, y: Nm) -> Rect {
+    Rect::new(x - MET1_HALF, y - MET1_HALF, x + MET1_HALF, y + MET1_HALF)
+}
+
+pub fn pad_box(x: Nm, y: Nm) -> Rect {
+    Rect::new(x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y)
+}
+
+pub fn mcon_box(x: Nm, y: Nm) -> Rect {
+    Rect::centred(x, y, MCON, MCON)
+}
+
+fn conflicts(a: &Rect, b: &Rect, space: Nm) -> bool {
+    a.touches(b) || a.too_close(b, space)
+}
+
+/// Nodes that a net's shapes forbid to every other net, on each level and for vias
+#[derive(Clone, Debug)]
+struct Halo {
+    li1: Vec<bool>,
+    met1: Vec<bool>,
+    via: Vec<bool>,
+}
+
+#[derive(Clone, Debug, Default)]
+struct NetRoute {
+    paths: Vec<Vec<State>>,
+    wiring: Wiring,
+}
+
+pub struct Router {
+    pub grid: Grid,
+    pub spacing: Spacing,
+    pub costs: Costs,
+    /// Shapes drawn before routing; they never move
+    pub fixed: Wiring,
+    /// Routed shapes, once every net is routed
+    pub routed: Wiring,
+    /// met1 keep-outs around pin access points, for every net
+    pub keepouts: Vec<Rect>,
+    routes: BTreeMap<String, NetRoute>,
+}
+
+impl Router {
+    pub fn new(grid: Grid, fixed: Wiring, keepouts: Vec<Rect>) -> Router {
+        Router {
+            grid,
+            spacing: RULES,
+            costs: COSTS,
+            fixed,
+            routed: Wiring::default(),
+            keepouts,
+            routes: BTreeMap::new(),
+        }
+    }
+
+    fn nodes(&self) -> usize {
+        self.grid.columns * self.grid.rows
+    }
+
+    fn at(&self, column: usize, row: usize) -> usize {
+        row * self.grid.columns + column
+    }
+
+    /// Nodes whose footprints the fixed shapes of other nets allow
+    fn legal(&self, net: &str) -> Halo {
+        let clear = |list: &[(Rect, String)], rect: &Rect, space: Nm| {
+            list.iter().all(|(other, owner)| owner == net || !conflicts(rect, other, space))
+        };
+        let mut halo = Halo {
+            li1: vec![false; self.nodes()],
+            met1: vec![false; self.nodes()],
+            via: vec![false; self.nodes()],
+        };
+        for column in 0..self.grid.columns {
+            for row in 0..self.grid.rows {
+                let (x, y) = self.grid.point(column, row);
+                let at = self.at(column, row);
+                halo.li1[at] = self.grid.li1_allowed(column, row) && clear(&self.fixed.li1, &li1_box(x, y), self.spacing.li1);
+                let met1_free = |rect: &Rect| {
+                    clear(&self.fixed.met1, rect, self.spacing.met1)
+                        && self.keepouts.iter().all(|keepout| !rect.overlaps(keepout))
+                };
+                halo.met1[at] = self.grid.usable_column(column) && met1_free(&met1_box(x, y));
+                let cut = mcon_box(x, y);
+                let cut_clear = self.fixed.mcon.iter().all(|(other, owner)| {
+                    (other == &cut && owner == net) || !conflicts(&cut, other, self.spacing.mcon)
+                });
+                halo.via[at] = halo.li1[at] && halo.met1[at] && cut_clear && met1_free(&pad_box(x, y));
+            }
+        }
+        halo
+    }
+
+    /// Nodes that a net's routed shapes forbid to the others
+    fn halo_of(&self, wiring: &Wiring) -> Halo {
+        let mut halo = Halo {
+            li1: vec![false; self.nodes()],
+            met1: vec![false; self.nodes()],
+            via: vec![false; self.nodes()],
+        };
+        let reach = 400;
+        let mut mark = |rect: &Rect, level: u8| {
+            for column in 0..self.grid.columns {
+                let x = self.grid.x(column);
+                if x < rect.x0 - reach || x > rect.x1 + reach {
+                    continue;
+                }
+                for row in 0..self.grid.rows {
+                    let y = self.grid.y(row);
+                    if y < rect.y0 - reach || y > rect.y1 + reach {
+                        continue;
+                    }
+                    let at = row * self.grid.columns + column;
+                    match level {
+                        0 => {
+                            if conflicts(&li1_box(x, y), rect, self.spacing.li1) {
+                                halo.li1[at] = true;
+                                halo.via[at] = true;
+                            }
+                        }
+                        1 => {
+                            if conflicts(&met1_box(x, y), rect, self.spacing.met1) {
+                                halo.met1[at] = true;
+                            }
+                            if conflicts(&pad_box(x, y), rect, self.spacing.met1) {
+                                halo.via[at] = true;
+                            }
+                        }
+                        _ => {
+                            if conflicts(&mcon_box(x, y), rect, self.spacing.mcon) {
+                                halo.via[at] = true;
+                            }
+                        }
+                    }
+                }
+            }
+        };
+        for (rect, _) in &wiring.li1 {
+            mark(rect, 0);
+        }
+        for (rect, _) in &wiring.met1 {
+            mark(rect, 1);
+        }
+        for (rect, _) in &wiring.mcon {
+            mark(rect, 2);
+        }
+        halo
+    }
+
+    /// Route every net; nets that collide are ripped up and routed again,
+    /// each round with dearer shared nodes, until none collide
+    pub fn route_all(&mut self, cell: &str, nets: &BTreeMap<String, Vec<Vec<Rect>>>) -> Result<(), String> {
+        let mut order: Vec<&String> = nets.keys().filter(|net| nets[*net].len() > 1).collect();
+        order.sort_by_key(|net| (Reverse(nets[*net].len()), (*net).clone()));
+        let legal: BTreeMap<&String, Halo> = order.iter().map(|net| (*net, self.legal(net))).collect();
+        let size = self.nodes();
+        let mut history = [vec![0u64; size], vec![0u64; size], vec![0u64; size]];
+        let mut halos: BTreeMap<&String, Halo> = BTreeMap::new();
+        let mut pressure = 1u64;
+        for round in 0..ROUNDS {
+            for net in &order {
+                halos.remove(*net);
+                let mut occupied = [vec![0u64; size], vec![0u64; size], vec![0u64; size]];
+                for halo in halos.values() {
+                    for at in 0..size {
+                        occupied[0][at] += halo.li1[at] as u64;
+                        occupied[1][at] += halo.met1[at] as u64;
+                        occupied[2][at] += halo.via[at] as u64;
+                    }
+                }
+                let penalty: [Vec<u64>; 3] = std::array::from_fn(|level| {
+                    (0..size).map(|at| history[level][at] + pressure * occupied[level][at] * 10).collect()
+                });
+                let route = self
+                    .route_net(net, &nets[*net], &legal[*net], &penalty)
+                    .map_err(|error| format!("{cell}: {error}"))?;
+                halos.insert(*net, self.halo_of(&route.wiring));
+                self.routes.insert((*net).clone(), route);
+            }
+
+            // Find nodes that a net uses inside another net's halo
+            let mut clashes = Vec::new();
+            for net in &order {
+                for path in &self.routes[*net].paths {
+                    for (index, state) in path.iter().enumerate() {
+                        let at = self.at(state.column, state.row);
+                        let via = index + 1 < path.len() && path[index + 1].level != state.level;
+                        for (other, halo) in &halos {
+                            if other == net {
+                                continue;
+                            }
+                            let hit = match state.level {
+                                Level::Li1 => halo.li1[at],
+                                Level::Met1 => halo.met1[at],
+                            } || (via && halo.via[at]);
+                            if hit {
+                                clashes.push(((*net).clone(), (*other).clone(), state.level, at, via));
+                            }
+                        }
+                    }
+                }
+            }
+            if clashes.is_empty() {
+                return self.finish(cell);
+            }
+            if std::env::var("OSA_DEBUG").is_ok() {
+                eprintln!("round {round}: {} clashes", clashes.len());
+            }
+            for (_, _, level, at, via) in &clashes {
+                let level = if *via { 2 } else if *level == Level::Li1 { 0 } else { 1 };
+                history[level][*at] += 10;
+            }
+            pressure = pressure * 3 / 2 + 1;
+            if round + 1 == ROUNDS {
+                let mut pairs: Vec<String> = clashes.iter().map(|(a, b, _, _, _)| format!("{a} with {b}")).collect();
+                pairs.dedup();
+                return Err(format!("{cell}: nets still collide after {ROUNDS} rounds: {}", pairs.join(", ")));
+            }
+        }
+        unreachable!()
+    }
+
+    /// Grow a net's tree one group at a time, nearest group first
+    fn route_net(&self, net: &str, groups: &[Vec<Rect>], legal: &Halo, penalty: &[Vec<u64>; 3]) -> Result<NetRoute, String> {
+        let mut tree_li1: Vec<Rect> = groups[0].clone();
+        let mut tree_met1: Vec<Rect> = Vec::new();
+        let mut remaining: Vec<usize> = (1..groups.len()).collect();
+        let mut route = NetRoute::default();
+        while !remaining.is_empty() {
+            let (states, reached) = self
+                .search(&tree_li1, &tree_met1, groups, &remaining, legal, penalty)
+                .ok_or_else(|| {
+                    let left: Vec<String> = remaining.iter().map(|group| format!("{:?}", groups[*group][0])).collect();
+                    format!(
+                        "net {net} cannot be routed ({} of {} groups joined; not reached: {})",
+                        groups.len() - remaining.len(),
+                        groups.len(),
+                        left.join(", ")
+                    )
+                })?;
+            let (li1, met1, cuts) = self.shapes_of(&states);
+            for rect in &li1 {
+                route.wiring.li1.push((*rect, net.to_string()));
+            }
+            for rect in &met1 {
+                route.wiring.met1.push((*rect, net.to_string()));
+            }
+            for rect in &cuts {
+                route.wiring.mcon.push((*rect, net.to_string()));
+            }
+            tree_li1.extend(li1);
+            tree_met1.extend(met1);
+            tree_li1.extend(groups[reached].iter().copied());
+            remaining.retain(|group| *group != reached);
+            route.paths.push(states);
+        }
+        Ok(route)
+    }
+
+    fn state_index(&self, state: &State) -> usize {
+        self.grid.index(state.level, state.column, state.row) * 12 + state.run_x as usize * 4 + state.run_y as usize
+    }
+
+    fn search(
+        &self,
+        tree_li1: &[Rect],
+        tree_met1: &[Rect],
+        groups: &[Vec<Rect>],
+        remaining: &[usize],
+        legal: &Halo,
+        penalty: &[Vec<u64>; 3],
+    ) -> Option<(Vec<State>, usize)> {
+        let grid = &self.grid;
+        let mut target: BTreeMap<(usize, usize), usize> = BTreeMap::new();
+        for group in remaining {
+            for rect in &groups[*group] {
+                for (column, row) in grid.nodes_in(rect) {
+                    if legal.li1[self.at(column, row)] {
+                        target.entry((column, row)).or_insert(*group);
+                    }
+                }
+            }
+        }
+        if target.is_empty() {
+            return None;
+        }
+
+        let mut best = vec![u64::MAX; grid.size() * 12];
+        let mut before: Vec<Option<State>> = vec![None; grid.size() * 12];
+        let mut heap = BinaryHeap::new();
+        let mut order = 0u64;
+        let mut push = |heap: &mut BinaryHeap<_>, best: &mut Vec<u64>, before: &mut Vec<Option<State>>, state: State, cost: u64, from: Option<State>, index: usize| {
+            if cost < best[index] {
+                best[index] = cost;
+                before[index] = from;
+                order += 1;
+                heap.push(Reverse((cost, order, state)));
+            }
+        };
+        for rect in tree_li1 {
+            for (column, row) in grid.nodes_in(rect) {
+                if legal.li1[self.at(column, row)] {
+                    let state = State { level: Level::Li1, column, row, run_x: 0, run_y: 0 };
+                    let index = self.state_index(&state);
+                    push(&mut heap, &mut best, &mut before, state, 0, None, index);
+                }
+            }
+        }
+        for rect in tree_met1 {
+            for (column, row) in grid.nodes_in(rect) {
+                if legal.met1[self.at(column, row)] {
+                    let state = State { level: Level::Met1, column, row, run_x: 2, run_y: 3 };
+                    let index = self.state_index(&state);
+                    push(&mut heap, &mut best, &mut before, state, 0, None, index);
+                }
+            }
+        }
+
+        while let Some(Reverse((cost, _, state))) = heap.pop() {
+            let index = self.state_index(&state);
+            if cost > best[index] {
+                continue;
+            }
+            if state.level == Level::Li1 {
+                if let Some(group) = target.get(&(state.column, state.row)) {
+                    let mut states = vec![state];
+                    let mut at = state;
+                    while let Some(previous) = before[self.state_index(&at)] {
+                        states.push(previous);
+                        at = previous;
+                    }
+                    states.reverse();
+                    return Some((states, *group));
+                }
+            }
+            let here = self.at(state.column, state.row);
+            let mut moves: Vec<(State, u64)> = Vec::new();
+            let steps: [(i64, i64); 4] = [(1, 0), (-1, 0), (0, 1), (0, -1)];
+            for (dc, dr) in steps {
+                let column = state.column as i64 + dc;
+                let row = state.row as i64 + dr;
+                if column < 0 || row < 0 || column >= grid.columns as i64 || row >= grid.rows as i64 {
+                    continue;
+                }
+                let (column, row) = (column as usize, row as usize);
+                let next = self.at(column, row);
+                match state.level {
+                    Level::Li1 => {
+                        if legal.li1[next] {
+                            let step = self.costs.li1_step + penalty[0][next];
+                            moves.push((State { level: Level::Li1, column, row, run_x: 0, run_y: 0 }, step));
+                        }
+                    }
+                    Level::Met1 => {
+                        if legal.met1[next] {
+                            let base = if dr == 0 { self.costs.met1_step } else { self.costs.met1_turn_step };
+                            let run_x = (state.run_x + dc.unsigned_abs() as u8).min(2);
+                            let run_y = (state.run_y + dr.unsigned_abs() as u8).min(3);
+                            moves.push((State { level: Level::Met1, column, row, run_x, run_y }, base + penalty[1][next]));
+                        }
+                    }
+                }
+            }
+            if legal.via[here] {
+                let via_cost = self.costs.via + penalty[2][here];
+                match state.level {
+                    Level::Li1 => moves.push((State { level: Level::Met1, run_x: 0, run_y: 0, ..state }, via_cost + penalty[1][here])),
+                    Level::Met1 => {
+                        if state.run_x >= 2 || state.run_y >= 3 {
+                            moves.push((State { level: Level::Li1, run_x: 0, run_y: 0, ..state }, via_cost + penalty[0][here]));
+                        }
+                    }
+                }
+            }
+            for (next, step) in moves {
+                let next_index = self.state_index(&next);
+                push(&mut heap, &mut best, &mut before, next, cost + step, Some(state), next_index);
+            }
+        }
+        None
+    }
+
+    /// Wires, pads and cuts of a path; straight stretches become one rectangle
+    fn shapes_of(&self, states: &[State]) -> (Vec<Rect>, Vec<Rect>, Vec<Rect>) {
+        let mut li1 = Vec::new();
+        let mut met1 = Vec::new();
+        let mut cuts = Vec::new();
+        for (index, state) in states.iter().enumerate() {
+            let (x, y) = self.grid.point(state.column, state.row);
+            if index + 1 < states.len() {
+                let next = states[index + 1];
+                let (nx, ny) = self.grid.point(next.column, next.row);
+                if next.level != state.level {
+                    cuts.push(mcon_box(x, y));
+                    met1.push(pad_box(x, y));
+                    li1.push(li1_box(x, y));
+                    continue;
+                }
+                match state.level {
+                    Level::Li1 => li1.push(li1_box(x, y).union(&li1_box(nx, ny))),
+                    Level::Met1 => met1.push(met1_box(x, y).union(&met1_box(nx, ny))),
+                }
+            } else if state.level == Level::Li1 {
+                li1.push(li1_box(x, y));
+            }
+        }
+        (merge(li1), merge(met1), cuts)
+    }
+
+    /// Gather the routes, fill same-net notches and check every spacing
+    fn finish(&mut self, cell: &str) -> Result<(), String> {
+        let mut routed = Wiring::default();
+        for route in self.routes.values() {
+            routed.li1.extend(route.wiring.li1.iter().cloned());
+            routed.met1.extend(route.wiring.met1.iter().cloned());
+            routed.mcon.extend(route.wiring.mcon.iter().cloned());
+        }
+        routed.mcon.sort();
+        routed.mcon.dedup();
+        self.routed = routed;
+        let nets: Vec<String> = self.routes.keys().cloned().collect();
+        for net in &nets {
+            self.fill_notches(net).map_err(|error| format!("{cell}: {error}"))?;
+        }
+        self.check_spacing(cell)
+    }
+
+    fn all(&self) -> Wiring {
+        let mut all = self.fixed.clone();
+        all.li1.extend(self.routed.li1.iter().cloned());
+        all.met1.extend(self.routed.met1.iter().cloned());
+        all.mcon.extend(self.routed.mcon.iter().cloned());
+        all
+    }
+
+    /// Join same-net shapes that lie closer than the spacing rule, which
+    /// Magic would read as a notch
+    fn fill_notches(&mut self, net: &str) -> Result<(), String> {
+        for _ in 0..200 {
+            let all = self.all();
+            let mut added = false;
+            for level in [Level::Li1, Level::Met1] {
+                let (list, space, width) = match level {
+                    Level::Li1 => (&all.li1, self.spacing.li1, LI_WIDTH),
+                    Level::Met1 => (&all.met1, self.spacing.met1, MET1_WIDTH),
+                };
+                let own: Vec<Rect> = list.iter().filter(|(_, owner)| owner == net).map(|(rect, _)| *rect).collect();
+                let mut fill = None;
+                'pairs: for (first, a) in own.iter().enumerate() {
+                    for b in own.iter().skip(first + 1) {
+                        if a.too_close(b, space) && !own.iter().any(|c| c.contains(&bridge(a, b, 0))) {
+                            fill = Some(bridge(a, b, width));
+                            break 'pairs;
+                        }
+                    }
+                }
+                if let Some(rect) = fill {
+                    let legal = list.iter().all(|(other, owner)| owner == net || !conflicts(&rect, other, space))
+                        && (level == Level::Li1 || self.keepouts.iter().all(|keepout| !rect.overlaps(keepout)));
+                    if !legal {
+                        return Err(format!("net {net}: a notch on {:?} at ({}, {}) cannot be filled", level, rect.x0, rect.y0));
+                    }
+                    match level {
+                        Level::Li1 => self.routed.li1.push((rect, net.to_string())),
+                        Level::Met1 => self.routed.met1.push((rect, net.to_string())),
+                    }
+                    added = true;
+                }
+            }
+            if !added {
+                return Ok(());
+            }
+        }
+        Err(format!("net {net}: notches keep appearing"))
+    }
+
+    /// Every pair of shapes of different nets keeps its rule; cuts keep theirs always
+    pub fn check_spacing(&self, cell: &str) -> Result<(), String> {
+        let all = self.all();
+        let layers = [("li1", &all.li1, self.spacing.li1), ("met1", &all.met1, self.spacing.met1)];
+        for (name, list, space) in layers {
+            for (first, (a, net_a)) in list.iter().enumerate() {
+                for (b, net_b) in list.iter().skip(first + 1) {
+                    let bad = if net_a == net_b {
+                        let gap = bridge(a, b, 0);
+                        a.too_close(b, space) && !list.iter().any(|(c, owner)| owner == net_a && c.contains(&gap))
+                    } else {
+                        conflicts(a, b, space)
+                    };
+                    if bad {
+                        return Err(format!("{cell}: {name} of {net_a} at {a:?} and {net_b} at {b:?} break the spacing rule"));
+                    }
+                }
+            }
+        }
+        for (first, (a, net_a)) in all.mcon.iter().enumerate() {
+            for (b, net_b) in all.mcon.iter().skip(first + 1) {
+                if a != b && conflicts(a, b, self.spacing.mcon) {
+                    return Err(format!("{cell}: mcons of {net_a} and {net_b} at {a:?} and {b:?} break ct.2"));
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// The smallest rectangle of at least `width` across that joins two boxes
+fn bridge(a: &Rect, b: &Rect, width: Nm) -> Rect {
+    let (dx, dy) = a.gaps(b);
+    let mut rect = if dx == 0 {
+        Rect::new(a.x0.max(b.x0), a.y1.min(b.y1), a.x1.min(b.x1), a.y0.max(b.y0))
+    } else if dy == 0 {
+        Rect::new(a.x1.min(b.x1), a.y0.max(b.y0), a.x0.max(b.x0), a.y1.min(b.y1))
+    } else {
+        Rect::new(a.x1.min(b.x1), a.y1.min(b.y1), a.x0.max(b.x0), a.y0.max(b.y0))
+    };
+    if rect.width() < width {
+        let grow = (width - rect.width() + 1) / 2;
+        rect = Rect::new(rect.x0 - grow, rect.y0, rect.x1 + grow, rect.y1);
+    }
+    if rect.height() < width {
+        let grow = (width - rect.height() + 1) / 2;
+        rect = Rect::new(rect.x0, rect.y0 - grow, rect.x1, rect.y1 + grow);
+    }
+    rect
+}
+
+/// Merge rectangles that extend one another along a line
+fn merge(mut rects: Vec<Rect>) -> Vec<Rect> {
+    let mut changed = true;
+    while changed {
+        changed = false;
+        'outer: for i in 0..rects.len() {
+            for j in (i + 1)..rects.len() {
+                let (a, b) = (rects[i], rects[j]);
+                let same_row = a.y0 == b.y0 && a.y1 == b.y1 && a.x0 <= b.x1 && b.x0 <= a.x1;
+                let same_column = a.x0 == b.x0 && a.x1 == b.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+                if same_row || same_column || a.contains(&b) || b.contains(&a) {
+                    rects[i] = a.union(&b);
+                    rects.remove(j);
+                    changed = true;
+                    break 'outer;
+                }
+            }
+        }
+    }
+    rects
+}

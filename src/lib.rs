@@ -1,0 +1,8 @@
+//! osadderstudy: full-adder cells for SKY130 at 0.5 V
+
+pub mod cells;
+pub mod geom;
+pub mod layout;
+pub mod stick;
+pub mod tech;
+// pub mod write;
