@@ -5,4 +5,4 @@ pub mod geom;
 pub mod layout;
 pub mod stick;
 pub mod tech;
-// pub mod write;
+pub mod write;

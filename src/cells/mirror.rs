@@ -10,50 +10,64 @@ use crate::stick::{Band, Half, Stick};
 const N_FINGER: i64 = 420;
 const P_FINGER: i64 = 1050;
 
+/// A run of the same columns in all four bands, on strips through both halves
+fn both_halves(stick: Stick, slot: usize, nmos: &str, pmos: &str) -> Stick {
+    stick
+        .run(Half::Lower, Band::N, slot, N_FINGER, nmos)
+        .run(Half::Lower, Band::P, slot, P_FINGER, pmos)
+        .run(Half::Upper, Band::P, slot, P_FINGER, pmos)
+        .run(Half::Upper, Band::N, slot, N_FINGER, nmos)
+}
+
 pub fn stick() -> Stick {
-    // Majority stage: one run of ten gates in each half, on strips that run
-    // through both halves, so every device has two fingers a half. The
-    // Euler path puts CIN at both ends so that A (upper gap) and B and CIN
-    // (lower gap) never need a contact beside another net's.
-    let majority_n = "COUTB CIN n2 A VGND A n1 B COUTB B n1 A VGND B n2 B VGND A n2 CIN COUTB";
-    let majority_p = "COUTB CIN p2 A VPWR A p1 B COUTB B p1 A VPWR B p2 B VPWR A p2 CIN COUTB";
+    let stick = Stick::new("osa_fa_mirror_1", "A B CIN VGND VNB VPB VPWR COUT S", "COUT S")
+        .nets("COUTB SB n1 n2 m1 m2 m3 p1 p2 q1 q2 q3");
 
-    // Sum stage (upper half): B, A, CIN in series, then COUTB over A || CIN || B
-    let sum_n = "VGND B (m2) A (m3) CIN SB COUTB m1 CIN VGND A m1 B VGND";
-    let sum_p = "VPWR B (q2) A (q3) CIN SB COUTB q1 CIN VPWR A q1 B VPWR";
-
-    Stick::new("osa_fa_mirror_1", "A B CIN VGND VNB VPB VPWR COUT S", "COUT S")
-        .nets("COUTB SB n1 n2 m1 m2 m3 p1 p2 q1 q2 q3")
-        .run(Half::Lower, Band::N, 3, N_FINGER, majority_n)
-        .run(Half::Lower, Band::P, 3, P_FINGER, majority_p)
-        .run(Half::Upper, Band::P, 3, P_FINGER, majority_p)
-        .run(Half::Upper, Band::N, 3, N_FINGER, majority_n)
-        .contact(Half::Lower, &[4], "CIN")
+    // Majority stage: two fingers of every device in each half. The first run
+    // holds the A-B stacks around n1, the second the CIN stacks around n2, so
+    // that each inner node joins across a VGND column within its run. A has
+    // its contacts in the upper gap, B and CIN in the lower one, and the free
+    // slot 13 between the runs carries nets from half to half.
+    let stick = both_halves(stick, 3, "COUTB B n1 A VGND A n1 B COUTB", "COUTB B p1 A VPWR A p1 B COUTB")
+        .contact(Half::Lower, &[4], "B")
         .contact(Half::Upper, &[6, 8], "A")
-        .contact(Half::Lower, &[10, 12], "B")
-        .contact(Half::Upper, &[14], "A")
-        .contact(Half::Lower, &[16, 18], "B")
-        .contact(Half::Upper, &[20], "A")
-        .contact(Half::Lower, &[22], "CIN")
-        .run(Half::Upper, Band::N, 27, N_FINGER, sum_n)
-        .run(Half::Upper, Band::P, 27, P_FINGER, sum_p)
-        .contact(Half::Lower, &[28], "B")
-        .contact(Half::Upper, &[30], "A")
-        .contact(Half::Lower, &[32], "CIN")
-        .contact(Half::Upper, &[34], "COUTB")
+        .contact(Half::Lower, &[10], "B");
+    let stick = both_halves(
+        stick,
+        15,
+        "COUTB CIN n2 A VGND B n2 B VGND A n2 CIN COUTB",
+        "COUTB CIN p2 A VPWR B p2 B VPWR A p2 CIN COUTB",
+    )
+    .contact(Half::Lower, &[16], "CIN")
+    .contact(Half::Upper, &[18], "A")
+    .contact(Half::Lower, &[20, 22], "B")
+    .contact(Half::Upper, &[24], "A")
+    .contact(Half::Lower, &[26], "CIN");
+
+    // Sum stage (upper half): B, A, CIN in series from VGND, then COUTB over
+    // CIN || A || B; its strips reach the lower gap through the empty lower half
+    let stick = stick
+        .run(Half::Upper, Band::N, 31, N_FINGER, "VGND B (m2) A (m3) CIN SB COUTB m1 CIN VGND A m1 B VGND")
+        .run(Half::Upper, Band::P, 31, P_FINGER, "VPWR B (q2) A (q3) CIN SB COUTB q1 CIN VPWR A q1 B VPWR")
+        .contact(Half::Lower, &[32], "B")
+        .contact(Half::Upper, &[34], "A")
         .contact(Half::Lower, &[36], "CIN")
-        .contact(Half::Upper, &[38], "A")
-        .contact(Half::Lower, &[40], "B")
-        // COUT inverter (lower half) and S inverter (upper half)
-        .run(Half::Lower, Band::N, 43, N_FINGER, "VGND COUTB COUT COUTB VGND COUTB COUT")
-        .run(Half::Lower, Band::P, 43, P_FINGER, "VPWR COUTB COUT COUTB VPWR COUTB COUT")
-        .contact(Half::Lower, &[44, 46, 48], "COUTB")
-        .run(Half::Upper, Band::N, 49, N_FINGER, "VGND SB S")
-        .run(Half::Upper, Band::P, 49, P_FINGER, "VPWR SB S")
-        .contact(Half::Upper, &[50], "SB")
-        .pin("A", (29, 510), (31, 510))
-        .pin("B", (33, 510), (35, 510))
-        .pin("CIN", (37, 510), (39, 510))
-        .pin("COUT", (45, 3230), (45, 3570))
-        .pin("S", (43, 3230), (43, 3570))
+        .contact(Half::Upper, &[38], "COUTB")
+        .contact(Half::Lower, &[40], "CIN")
+        .contact(Half::Upper, &[42], "A")
+        .contact(Half::Lower, &[44], "B");
+
+    // COUT inverter (lower half) and S inverter (upper half)
+    stick
+        .run(Half::Lower, Band::N, 47, N_FINGER, "VGND COUTB COUT COUTB VGND COUTB COUT")
+        .run(Half::Lower, Band::P, 47, P_FINGER, "VPWR COUTB COUT COUTB VPWR COUTB COUT")
+        .contact(Half::Lower, &[48, 50, 52], "COUTB")
+        .run(Half::Upper, Band::N, 53, N_FINGER, "VGND SB S")
+        .run(Half::Upper, Band::P, 53, P_FINGER, "VPWR SB S")
+        .contact(Half::Upper, &[54], "SB")
+        .pin("A", (33, 510), (35, 510))
+        .pin("B", (37, 510), (39, 510))
+        .pin("CIN", (41, 510), (43, 510))
+        .pin("COUT", (49, 3230), (49, 3570))
+        .pin("S", (47, 3230), (47, 3570))
 }

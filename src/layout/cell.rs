@@ -81,7 +81,6 @@ pub fn build_with(stick: &Stick, setup: impl Fn(&mut Router)) -> Result<CellLayo
                 pin_shapes.push(PinShape { lef_layer: "li1", gds: (67, 16), rect: local });
                 pin_rects.push(local);
             }
-            labels.push(Label { text: port.clone(), x: slot_x(1), y: 0, gds: (68, 5) });
         } else if port == POWER {
             let metal = Rect::new(0, MIDDLE - RAIL_HALF, width, MIDDLE + RAIL_HALF);
             pin_shapes.push(PinShape { lef_layer: "met1", gds: (68, 16), rect: metal });
@@ -89,26 +88,27 @@ pub fn build_with(stick: &Stick, setup: impl Fn(&mut Router)) -> Result<CellLayo
                 pin_shapes.push(PinShape { lef_layer: "li1", gds: (67, 16), rect: *pad });
                 pin_rects.push(*pad);
             }
-            labels.push(Label { text: port.clone(), x: slot_x(1), y: MIDDLE, gds: (68, 5) });
         } else if port == BODIES[0] {
             let rect = Rect::centred(slot_x(1), 0, 170, 170);
             pin_shapes.push(PinShape { lef_layer: "pwell", gds: PWELL_PIN, rect });
-            labels.push(Label { text: port.clone(), x: slot_x(1), y: 0, gds: PWELL_LABEL });
         } else if port == BODIES[1] {
             let rect = Rect::centred(slot_x(1), MIDDLE, 170, 170);
             pin_shapes.push(PinShape { lef_layer: "nwell", gds: (64, 16), rect });
-            labels.push(Label { text: port.clone(), x: slot_x(1), y: MIDDLE, gds: (64, 5) });
         } else {
-            for (net, rect, _) in drawn.pins.iter().filter(|(net, _, _)| net == port) {
+            for (_, rect, _) in drawn.pins.iter().filter(|(net, _, _)| net == port) {
                 pin_shapes.push(PinShape { lef_layer: "li1", gds: (67, 16), rect: *rect });
                 pin_rects.push(*rect);
-                labels.push(Label {
-                    text: net.clone(),
-                    x: (rect.x0 + rect.x1) / 2,
-                    y: (rect.y0 + rect.y1) / 2,
-                    gds: (67, 5),
-                });
             }
+        }
+        // One label a pin shape, at its centre, as Magic writes them back
+        for shape in &pin_shapes {
+            let gds = match shape.gds {
+                PWELL_PIN => PWELL_LABEL,
+                (layer, _) => (layer, 5),
+            };
+            let x = (shape.rect.x0 + shape.rect.x1) / 2;
+            let y = (shape.rect.y0 + shape.rect.y1) / 2;
+            labels.push(Label { text: port.clone(), x, y, gds });
         }
         pins.push(Pin { name: port.clone(), direction, usage, shapes: pin_shapes });
     }

@@ -230,15 +230,19 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
             Half::Upper => mirror(GATE_CONTACT_Y),
         };
         for slot in &contact.slots {
-            let x = slot_x(*slot);
-            let cut = Rect::centred(x, y, LICON, LICON);
+            let cut = Rect::centred(slot_x(*slot), y, LICON, LICON);
             shapes.push(Shape::new(Layer::Licon, cut, Some(&contact.net)));
-            // li.5 enclosure across the strip, so the pad keeps li.3 from the bands
-            let pad = Rect::centred(x, y, LICON + 2 * LI_ENCLOSE_LICON_END, LI_WIDTH);
-            shapes.push(Shape::new(Layer::Li1, pad, Some(&contact.net)));
-            let key = root(&mut parent, number);
-            groups.entry(key).or_insert_with(|| (contact.net.clone(), Vec::new())).1.push(pad);
         }
+
+        // One li1 pad over the bar, with the li.5 enclosure along it so that
+        // the pad keeps li.3 from the bands
+        let first = slot_x(contact.slots[0]);
+        let last = slot_x(*contact.slots.last().unwrap());
+        let reach = LICON / 2 + LI_ENCLOSE_LICON_END;
+        let pad = Rect::new(first - reach, y - LI_WIDTH / 2, last + reach, y + LI_WIDTH / 2);
+        shapes.push(Shape::new(Layer::Li1, pad, Some(&contact.net)));
+        let key = root(&mut parent, number);
+        groups.entry(key).or_insert_with(|| (contact.net.clone(), Vec::new())).1.push(pad);
     }
     for (_, (net, rects)) in groups {
         drawn.terminals.entry(net).or_default().push(rects);
@@ -270,10 +274,11 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
         shapes.push(Shape::new(Layer::Nsdm, Rect::new(0, y0, width, y1), None));
         if stick.runs.iter().any(|run| run.half == half && run.band == Band::N) {
             let (y0, y1) = half_y(half, LVTN_BOTTOM, LVTN_TOP);
-            shapes.push(Shape::new(Layer::Lvtn, Rect::new(0, y0, width, y1), None));
+            shapes.push(Shape::new(Layer::Lvtn, Rect::new(LVTN_INSET, y0, width - LVTN_INSET, y1), None));
         }
     }
     shapes.push(Shape::new(Layer::AreaStdcell, Rect::new(0, 0, width, HEIGHT), None));
+    shapes.push(Shape::new(Layer::Boundary, Rect::new(0, 0, width, HEIGHT), None));
 
     // Pins through their two track points
     for pin in &stick.pins {

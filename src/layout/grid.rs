@@ -2,7 +2,7 @@
 
 use crate::geom::Rect;
 use crate::layout::template::{HEIGHT, MIDDLE, PITCH_X, PITCH_Y, RAIL_HALF};
-use crate::tech::Nm;
+use crate::tech::{Nm, LI_SPACE};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Level {
@@ -38,11 +38,14 @@ impl Grid {
         column >= 1 && column + 1 < self.columns
     }
 
-    /// li1 may cross the middle rail only in the channels on odd columns
+    /// li1 may cross the middle rail only in the channels on odd columns,
+    /// and not on the outermost ones: a kit neighbour's VPWR li1 runs to the
+    /// shared edge there
     pub fn li1_allowed(&self, column: usize, row: usize) -> bool {
         let y = self.y(row);
-        let under_rail = (y - MIDDLE).abs() <= RAIL_HALF;
-        self.usable_column(column) && (!under_rail || column % 2 == 1)
+        let near_rail = (y - MIDDLE).abs() <= RAIL_HALF + LI_SPACE;
+        let channel = column % 2 == 1 && column >= 3 && column + 3 <= self.columns;
+        self.usable_column(column) && (!near_rail || channel)
     }
 
     pub fn index(&self, level: Level, column: usize, row: usize) -> usize {

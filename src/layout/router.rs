@@ -38,7 +38,7 @@ pub const COSTS: Costs = Costs {
 };
 
 /// Rounds of rip-up and reroute before the router gives up
-pub const ROUNDS: usize = 60;
+pub const ROUNDS: usize = 200;
 
 const MET1_HALF: Nm = MET1_WIDTH / 2;
 const PAD_HALF_X: Nm = MCON / 2 + MET1_ENCLOSE_MCON_END;
@@ -112,10 +112,15 @@ pub struct Router {
 
 impl Router {
     pub fn new(grid: Grid, fixed: Wiring, keepouts: Vec<Rect>) -> Router {
+        let mut costs = COSTS;
+        if let Ok(text) = std::env::var("OSA_COSTS") {
+            let v: Vec<u64> = text.split(',').map(|x| x.parse().unwrap()).collect();
+            costs = Costs { li1_step: v[0], met1_step: v[1], met1_turn_step: v[2], via: v[3] };
+        }
         Router {
             grid,
             spacing: RULES,
-            costs: COSTS,
+            costs,
             fixed,
             routed: Wiring::default(),
             keepouts,
@@ -220,7 +225,8 @@ impl Router {
     /// Route every net; nets that collide are ripped up and routed again,
     /// each round with dearer shared nodes, until none collide
     pub fn route_all(&mut self, cell: &str, nets: &BTreeMap<String, Vec<Vec<Rect>>>) -> Result<(), String> {
-        let mut order: Vec<&String> = nets.keys().filter(|net| nets[*net].len() > 1).collect();
+        let only: Option<Vec<String>> = std::env::var("OSA_ONLY").ok().map(|v| v.split(',').map(str::to_string).collect());
+        let mut order: Vec<&String> = nets.keys().filter(|net| nets[*net].len() > 1 && only.as_ref().map_or(true, |o| o.contains(net))).collect();
         order.sort_by_key(|net| (Reverse(nets[*net].len()), (*net).clone()));
         let legal: BTreeMap<&String, Halo> = order.iter().map(|net| (*net, self.legal(net))).collect();
         let size = self.nodes();
@@ -275,13 +281,32 @@ impl Router {
             }
             if std::env::var("OSA_DEBUG").is_ok() {
                 eprintln!("round {round}: {} clashes", clashes.len());
+                for (a, b, level, at, via) in clashes.iter().take(6) {
+                    let (c, r) = (at % self.grid.columns, at / self.grid.columns);
+                    eprintln!("   {a} in {b}'s halo at column {c} row {r} ({:?}{})", level, if *via { " via" } else { "" });
+                }
             }
             for (_, _, level, at, via) in &clashes {
                 let level = if *via { 2 } else if *level == Level::Li1 { 0 } else { 1 };
-                history[level][*at] += 10;
+                history[level][*at] += std::env::var("OSA_HI").ok().and_then(|v| v.parse().ok()).unwrap_or(10);
             }
-            pressure = pressure * 3 / 2 + 1;
+            pressure = (pressure * std::env::var("OSA_PG").ok().and_then(|v| v.parse().ok()).unwrap_or(15) / 10 + 1).min(100_000);
             if round + 1 == ROUNDS {
+                if let Ok(path) = std::env::var("OSA_DEBUG_DUMP") {
+                    let mut text = String::new();
+                    let mut all = self.fixed.clone();
+                    for route in self.routes.values() {
+                        all.li1.extend(route.wiring.li1.iter().cloned());
+                        all.met1.extend(route.wiring.met1.iter().cloned());
+                        all.mcon.extend(route.wiring.mcon.iter().cloned());
+                    }
+                    for (list, layer) in [(&all.li1, "67 20"), (&all.met1, "68 20"), (&all.mcon, "67 44")] {
+                        for (rect, net) in list {
+                            text += &format!("B {layer} {} {} {} {} {net}\n", rect.x0, rect.y0, rect.x1, rect.y1);
+                        }
+                    }
+                    let _ = std::fs::write(path, text);
+                }
                 let mut pairs: Vec<String> = clashes.iter().map(|(a, b, _, _, _)| format!("{a} with {b}")).collect();
                 pairs.dedup();
                 return Err(format!("{cell}: nets still collide after {ROUNDS} rounds: {}", pairs.join(", ")));

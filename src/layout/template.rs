@@ -29,7 +29,11 @@ pub const NWELL_BOTTOM: Nm = 1305;
 pub const NSDM_BOTTOM: Nm = -190;
 pub const NSDM_TOP: Nm = 1015;
 pub const PSDM_BOTTOM: Nm = 1355;
-pub const LVTN_BOTTOM: Nm = 115;
+/// lvtn reaches the cell's top and bottom edges, so that cells stacked on a
+/// shared VGND rail merge their bands, and stops half of lvtn.2 short of the
+/// side edges, so that diagonal neighbours never meet at a corner
+pub const LVTN_BOTTOM: Nm = 0;
+pub const LVTN_INSET: Nm = 190;
 pub const LVTN_TOP: Nm = 925;
 
 /// First and last diffusion slots leave the cell edge 0.135 um of clear

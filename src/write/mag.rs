@@ -89,6 +89,7 @@ fn render(cell: &CellLayout) -> Result<String, String> {
     // Sort the drawn shapes by layer
     let mut drawn: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
     let mut hints: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
+    let mut bounded = false;
     for shape in &cell.shapes {
         // Let pin-purpose shapes through only where the pin list repeats them
         if shape.purpose != Purpose::Drawing {
@@ -108,13 +109,15 @@ fn render(cell: &CellLayout) -> Result<String, String> {
                 shape.rect
             ));
         }
+        // Let Magic draw the boundary from FIXED_BBOX, which only knows the outline
         if shape.layer == Layer::Boundary {
             if shape.rect != outline {
                 return Err(format!(
-                    "boundary {:?} differs from the cell outline, which Magic writes from FIXED_BBOX",
-                    shape.rect
+                    "boundary {:?} differs from the cell outline {:?}",
+                    shape.rect, outline
                 ));
             }
+            bounded = true;
             continue;
         }
         match hint_name(shape.layer) {
@@ -290,7 +293,9 @@ fn render(cell: &CellLayout) -> Result<String, String> {
 
     // Write the properties in Magic's own sorted order
     let mut properties = BTreeMap::new();
-    properties.insert("FIXED_BBOX".to_string(), units(&outline)?);
+    if bounded {
+        properties.insert("FIXED_BBOX".to_string(), units(&outline)?);
+    }
     properties.insert("LEFclass".to_string(), "CORE".to_string());
     properties.insert("LEFsite".to_string(), cell.site.clone());
     properties.insert("LEFsymmetry".to_string(), "X Y".to_string());
@@ -456,6 +461,7 @@ impl Grid {
 mod tests {
     use super::{Grid, write_mag};
     use crate::geom::Rect;
+    use crate::tech::Layer;
     use crate::write::fixture;
 
     #[test]
@@ -549,6 +555,19 @@ mod tests {
             cell.name,
             ports.len()
         );
+        let _ = std::fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn fixed_box_follows_the_boundary_shape() {
+        let mut cell = fixture::inverter();
+        cell.shapes.retain(|shape| shape.layer != Layer::Boundary);
+        let dir = fixture::scratch_dir("mag_boundary");
+        let path = dir.join("cell.mag");
+        write_mag(&cell, &path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(!text.contains("FIXED_BBOX"));
+        println!("no boundary shape, so no FIXED_BBOX");
         let _ = std::fs::remove_dir_all(&dir);
     }
 
