@@ -311,3 +311,56 @@ impl Stick {
         Ok(())
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn inverter(width: Nm, nmos: &str) -> Stick {
+        Stick::new("osa_test_1", "A VGND VNB VPB VPWR Y", "Y")
+            .run(Half::Lower, Band::N, 3, width, nmos)
+            .run(Half::Lower, Band::P, 3, 1000, "VPWR A Y")
+            .contact(Half::Lower, &[4], "A")
+            .pin("A", (5, 850), (5, 1190))
+            .pin("Y", (7, 850), (7, 1190))
+    }
+
+    fn refused(stick: Stick, words: &[&str]) {
+        let error = stick.check().unwrap_err().to_string();
+        eprintln!("stick: refused with '{error}'");
+        for word in words {
+            assert!(error.contains(word), "'{error}' lacks '{word}'");
+        }
+    }
+
+    #[test]
+    fn a_clean_stick_passes() {
+        inverter(420, "VGND A Y").check().unwrap();
+    }
+
+    #[test]
+    fn unknown_net_is_named_with_its_slot() {
+        refused(inverter(420, "VGND A Z"), &["osa_test_1", "slot 5", "unknown net Z"]);
+    }
+
+    #[test]
+    fn gate_without_diffusion_is_named() {
+        refused(inverter(420, "VGND A Y A"), &["osa_test_1", "column 4", "gate with no diffusion"]);
+    }
+
+    #[test]
+    fn narrow_nfet_is_refused() {
+        refused(inverter(415, "VGND A Y"), &["osa_test_1", "slot 3", "nfet_01v8_lvt", "under 0.42"]);
+    }
+
+    #[test]
+    fn neighbouring_contacts_are_refused() {
+        let stick = Stick::new("osa_test_2", "A B VGND VNB VPB VPWR Y", "Y")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A n B Y")
+            .run(Half::Lower, Band::P, 3, 1000, "VPWR A Y B VPWR")
+            .nets("n")
+            .contact(Half::Lower, &[4], "A")
+            .contact(Half::Lower, &[6], "B");
+        refused(stick, &["osa_test_2", "[4] and [6]", "poly.2"]);
+    }
+}

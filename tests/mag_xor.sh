@@ -2,7 +2,8 @@
 # XOR of Magic's GDS against the generator's GDS
 #
 # Usage: tests/mag_xor.sh CELL.mag CELL.gds
-# Needs magic on PATH, PDK_ROOT (sky130A inside it) and PYTHON_EXE with the klayout module.
+# Needs magic on PATH, PDK_ROOT with the kit PDK (default sky130A) inside it, and
+# PYTHON_EXE with the klayout module.
 set -euo pipefail
 
 fail() {
@@ -18,7 +19,9 @@ here=$(dirname "$(realpath -e "$0")")
 
 # Check the tools
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-rcfile="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+kit=${PDK:-sky130A}
+[ -d "$PDK_ROOT/$kit" ] || fail "unknown kit $kit: no folder $PDK_ROOT/$kit"
+rcfile="$PDK_ROOT/$kit/libs.tech/magic/$kit.magicrc"
 [ -f "$rcfile" ] || fail "no Magic startup file $rcfile"
 command -v magic >/dev/null || fail "magic is not on PATH"
 [ -n "${PYTHON_EXE:-}" ] || fail "PYTHON_EXE is not set"
@@ -33,7 +36,7 @@ echo "magic: loading $cell.mag and writing GDS"
 cat >"$work/write.tcl" <<EOF
 puts "MAG_XOR: begin"
 if {[catch {
-    if {[tech name] ne "sky130A"} { error "technology is [tech name], not sky130A" }
+    if {[tech name] ne "$kit"} { error "technology is [tech name], not $kit" }
     load $cell
     if {[cellname list self] ne "$cell"} { error "loaded [cellname list self], not $cell" }
     gds write $cell.magic.gds

@@ -37,8 +37,11 @@ pub const COSTS: Costs = Costs {
     via: 60,
 };
 
-/// Rounds of rip-up and reroute before the router gives up
+/// Rounds of rip-up and reroute before the router gives up, the cost added
+/// to a contested node each round, and the ceiling of the sharing penalty
 pub const ROUNDS: usize = 200;
+const HISTORY_STEP: u64 = 10;
+const PRESSURE_CAP: u64 = 100_000;
 
 const MET1_HALF: Nm = MET1_WIDTH / 2;
 const PAD_HALF_X: Nm = MCON / 2 + MET1_ENCLOSE_MCON_END;
@@ -112,15 +115,10 @@ pub struct Router {
 
 impl Router {
     pub fn new(grid: Grid, fixed: Wiring, keepouts: Vec<Rect>) -> Router {
-        let mut costs = COSTS;
-        if let Ok(text) = std::env::var("OSA_COSTS") {
-            let v: Vec<u64> = text.split(',').map(|x| x.parse().unwrap()).collect();
-            costs = Costs { li1_step: v[0], met1_step: v[1], met1_turn_step: v[2], via: v[3] };
-        }
         Router {
             grid,
             spacing: RULES,
-            costs,
+            costs: COSTS,
             fixed,
             routed: Wiring::default(),
             keepouts,
@@ -164,6 +162,16 @@ impl Router {
             }
         }
         halo
+    }
+
+    /// Whether a net may place a wire on a node, given the fixed shapes
+    pub fn node_allowed(&self, net: &str, level: Level, column: usize, row: usize) -> bool {
+        let legal = self.legal(net);
+        let at = self.at(column, row);
+        match level {
+            Level::Li1 => legal.li1[at],
+            Level::Met1 => legal.met1[at],
+        }
     }
 
     /// Nodes that a net's routed shapes forbid to the others
@@ -225,8 +233,7 @@ impl Router {
     /// Route every net; nets that collide are ripped up and routed again,
     /// each round with dearer shared nodes, until none collide
     pub fn route_all(&mut self, cell: &str, nets: &BTreeMap<String, Vec<Vec<Rect>>>) -> Result<(), String> {
-        let only: Option<Vec<String>> = std::env::var("OSA_ONLY").ok().map(|v| v.split(',').map(str::to_string).collect());
-        let mut order: Vec<&String> = nets.keys().filter(|net| nets[*net].len() > 1 && only.as_ref().map_or(true, |o| o.contains(net))).collect();
+        let mut order: Vec<&String> = nets.keys().filter(|net| nets[*net].len() > 1).collect();
         order.sort_by_key(|net| (Reverse(nets[*net].len()), (*net).clone()));
         let legal: BTreeMap<&String, Halo> = order.iter().map(|net| (*net, self.legal(net))).collect();
         let size = self.nodes();
@@ -279,34 +286,12 @@ impl Router {
             if clashes.is_empty() {
                 return self.finish(cell);
             }
-            if std::env::var("OSA_DEBUG").is_ok() {
-                eprintln!("round {round}: {} clashes", clashes.len());
-                for (a, b, level, at, via) in clashes.iter().take(6) {
-                    let (c, r) = (at % self.grid.columns, at / self.grid.columns);
-                    eprintln!("   {a} in {b}'s halo at column {c} row {r} ({:?}{})", level, if *via { " via" } else { "" });
-                }
-            }
             for (_, _, level, at, via) in &clashes {
                 let level = if *via { 2 } else if *level == Level::Li1 { 0 } else { 1 };
-                history[level][*at] += std::env::var("OSA_HI").ok().and_then(|v| v.parse().ok()).unwrap_or(10);
+                history[level][*at] += HISTORY_STEP;
             }
-            pressure = (pressure * std::env::var("OSA_PG").ok().and_then(|v| v.parse().ok()).unwrap_or(15) / 10 + 1).min(100_000);
+            pressure = (pressure * 3 / 2 + 1).min(PRESSURE_CAP);
             if round + 1 == ROUNDS {
-                if let Ok(path) = std::env::var("OSA_DEBUG_DUMP") {
-                    let mut text = String::new();
-                    let mut all = self.fixed.clone();
-                    for route in self.routes.values() {
-                        all.li1.extend(route.wiring.li1.iter().cloned());
-                        all.met1.extend(route.wiring.met1.iter().cloned());
-                        all.mcon.extend(route.wiring.mcon.iter().cloned());
-                    }
-                    for (list, layer) in [(&all.li1, "67 20"), (&all.met1, "68 20"), (&all.mcon, "67 44")] {
-                        for (rect, net) in list {
-                            text += &format!("B {layer} {} {} {} {} {net}\n", rect.x0, rect.y0, rect.x1, rect.y1);
-                        }
-                    }
-                    let _ = std::fs::write(path, text);
-                }
                 let mut pairs: Vec<String> = clashes.iter().map(|(a, b, _, _, _)| format!("{a} with {b}")).collect();
                 pairs.dedup();
                 return Err(format!("{cell}: nets still collide after {ROUNDS} rounds: {}", pairs.join(", ")));
@@ -321,9 +306,10 @@ impl Router {
         let mut tree_met1: Vec<Rect> = Vec::new();
         let mut remaining: Vec<usize> = (1..groups.len()).collect();
         let mut route = NetRoute::default();
+        let mut legal = legal.clone();
         while !remaining.is_empty() {
             let (states, reached) = self
-                .search(&tree_li1, &tree_met1, groups, &remaining, legal, penalty)
+                .search(&tree_li1, &tree_met1, groups, &remaining, &legal, penalty)
                 .ok_or_else(|| {
                     let left: Vec<String> = remaining.iter().map(|group| format!("{:?}", groups[*group][0])).collect();
                     format!(
@@ -342,6 +328,17 @@ impl Router {
             }
             for rect in &cuts {
                 route.wiring.mcon.push((*rect, net.to_string()));
+            }
+
+            // Later paths of the net keep ct.2 from these cuts too
+            for column in 0..self.grid.columns {
+                for row in 0..self.grid.rows {
+                    let (x, y) = self.grid.point(column, row);
+                    let cut = mcon_box(x, y);
+                    if cuts.iter().any(|rect| rect == &cut || conflicts(&cut, rect, self.spacing.mcon)) {
+                        legal.via[row * self.grid.columns + column] = false;
+                    }
+                }
             }
             tree_li1.extend(li1);
             tree_met1.extend(met1);
@@ -640,4 +637,137 @@ fn merge(mut rects: Vec<Rect>) -> Vec<Rect> {
         }
     }
     rects
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::template::{MIDDLE, RAIL_HALF};
+
+    fn owned(rect: Rect, net: &str) -> (Rect, String) {
+        (rect, net.to_string())
+    }
+
+    fn small() -> Grid {
+        Grid { columns: 12, rows: 8 }
+    }
+
+    fn nets(list: &[(&str, Vec<Vec<Rect>>)]) -> BTreeMap<String, Vec<Vec<Rect>>> {
+        list.iter().map(|(net, groups)| (net.to_string(), groups.clone())).collect()
+    }
+
+    #[test]
+    fn shortest_path_is_straight_li1() {
+        eprintln!("router: two terminals four columns apart on one row");
+        let grid = small();
+        let a = li1_box(grid.x(2), grid.y(4));
+        let b = li1_box(grid.x(6), grid.y(4));
+        let mut router = Router::new(grid, Wiring::default(), Vec::new());
+        router.route_all("test", &nets(&[("X", vec![vec![a], vec![b]])])).unwrap();
+        assert!(router.routed.met1.is_empty() && router.routed.mcon.is_empty());
+        let span = router.routed.li1.iter().map(|(rect, _)| *rect).reduce(|a, b| a.union(&b)).unwrap();
+        assert_eq!(span, a.union(&b));
+    }
+
+    #[test]
+    fn halves_meet_through_a_channel() {
+        eprintln!("router: one terminal in each half, VPWR rail between them");
+        let width = 12 * 230;
+        let grid = Grid::new(width);
+        let rail = Rect::new(0, MIDDLE - RAIL_HALF, width, MIDDLE + RAIL_HALF);
+        let pad = Rect::centred(grid.x(5), MIDDLE, 170, 170);
+        let fixed = Wiring {
+            li1: vec![owned(pad, "VPWR")],
+            met1: vec![owned(rail, "VPWR")],
+            mcon: vec![owned(pad, "VPWR")],
+        };
+        let low = li1_box(grid.x(4), grid.y(10));
+        let high = li1_box(grid.x(4), grid.y(22));
+        let mut router = Router::new(grid, fixed, Vec::new());
+        router.route_all("test", &nets(&[("X", vec![vec![low], vec![high]])])).unwrap();
+        let crossing: Vec<&Rect> = router
+            .routed
+            .li1
+            .iter()
+            .map(|(rect, _)| rect)
+            .filter(|rect| rect.y0 < MIDDLE && rect.y1 > MIDDLE)
+            .collect();
+        assert_eq!(crossing.len(), 1);
+        let x = (crossing[0].x0 + crossing[0].x1) / 2;
+        assert_eq!((x - 230) % 460, 0, "crossing at x = {x} is not on x = 0.23 + 0.46 k");
+        assert!(router.routed.met1.iter().all(|(rect, _)| !rect.overlaps(&rail)));
+    }
+
+    #[test]
+    fn met1_keeps_exactly_the_rule() {
+        eprintln!("router: met1 of another net at 0.14 um is accepted, 5 nm closer is refused");
+        let grid = small();
+        let (x, y) = grid.point(5, 4);
+        let node = met1_box(x, y);
+        let at_rule = Rect::new(node.x1 + MET1_SPACE, y - 70, node.x1 + MET1_SPACE + 300, y + 70);
+        let router = Router::new(grid.clone(), Wiring { met1: vec![owned(at_rule, "Y")], ..Default::default() }, Vec::new());
+        assert!(router.node_allowed("X", Level::Met1, 5, 4));
+        let closer = Rect::new(at_rule.x0 - GRID, at_rule.y0, at_rule.x1, at_rule.y1);
+        let router = Router::new(grid, Wiring { met1: vec![owned(closer, "Y")], ..Default::default() }, Vec::new());
+        assert!(!router.node_allowed("X", Level::Met1, 5, 4));
+    }
+
+    #[test]
+    fn li1_keeps_exactly_the_rule() {
+        eprintln!("router: li1 of another net at 0.17 um is accepted, 5 nm closer is refused");
+        let grid = small();
+        let (x, y) = grid.point(5, 4);
+        let node = li1_box(x, y);
+        let at_rule = Rect::new(x - 85, node.y1 + LI_SPACE, x + 85, node.y1 + LI_SPACE + 170);
+        let router = Router::new(grid.clone(), Wiring { li1: vec![owned(at_rule, "Y")], ..Default::default() }, Vec::new());
+        assert!(router.node_allowed("X", Level::Li1, 5, 4));
+        let closer = Rect::new(at_rule.x0, at_rule.y0 - GRID, at_rule.x1, at_rule.y1);
+        let router = Router::new(grid, Wiring { li1: vec![owned(closer, "Y")], ..Default::default() }, Vec::new());
+        assert!(!router.node_allowed("X", Level::Li1, 5, 4));
+    }
+
+    #[test]
+    fn walled_in_net_fails_by_name() {
+        eprintln!("router: a terminal boxed in by another net's li1 and met1");
+        let grid = small();
+        let (x, y) = grid.point(5, 4);
+        let inside = li1_box(x, y);
+        let wall = inside.grow(400);
+        let ring = |rect: Rect| vec![owned(rect, "WALL")];
+        let fixed = Wiring {
+            li1: [
+                Rect::new(wall.x0, wall.y0, wall.x1, wall.y0 + 170),
+                Rect::new(wall.x0, wall.y1 - 170, wall.x1, wall.y1),
+                Rect::new(wall.x0, wall.y0, wall.x0 + 170, wall.y1),
+                Rect::new(wall.x1 - 170, wall.y0, wall.x1, wall.y1),
+            ]
+            .into_iter()
+            .flat_map(ring)
+            .collect(),
+            met1: ring(wall.grow(200)),
+            mcon: Vec::new(),
+        };
+        let outside = li1_box(grid.x(10), grid.y(1));
+        let mut router = Router::new(grid, fixed, Vec::new());
+        let error = router.route_all("boxed", &nets(&[("TRAPPED", vec![vec![inside], vec![outside]])])).unwrap_err();
+        assert!(error.contains("boxed") && error.contains("TRAPPED"), "{error}");
+    }
+
+    #[test]
+    fn equal_costs_route_the_same_way_every_time() {
+        eprintln!("router: a diagonal pair with many equal paths, routed five times");
+        let grid = small();
+        let a = li1_box(grid.x(2), grid.y(1));
+        let b = li1_box(grid.x(8), grid.y(6));
+        let mut first = None;
+        for _ in 0..5 {
+            let mut router = Router::new(grid.clone(), Wiring::default(), Vec::new());
+            router.route_all("test", &nets(&[("X", vec![vec![a], vec![b]])])).unwrap();
+            let shapes = format!("{:?}", router.routed);
+            match &first {
+                None => first = Some(shapes),
+                Some(earlier) => assert_eq!(earlier, &shapes),
+            }
+        }
+    }
 }
