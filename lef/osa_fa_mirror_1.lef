@@ -190,16 +190,17 @@ MACRO osa_fa_mirror_1
             RECT 5.435 4.165 5.605 4.335 ;
             RECT 7.735 4.165 7.905 4.335 ;
             RECT 9.575 4.165 9.745 4.335 ;
-            RECT 7.505 4.165 7.905 4.335 ;
-            RECT 7.505 2.125 7.675 4.335 ;
-            RECT 7.505 2.125 7.905 2.295 ;
-            RECT 7.735 0.595 7.905 2.295 ;
+            RECT 7.735 3.145 7.905 4.335 ;
+            RECT 7.505 3.145 7.905 3.315 ;
+            RECT 7.505 1.445 7.675 3.315 ;
+            RECT 7.505 1.445 7.905 1.615 ;
+            RECT 7.735 0.595 7.905 1.615 ;
             RECT 0.835 1.105 2.385 1.275 ;
-            RECT 2.215 1.105 2.615 1.275 ;
+            RECT 2.215 1.105 2.385 1.275 ;
             RECT 4.285 1.105 4.685 1.275 ;
-            RECT 7.275 1.105 7.445 1.785 ;
-            RECT 10.035 1.105 10.205 1.785 ;
-            RECT 8.655 0.595 8.825 1.785 ;
+            RECT 7.275 0.935 7.445 1.275 ;
+            RECT 8.655 0.595 8.825 1.105 ;
+            RECT 10.035 0.935 10.205 1.275 ;
             RECT 3.595 1.105 3.995 1.275 ;
             RECT 3.825 0.765 3.995 1.275 ;
             RECT 3.825 0.765 5.835 0.935 ;
@@ -208,28 +209,31 @@ MACRO osa_fa_mirror_1
             RECT 5.895 0.935 6.065 1.275 ;
             RECT 5.895 1.105 6.065 1.275 ;
             RECT 8.195 1.105 8.365 1.445 ;
+            RECT 8.195 1.275 9.285 1.445 ;
             RECT 9.115 1.105 9.285 1.445 ;
             RECT 9.115 1.105 9.745 1.275 ;
             RECT 9.575 0.595 9.745 1.275 ;
             RECT 11.185 0.425 11.355 0.595 ;
             RECT 12.105 0.425 12.275 0.595 ;
-            RECT 12.105 0.425 12.505 0.595 ;
-            RECT 12.335 0.425 12.505 1.615 ;
+            RECT 12.105 0.425 12.275 0.935 ;
+            RECT 12.105 0.765 12.505 0.935 ;
+            RECT 12.335 0.765 12.505 1.615 ;
             RECT 12.105 1.445 12.505 1.615 ;
             RECT 12.105 1.445 12.275 1.615 ;
             RECT 11.185 1.445 11.355 1.615 ;
             RECT 11.185 1.955 11.355 3.145 ;
-            RECT 0.375 0.425 0.775 0.595 ;
-            RECT 0.375 0.425 0.545 1.615 ;
+            RECT 0.605 0.425 0.775 0.935 ;
+            RECT 0.375 0.765 0.775 0.935 ;
+            RECT 0.375 0.765 0.545 1.615 ;
             RECT 0.375 1.445 0.775 1.615 ;
             RECT 0.605 1.955 0.775 3.485 ;
             RECT 0.605 3.825 0.775 5.015 ;
             RECT 0.605 0.425 0.775 0.595 ;
             RECT 2.445 0.425 2.615 0.595 ;
             RECT 2.445 0.425 3.535 0.595 ;
-            RECT 0.605 1.785 0.775 1.955 ;
-            RECT 2.445 1.785 2.615 1.955 ;
-            RECT 3.365 1.785 3.535 1.955 ;
+            RECT 0.605 1.955 0.775 2.125 ;
+            RECT 2.445 1.955 2.615 2.125 ;
+            RECT 3.365 1.955 3.535 2.125 ;
             RECT 2.445 1.955 2.615 3.485 ;
             RECT 2.445 3.315 2.615 3.485 ;
             RECT 3.365 3.315 3.535 3.485 ;
@@ -237,23 +241,25 @@ MACRO osa_fa_mirror_1
             RECT 2.445 4.845 3.535 5.015 ;
             RECT 6.125 1.955 6.295 2.125 ;
             RECT 6.125 1.955 6.295 3.485 ;
+            RECT 3.365 4.845 3.535 5.015 ;
+            RECT 6.125 4.845 6.295 5.015 ;
             RECT 6.125 1.445 6.525 1.615 ;
             RECT 6.355 0.425 6.525 1.615 ;
             RECT 6.125 0.425 6.525 0.595 ;
-            RECT 3.365 4.845 3.535 5.015 ;
-            RECT 6.125 4.845 6.295 5.015 ;
-            RECT 6.355 0.935 6.525 1.105 ;
-            RECT 10.955 0.935 11.125 1.275 ;
-            RECT 8.655 4.505 10.435 4.675 ;
-            RECT 8.655 4.165 8.825 4.675 ;
-            RECT 12.565 4.845 12.965 5.015 ;
-            RECT 12.795 3.825 12.965 5.015 ;
+            RECT 10.725 1.105 11.125 1.275 ;
+            RECT 8.885 4.505 10.435 4.675 ;
+            RECT 8.885 4.165 9.055 4.675 ;
+            RECT 8.655 4.165 9.055 4.335 ;
+            RECT 12.565 4.505 12.735 5.015 ;
+            RECT 12.565 4.505 12.965 4.675 ;
+            RECT 12.795 3.825 12.965 4.675 ;
             RECT 12.565 3.825 12.965 3.995 ;
             RECT 12.565 3.825 12.735 3.995 ;
             RECT 10.725 3.825 11.815 3.995 ;
             RECT 10.725 3.655 10.895 3.995 ;
-            RECT 8.195 4.845 8.595 5.015 ;
-            RECT 8.195 3.825 8.365 5.015 ;
+            RECT 8.425 4.505 8.595 5.015 ;
+            RECT 8.195 4.505 8.595 4.675 ;
+            RECT 8.195 3.825 8.365 4.675 ;
             RECT 8.195 3.825 8.595 3.995 ;
             RECT 8.425 3.825 8.595 3.995 ;
             RECT 12.105 4.165 12.505 4.335 ;
@@ -286,18 +292,18 @@ MACRO osa_fa_mirror_1
             RECT 4.745 4.505 4.915 5.015 ;
             RECT 3.825 4.505 4.915 4.675 ;
             RECT 3.825 4.505 3.995 5.015 ;
-            RECT 1.065 1.445 1.235 1.615 ;
-            RECT 1.985 1.445 2.155 1.615 ;
+            RECT 1.065 1.615 1.235 1.785 ;
+            RECT 1.985 1.615 2.155 1.785 ;
             RECT 1.065 1.955 1.235 3.485 ;
             RECT 1.065 3.315 1.235 3.485 ;
             RECT 1.985 3.315 2.155 3.485 ;
-            RECT 3.825 1.615 3.995 1.785 ;
-            RECT 4.745 1.615 4.915 1.785 ;
+            RECT 3.825 1.445 3.995 1.615 ;
+            RECT 4.745 1.445 4.915 1.615 ;
+            RECT 5.665 1.615 5.835 1.785 ;
             RECT 3.825 1.955 3.995 3.485 ;
             RECT 3.825 3.315 3.995 3.485 ;
             RECT 4.745 3.315 4.915 3.485 ;
             RECT 5.665 3.315 5.835 3.485 ;
-            RECT 5.665 1.955 5.835 3.485 ;
             RECT 8.885 3.315 9.055 3.485 ;
             RECT 9.805 3.315 9.975 3.485 ;
         LAYER met1 ;
@@ -310,23 +316,23 @@ MACRO osa_fa_mirror_1
             RECT 7.675 4.135 7.965 4.365 ;
             RECT 7.750 4.180 9.730 4.320 ;
             RECT 9.515 4.135 9.805 4.365 ;
-            RECT 2.385 1.075 2.675 1.305 ;
-            RECT 2.460 1.120 4.440 1.260 ;
+            RECT 2.155 1.075 2.445 1.305 ;
+            RECT 2.230 1.120 4.440 1.260 ;
             RECT 4.225 1.075 4.515 1.305 ;
-            RECT 4.300 1.120 4.440 1.430 ;
-            RECT 4.300 1.290 5.590 1.430 ;
-            RECT 5.450 1.290 5.590 1.770 ;
-            RECT 5.450 1.630 7.430 1.770 ;
-            RECT 7.215 1.585 7.505 1.815 ;
-            RECT 7.290 1.630 10.190 1.770 ;
-            RECT 9.975 1.585 10.265 1.815 ;
-            RECT 8.595 1.585 8.885 1.815 ;
+            RECT 4.300 0.950 4.440 1.260 ;
+            RECT 4.300 0.950 5.590 1.090 ;
+            RECT 5.450 0.780 5.590 1.090 ;
+            RECT 5.450 0.780 7.430 0.920 ;
+            RECT 7.290 0.780 7.430 1.090 ;
+            RECT 7.215 0.905 7.505 1.135 ;
+            RECT 7.290 0.950 8.810 1.090 ;
+            RECT 8.595 0.905 8.885 1.135 ;
+            RECT 8.670 0.950 10.190 1.090 ;
+            RECT 9.975 0.905 10.265 1.135 ;
             RECT 5.835 1.075 6.125 1.305 ;
             RECT 5.910 1.120 6.050 1.430 ;
             RECT 5.910 1.290 8.350 1.430 ;
             RECT 8.135 1.245 8.425 1.475 ;
-            RECT 8.210 1.290 9.270 1.430 ;
-            RECT 9.055 1.245 9.345 1.475 ;
             RECT 11.125 0.395 11.415 0.625 ;
             RECT 11.200 0.440 12.260 0.580 ;
             RECT 12.045 0.395 12.335 0.625 ;
@@ -336,23 +342,22 @@ MACRO osa_fa_mirror_1
             RECT 0.545 0.395 0.835 0.625 ;
             RECT 0.620 0.440 2.600 0.580 ;
             RECT 2.385 0.395 2.675 0.625 ;
-            RECT 0.545 1.755 0.835 1.985 ;
-            RECT 0.620 1.800 2.600 1.940 ;
-            RECT 2.385 1.755 2.675 1.985 ;
-            RECT 2.460 1.800 3.520 1.940 ;
-            RECT 3.305 1.755 3.595 1.985 ;
+            RECT 0.545 1.925 0.835 2.155 ;
+            RECT 0.620 1.970 2.600 2.110 ;
+            RECT 2.385 1.925 2.675 2.155 ;
+            RECT 2.460 1.970 3.520 2.110 ;
+            RECT 3.305 1.925 3.595 2.155 ;
             RECT 2.385 3.285 2.675 3.515 ;
             RECT 2.460 3.330 3.520 3.470 ;
             RECT 3.305 3.285 3.595 3.515 ;
-            RECT 3.380 1.800 3.520 2.110 ;
             RECT 3.380 1.970 6.280 2.110 ;
             RECT 6.065 1.925 6.355 2.155 ;
             RECT 3.305 4.815 3.595 5.045 ;
             RECT 3.380 4.860 6.280 5.000 ;
             RECT 6.065 4.815 6.355 5.045 ;
-            RECT 6.295 0.905 6.585 1.135 ;
-            RECT 6.370 0.950 11.110 1.090 ;
-            RECT 10.895 0.905 11.185 1.135 ;
+            RECT 6.140 1.970 10.880 2.110 ;
+            RECT 10.740 1.120 10.880 2.110 ;
+            RECT 10.665 1.075 10.955 1.305 ;
             RECT 6.140 4.860 8.580 5.000 ;
             RECT 8.440 4.520 8.580 5.000 ;
             RECT 8.440 4.520 10.420 4.660 ;
@@ -375,15 +380,19 @@ MACRO osa_fa_mirror_1
             RECT 5.605 0.395 5.895 0.625 ;
             RECT 5.680 0.440 6.970 0.580 ;
             RECT 6.755 0.395 7.045 0.625 ;
-            RECT 1.005 1.415 1.295 1.645 ;
-            RECT 1.080 1.460 2.140 1.600 ;
-            RECT 1.925 1.415 2.215 1.645 ;
+            RECT 1.005 1.585 1.295 1.815 ;
+            RECT 1.080 1.630 2.140 1.770 ;
+            RECT 1.925 1.585 2.215 1.815 ;
             RECT 1.005 3.285 1.295 3.515 ;
             RECT 1.080 3.330 2.140 3.470 ;
             RECT 1.925 3.285 2.215 3.515 ;
-            RECT 3.765 1.585 4.055 1.815 ;
-            RECT 3.840 1.630 4.900 1.770 ;
-            RECT 4.685 1.585 4.975 1.815 ;
+            RECT 3.765 1.415 4.055 1.645 ;
+            RECT 3.840 1.460 4.900 1.600 ;
+            RECT 4.685 1.415 4.975 1.645 ;
+            RECT 4.760 1.460 5.590 1.600 ;
+            RECT 5.450 1.460 5.590 1.770 ;
+            RECT 5.450 1.630 5.820 1.770 ;
+            RECT 5.605 1.585 5.895 1.815 ;
             RECT 3.765 3.285 4.055 3.515 ;
             RECT 3.840 3.330 4.900 3.470 ;
             RECT 4.685 3.285 4.975 3.515 ;
@@ -392,6 +401,8 @@ MACRO osa_fa_mirror_1
             RECT 8.825 3.285 9.115 3.515 ;
             RECT 8.900 3.330 9.960 3.470 ;
             RECT 9.745 3.285 10.035 3.515 ;
+            RECT 5.525 1.520 5.670 1.665 ;
+            RECT 5.525 1.585 5.670 1.770 ;
     END
 END osa_fa_mirror_1
 END LIBRARY

@@ -377,6 +377,16 @@ impl Router {
             return None;
         }
 
+        // A* towards the box of all target nodes; every step costs at least
+        // the cheapest step, so the estimate never overshoots
+        let cheapest = self.costs.li1_step.min(self.costs.met1_step).min(self.costs.met1_turn_step);
+        let columns = (target.keys().map(|key| key.0).min().unwrap(), target.keys().map(|key| key.0).max().unwrap());
+        let rows = (target.keys().map(|key| key.1).min().unwrap(), target.keys().map(|key| key.1).max().unwrap());
+        let estimate = |state: &State| {
+            let across = columns.0.saturating_sub(state.column) + state.column.saturating_sub(columns.1);
+            let along = rows.0.saturating_sub(state.row) + state.row.saturating_sub(rows.1);
+            cheapest * (across + along) as u64
+        };
         let mut best = vec![u64::MAX; grid.size() * 12];
         let mut before: Vec<Option<State>> = vec![None; grid.size() * 12];
         let mut heap = BinaryHeap::new();
@@ -386,7 +396,7 @@ impl Router {
                 best[index] = cost;
                 before[index] = from;
                 order += 1;
-                heap.push(Reverse((cost, order, state)));
+                heap.push(Reverse((cost + estimate(&state), order, state)));
             }
         };
         for rect in tree_li1 {
@@ -408,9 +418,10 @@ impl Router {
             }
         }
 
-        while let Some(Reverse((cost, _, state))) = heap.pop() {
+        while let Some(Reverse((guess, _, state))) = heap.pop() {
             let index = self.state_index(&state);
-            if cost > best[index] {
+            let cost = best[index];
+            if guess > cost + estimate(&state) {
                 continue;
             }
             if state.level == Level::Li1 {
@@ -606,12 +617,14 @@ fn bridge(a: &Rect, b: &Rect, width: Nm) -> Rect {
     } else {
         Rect::new(a.x1.min(b.x1), a.y1.min(b.y1), a.x0.max(b.x0), a.y0.max(b.y0))
     };
+    // Grow each way by whole 5 nm steps, so the fill stays on the grid
+    let half_steps = |short: Nm| (short + 2 * GRID - 1) / (2 * GRID) * GRID;
     if rect.width() < width {
-        let grow = (width - rect.width() + 1) / 2;
+        let grow = half_steps(width - rect.width());
         rect = Rect::new(rect.x0 - grow, rect.y0, rect.x1 + grow, rect.y1);
     }
     if rect.height() < width {
-        let grow = (width - rect.height() + 1) / 2;
+        let grow = half_steps(width - rect.height());
         rect = Rect::new(rect.x0, rect.y0 - grow, rect.x1, rect.y1 + grow);
     }
     rect

@@ -1,0 +1,34 @@
+# osadderstudy: build, extraction, sign-off and tests
+
+CARGO ?= cargo
+OSA := target/release/osa
+SIGNOFF ?= signoff
+CONFIG := signoff/osa.toml
+
+.PHONY: all cells lef extract signoff test clean
+
+all: cells
+
+$(OSA): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+	$(CARGO) build --release --locked
+
+# Layout views of every drawn cell into build/
+cells: $(OSA)
+	$(OSA) cells --out build
+
+# Refresh the committed LEF from a fresh build
+lef: cells
+	cp build/lef/*.lef lef/
+
+extract: cells
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff: cells
+	$(SIGNOFF) run $(CONFIG)
+
+test: $(OSA)
+	$(CARGO) test --release --locked
+	tests/views.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+Design review
+=============
+
+Each row is a case that fails the design, how bad it is, what was done about
+it, and the test or run that covers it. A row whose part is not built yet says
+which part it waits for, and stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - The middle VPWR rail, with li1 under it, blocks every routing layer
+       between the halves, so a net with a terminal in each half cannot be
+       routed.
+     - high
+     - li1 under VPWR only as pads below its mcons; li1 crosses in the
+       channels on x = 0.23 + 0.46 k; gate strips run through both PMOS bands
+       under the rail. The outermost channels are closed as well, because a
+       kit neighbour's VPWR li1 runs to the shared edge (it failed li.3 in drc
+       and abutment before).
+     - ``router::tests::halves_meet_through_a_channel``; osa_fa_mirror_1 in
+       drc, abutment and lvs of the sign-off run
+   * - 2
+     - A pass device followed by a plain inverter cannot restore a weak level
+       at 0.5 V, so plain CPL and GDI cells fail at ss, -40 C.
+     - high
+     - Open: waits for the pass-transistor cells, each proven by a weak-level
+       bench at tt, ss, sf and fs, -40 C, before its layout.
+     - none yet
+   * - 3
+     - One failed kit measure voids the whole compare bench.
+     - high
+     - Open: waits for the benches (kit bench apart, every topology measure in
+       may_fail, means only of two measured edges).
+     - none yet
+   * - 4
+     - The kit's inverters take microseconds at 0.5 V and cannot drive or
+       load the benches.
+     - high
+     - Open: waits for the benches, which use their own minimum inverters.
+     - none yet
+   * - 5
+     - A vmin figure taken with a fixed window measures speed, and a chain
+       that fails at the top step gives no figure.
+     - high
+     - Open: waits for the vmin bench (two figures, stop rule, fails_at_top).
+     - none yet
+   * - 6
+     - ngspice's default gmin leaks more than the devices at ss, -40 C.
+     - medium
+     - gmin = 1e-18 is in the locked simulator settings that every sign-off
+       simulation uses. The characteriser's own leakage check waits for it.
+     - sign-off logic runs; the leakage hand sum waits for the characteriser
+   * - 7
+     - OpenROAD's resizer swaps one adder topology for another.
+     - high
+     - Open: waits for the block (dont_touch, DONT_USE_CELLS, footprints, no
+       timing repair).
+     - none yet
+   * - 8
+     - Magic regrows implants, so the .mag and GDS views never agree by XOR.
+     - medium
+     - nsdm, psdm, lvtn, npc and areaid.standardc go into the .mag as mask
+       hints; the texts are one a pin shape, at its centre, as Magic writes
+       them back.
+     - ``tests/views.sh`` in ``make test``: every layer of osa_fa_mirror_1
+       agrees
+   * - 9
+     - Internal met1 can cover the only access point of a pin.
+     - medium
+     - Each pin holds two track points, and met1 is closed to every net
+       within 0.14 um of an L1M1 pad on each of them before routing.
+     - lef check of the sign-off run; the OpenROAD access test in R0 and MX
+       waits for the block
+   * - 10
+     - The COUT via fault has nothing to act on when COUT has no mcon.
+     - medium
+     - The planted patch drops one COUT mcon in the first cell that has one,
+       and ``osa cells`` fails when it dropped none. ``osa cells`` prints the
+       COUT mcon count of each cell (4 in osa_fa_mirror_1).
+     - the ``router_cout_via`` fault (caught by lvs);
+       ``cout_mcons_are_counted``
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Input-pin energy and leakage are not counted, which favours styles
+       whose carry node is charged through an input pin (a transmission-gate
+       multiplexer fed by CIN) over the mirror adder.
+     - medium
+     - Not built yet. The compare and kit benches are to feed each adder's
+       input drivers from its measured supply, and subtract the energy and
+       leakage of the same drivers unloaded.
+     - waits for the benches; ``plan:bench:input_drivers`` in the pending list
+   * - 2
+     - osa_xor2_gdi_1, osa_xnor2_tg_1 and osa_maj3_gdi_1 have no restoring
+       output, so their Liberty delays omit the load that the upstream driver
+       sees through a channel.
+     - medium
+     - Not built yet. Each of these cells is to end in a restoring inverter or
+       buffer, and no cell may have a channel path from an input pin to an
+       output pin.
+     - waits for the cells; ``plan:cells:restoring_outputs`` in the pending
+       list
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A poly contact 0.21 um from PMOS diffusion breaks licon.9 with
+       psdm.5a, which need 0.235 um.
+     - high
+     - The PMOS diffusion runs from 1.51 to 2.56 um, so the contact row at
+       1.19 um keeps 0.235 um.
+     - drc of the sign-off run
+   * - 2
+     - lvtn that ends at a side edge meets a diagonal neighbour's lvtn at a
+       corner (lvtn.1a and lvtn.2 in abutment).
+     - medium
+     - lvtn stops 0.19 um short of the side edges and reaches the top and
+       bottom edges.
+     - abutment of the sign-off run
+   * - 3
+     - Two mcons of one net, on different paths of its tree, came within
+       0.19 um (ct.2), which the router's own check refused.
+     - medium
+     - Each cut of a net closes the nodes within ct.2 to the net's later
+       paths.
+     - the router's final spacing check in every build
+   * - 4
+     - Two contacts of one poly bar got separate li1 pads 0.13 um apart.
+     - medium
+     - A bar gets one li1 pad over all its contacts.
+     - drc of the sign-off run
+   * - 5
+     - The met1 spacing fault is not caught: drc items of the nine undrawn
+       cells are errors, so signoff cannot count osa_fa_mirror_1's new
+       per-rule items as having passed before.
+     - low
+     - None yet: the planted build does break m1.2, and the fault is caught
+       once every cell is drawn.
+     - ``osa:faults:router_met1_spacing`` in the pending list

@@ -1,0 +1,86 @@
+User guide
+==========
+
+Cell template
+-------------
+
+Every cell is double height, 5.44 um, on the site ``osa_dbl`` (0.46 x 5.44 um,
+``lef/osa_site.lef``). It occupies two abutting sky130_fd_sc_hd rows, the lower
+one unflipped and the upper one flipped, so that VGND runs along the bottom and
+top edges and VPWR along the middle. From the bottom up the bands are NMOS,
+PMOS, the VPWR rail, PMOS and NMOS. The upper half is the mirror image of the
+lower half.
+
+===============================  =============================================
+Item                             Value
+===============================  =============================================
+Rails                            met1, 0.48 um wide; li1 under VGND over the
+                                 whole width, under VPWR only as pads below
+                                 its mcons
+NMOS                             sky130_fd_pr__nfet_01v8_lvt, diffusion from
+                                 0.295 um, at most 0.45 um wide
+PMOS                             sky130_fd_pr__pfet_01v8, diffusion up to
+                                 2.56 um, at most 1.05 um wide
+Gate contacts                    one row a half, licon centred on y = 1.19 um
+                                 (mirrored in the upper half)
+nwell                            one band from y = 1.305 um to 4.135 um, to
+                                 both side edges
+lvtn                             over the NMOS bands, to the top and bottom
+                                 edges, 0.19 um short of the side edges
+Columns                          diffusion on x = 0.23 + 0.46 k (the hd
+                                 tracks), gates on x = 0.46 k
+===============================  =============================================
+
+A gate strip may run from one half to the other through both PMOS bands and
+under the VPWR rail, which is how the majority stage of the mirror adder gets
+two fingers of each device in each half. li1 crosses the VPWR rail only in the
+channels on x = 0.23 + 0.46 k that hold no rail pad, and never in the outermost
+ones, because the VPWR li1 of a kit neighbour runs to the shared edge. The
+cell has no taps; the block places sky130_fd_sc_hd__tapvpwrvgnd_1 in every row.
+
+Stick diagrams
+--------------
+
+A cell is written in ``src/cells/`` as runs of columns. Each run lies in one
+band of one half, starts on an odd slot (slot ``s`` is at x = 0.23 s um) and
+alternates diffusion and gate columns::
+
+    .run(Half::Lower, Band::N, 3, 420, "COUTB B n1 A VGND A n1 B COUTB")
+
+A bracketed diffusion net such as ``(m2)`` is a series node without contacts.
+Gate contacts are placed by half and slot; several neighbouring slots of one
+net make one poly bar. Pins are li1 rectangles through two points of the hd
+track grid. The stick is checked before anything is drawn, and a stick that
+names an unknown net, has a gate with no diffusion beside it, draws an
+nfet_01v8_lvt under 0.42 um or puts two gate contacts of different nets on
+neighbouring slots stops the build with the cell and the column named.
+
+Router
+------
+
+The router works on a grid of 0.23 um across and 0.17 um along the rows. li1
+runs either way; met1 runs mostly along the rows and never over the middle
+rail. A node is closed to a net when the net's wire there would come within
+li.3, m1.2 or ct.2 of another net's shape, so every spacing rule holds by
+construction. The met1 around two access points of each pin is closed to every
+net, so that a block router can always land an L1M1 via on the pin.
+
+Each net grows from its first terminal to the nearest unconnected one by a
+Lee search with a cost for every step and for each mcon. Nets are then ripped
+up and routed again in rounds in which a node that two nets want costs more
+each round, until no two nets collide. A net that still collides after 200
+rounds, or that cannot reach a terminal at all, stops the build with the cell
+and the net named, and nothing is written for that cell. The same source gives
+the same bytes in every view.
+
+Views
+-----
+
+``make cells`` writes ``build/gds/CELL.gds`` (gds21), ``build/mag/CELL.mag``
+and ``build/lef/CELL.lef`` (lef21), with ``build/lef/osa_site.lef``, and prints
+each cell's size, the number of mcons on its COUT net and its build time. The
+GDS is the view that sign-off judges. The .mag file carries the nsdm, psdm,
+lvtn, npc and areaid.standardc shapes as mask hints, and ``make test`` checks
+that the GDS Magic writes from it equals the gds21 view on every layer.
+``make lef`` copies the fresh LEF into ``lef/``, where sign-off holds it equal
+to the next build.
