@@ -84,3 +84,51 @@ lvtn, npc and areaid.standardc shapes as mask hints, and ``make test`` checks
 that the GDS Magic writes from it equals the gds21 view on every layer.
 ``make lef`` copies the fresh LEF into ``lef/``, where sign-off holds it equal
 to the next build.
+
+Cells
+-----
+
+=================  ============================================  ===========
+Cell               Style                                         State
+=================  ============================================  ===========
+osa_fa_mirror_1    mirror adder at K1 = 2, K2 = 3, K3 = 0.5,     drawn
+                   K4 = 1 (28 transistors, 13.34 x 5.44 um)
+osa_fa_tg_1        transmission-gate XOR/XNOR and multiplexer    not drawn
+osa_fa_cpl_1       complementary pass-transistor logic           not drawn
+osa_fa_gdi_1       gate-diffusion input, full-swing forms        not drawn
+osa_fa_tg_2        drive 2 of osa_fa_tg_1                        not drawn
+osa_fa_gdi_2       drive 2 of osa_fa_gdi_1                       not drawn
+osa_mux2_gdi_1     GDI multiplexer                               not drawn
+osa_xor2_gdi_1     GDI XOR                                       not drawn
+osa_xnor2_tg_1     transmission-gate XNOR                        not drawn
+osa_maj3_gdi_1     GDI majority                                  not drawn
+=================  ============================================  ===========
+
+Every cell ends in a restoring inverter or buffer on each output, and no cell
+has a channel path from an input pin to an output pin. A cell that passes an
+input through a channel to its output would look fast in its own Liberty,
+because the characteriser drives that input with an ideal source, while in a
+block the upstream gate must charge the load through the channel. This holds
+for osa_xor2_gdi_1, osa_xnor2_tg_1 and osa_maj3_gdi_1 as much as for the
+adders and the multiplexer.
+
+In osa_fa_mirror_1 the majority stage has two 0.42/1.05 um fingers of every
+device in each half, on gate strips that run through both halves. Its first
+run holds the A-B stacks around the node n1, the second the CIN stacks around
+n2, and the free slot between the runs carries nets from half to half. A has
+its gate contacts in the upper gap, B and CIN in the lower one. The sum stage
+sits in the upper half, with B, A and CIN in series from VGND so that CIN,
+which arrives last in a ripple chain, is nearest the output. The COUT
+inverter has three fingers in the lower half and the S inverter one in the
+upper half.
+
+Benches
+-------
+
+The study benches are not written yet. Each adder in the compare and kit
+benches is to have its three input drivers on its own measured supply, and
+the energy and leakage of the same drivers with no adder on them is to be
+subtracted. Otherwise charge that a style draws through its input pins, such
+as a carry node charged from the CIN driver through a transmission gate, or
+leakage from one driver to another through an off GDI device, would be missed
+for that style and counted for the mirror adder.
