@@ -68,11 +68,20 @@ impl Run {
     }
 }
 
-/// A poly contact in the gap between the bands of one half; several slots
-/// make one poly bar over gates of the same net
+/// Where a poly contact sits in its half: in the gap between the bands, or
+/// in the NMOS band where that band holds no diffusion near it
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Row {
+    Gap,
+    Outer,
+}
+
+/// A poly contact of one half; several slots make one poly bar over gates
+/// of the same net
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Contact {
     pub half: Half,
+    pub row: Row,
     pub slots: Vec<usize>,
     pub net: String,
 }
@@ -156,7 +165,13 @@ impl Stick {
     }
 
     pub fn contact(mut self, half: Half, slots: &[usize], net: &str) -> Stick {
-        self.contacts.push(Contact { half, slots: slots.to_vec(), net: net.to_string() });
+        self.contacts.push(Contact { half, row: Row::Gap, slots: slots.to_vec(), net: net.to_string() });
+        self
+    }
+
+    /// A contact in the NMOS band of a half, where that band is empty
+    pub fn outer_contact(mut self, half: Half, slots: &[usize], net: &str) -> Stick {
+        self.contacts.push(Contact { half, row: Row::Outer, slots: slots.to_vec(), net: net.to_string() });
         self
     }
 
@@ -272,9 +287,20 @@ impl Stick {
                 }
             }
         }
+        for contact in self.contacts.iter().filter(|contact| contact.row == Row::Outer) {
+            for run in self.runs.iter().filter(|run| run.half == contact.half && run.band == Band::N) {
+                let (first, last) = (*contact.slots.first().unwrap(), *contact.slots.last().unwrap());
+                if first <= run.last_slot() + 2 && run.first_slot <= last + 2 {
+                    return self.fail(
+                        format!("{} outer contact at slot {first}", contact.half),
+                        format!("lies within two slots of the NMOS run at slot {}", run.first_slot),
+                    );
+                }
+            }
+        }
         for (first, a) in self.contacts.iter().enumerate() {
             for b in self.contacts.iter().skip(first + 1) {
-                if a.half != b.half {
+                if a.half != b.half || a.row != b.row {
                     continue;
                 }
                 let a_min = *a.slots.first().unwrap() as i64;

@@ -95,6 +95,59 @@ impl Layer {
     }
 }
 
+/// Magic types of the sky130A technology that the .mag view is painted in
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum MagicType {
+    Nwell,
+    Pwell,
+    NmosLvt,
+    Pmos,
+    Ndiff,
+    Pdiff,
+    NdiffContact,
+    PdiffContact,
+    Poly,
+    PolyContact,
+    Locali,
+    Viali,
+    Metal1,
+}
+
+impl MagicType {
+    pub fn name(self) -> &'static str {
+        match self {
+            MagicType::Nwell => "nwell",
+            MagicType::Pwell => "pwell",
+            MagicType::NmosLvt => "nmoslvt",
+            MagicType::Pmos => "pmos",
+            MagicType::Ndiff => "ndiff",
+            MagicType::Pdiff => "pdiff",
+            MagicType::NdiffContact => "ndiffc",
+            MagicType::PdiffContact => "pdiffc",
+            MagicType::Poly => "poly",
+            MagicType::PolyContact => "polycont",
+            MagicType::Locali => "locali",
+            MagicType::Viali => "viali",
+            MagicType::Metal1 => "metal1",
+        }
+    }
+}
+
+impl Layer {
+    /// Implant and marker layers that Magic would grow by itself; the .mag
+    /// view carries them as mask hints under their cifoutput names
+    pub fn mask_hint(self) -> Option<&'static str> {
+        match self {
+            Layer::Lvtn => Some("LVTN"),
+            Layer::Npc => Some("NPC"),
+            Layer::Nsdm => Some("NSDM"),
+            Layer::Psdm => Some("PSDM"),
+            Layer::AreaStdcell => Some("STDCELL"),
+            _ => None,
+        }
+    }
+}
+
 /// The substrate body pin and label of a row cell (pwell has no drawing of its own)
 pub const PWELL_PIN: (i16, i16) = (122, 16);
 pub const PWELL_LABEL: (i16, i16) = (64, 59);
@@ -104,8 +157,8 @@ pub type Nm = i64;
 
 pub const GRID: Nm = 5;
 
-// Rules from the SKY130 periodic rule tables ("SkyWater SKY130 PDK design rules",
-// periphery rules), by rule name
+// Rules from the SkyWater SKY130 PDK documentation, section "Periphery Rules",
+// by rule name
 pub const DIFF_SPACE: Nm = 270; // difftap.3
 pub const NWELL_ENCLOSE_PDIFF: Nm = 180; // difftap.8
 pub const NDIFF_TO_NWELL: Nm = 340; // difftap.9
@@ -123,6 +176,7 @@ pub const POLY_ENCLOSE_LICON: Nm = 50; // licon.8
 pub const POLY_ENCLOSE_LICON_END: Nm = 80; // licon.8a
 pub const LICON_TO_GATE: Nm = 55; // licon.11
 pub const POLY_LICON_TO_DIFF: Nm = 190; // licon.14
+pub const POLY_LICON_TO_PDIFF: Nm = 235; // licon.9 with psd.5a
 pub const NPC_ENCLOSE_LICON: Nm = 100; // licon.15
 pub const NPC_TO_GATE: Nm = 90; // npc.4 (npc to gate, here held to all diffusion)
 pub const LI_WIDTH: Nm = 170; // li.1

@@ -45,14 +45,15 @@ pub fn stick() -> Stick {
     .contact(Half::Lower, &[26], "CIN");
 
     // Sum stage (upper half): B, A, CIN in series from VGND, then COUTB over
-    // CIN || A || B; its strips reach the lower gap through the empty lower half
+    // CIN || A || B. Its strips reach the empty lower half, where B and CIN
+    // take the lower gap and COUTB a contact in the empty NMOS band
     let stick = stick
         .run(Half::Upper, Band::N, 31, N_FINGER, "VGND B (m2) A (m3) CIN SB COUTB m1 CIN VGND A m1 B VGND")
         .run(Half::Upper, Band::P, 31, P_FINGER, "VPWR B (q2) A (q3) CIN SB COUTB q1 CIN VPWR A q1 B VPWR")
         .contact(Half::Lower, &[32], "B")
         .contact(Half::Upper, &[34], "A")
         .contact(Half::Lower, &[36], "CIN")
-        .contact(Half::Upper, &[38], "COUTB")
+        .outer_contact(Half::Lower, &[38], "COUTB")
         .contact(Half::Lower, &[40], "CIN")
         .contact(Half::Upper, &[42], "A")
         .contact(Half::Lower, &[44], "B");
@@ -65,9 +66,9 @@ pub fn stick() -> Stick {
         .run(Half::Upper, Band::N, 53, N_FINGER, "VGND SB S")
         .run(Half::Upper, Band::P, 53, P_FINGER, "VPWR SB S")
         .contact(Half::Upper, &[54], "SB")
-        .pin("A", (33, 510), (35, 510))
-        .pin("B", (37, 510), (39, 510))
-        .pin("CIN", (41, 510), (43, 510))
+        .pin("A", (33, 1530), (33, 1870))
+        .pin("B", (37, 1530), (37, 1870))
+        .pin("CIN", (41, 1530), (41, 1870))
         .pin("COUT", (49, 3230), (49, 3570))
-        .pin("S", (47, 3230), (47, 3570))
+        .pin("S", (47, 3570), (47, 3910))
 }

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::geom::{Rect, Shape};
 use crate::layout::template::*;
-use crate::stick::{Band, Half, Stick, StickError, GROUND, POWER};
+use crate::stick::{Band, Half, Row, Stick, StickError, GROUND, POWER};
 use crate::tech::*;
 
 /// Fixed geometry of a cell before routing, with the li1 terminals of each net
@@ -52,6 +52,14 @@ fn licon_rows(band: Band, width: Nm) -> Vec<Nm> {
         y += LICON + LICON_SPACE;
     }
     rows
+}
+
+/// Centre of a contact row, lower-half coordinates
+fn contact_y(row: Row) -> Nm {
+    match row {
+        Row::Gap => GATE_CONTACT_Y,
+        Row::Outer => OUTER_CONTACT_Y,
+    }
 }
 
 /// Poly item at one gate slot: a gate in a band, or a contact in a gap
@@ -142,7 +150,8 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
     let pad_half_h = LICON / 2 + POLY_ENCLOSE_LICON_END;
     let pad_half_w = LICON / 2 + POLY_ENCLOSE_LICON;
     for (number, contact) in stick.contacts.iter().enumerate() {
-        let (y0, y1) = half_y(contact.half, GATE_CONTACT_Y - pad_half_h, GATE_CONTACT_Y + pad_half_h);
+        let centre = contact_y(contact.row);
+        let (y0, y1) = half_y(contact.half, centre - pad_half_h, centre + pad_half_h);
         for slot in &contact.slots {
             items.entry(*slot).or_default().push(PolyItem {
                 y0,
@@ -226,8 +235,8 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
     let mut groups: BTreeMap<usize, (String, Vec<Rect>)> = BTreeMap::new();
     for (number, contact) in stick.contacts.iter().enumerate() {
         let y = match contact.half {
-            Half::Lower => GATE_CONTACT_Y,
-            Half::Upper => mirror(GATE_CONTACT_Y),
+            Half::Lower => contact_y(contact.row),
+            Half::Upper => mirror(contact_y(contact.row)),
         };
         for slot in &contact.slots {
             let cut = Rect::centred(slot_x(*slot), y, LICON, LICON);
@@ -247,10 +256,31 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
     for (_, (net, rects)) in groups {
         drawn.terminals.entry(net).or_default().push(rects);
     }
+    // npc: one band along a gap that has contacts, and one piece over each
+    // cluster of outer contacts, which never reaches an NMOS run
+    let reach = LICON / 2 + NPC_ENCLOSE_LICON;
     for half in [Half::Lower, Half::Upper] {
-        if stick.contacts.iter().any(|contact| contact.half == half) {
-            let (y0, y1) = half_y(half, GATE_CONTACT_Y - LICON / 2 - NPC_ENCLOSE_LICON, GATE_CONTACT_Y + LICON / 2 + NPC_ENCLOSE_LICON);
+        if stick.contacts.iter().any(|contact| contact.half == half && contact.row == Row::Gap) {
+            let (y0, y1) = half_y(half, GATE_CONTACT_Y - reach, GATE_CONTACT_Y + reach);
             shapes.push(Shape::new(Layer::Npc, Rect::new(0, y0, width, y1), None));
+        }
+        let mut outer: Vec<(usize, usize)> = stick
+            .contacts
+            .iter()
+            .filter(|contact| contact.half == half && contact.row == Row::Outer)
+            .map(|contact| (contact.slots[0], *contact.slots.last().unwrap()))
+            .collect();
+        outer.sort();
+        let mut clusters: Vec<(usize, usize)> = Vec::new();
+        for (first, last) in outer {
+            match clusters.last_mut() {
+                Some(cluster) if first <= cluster.1 + 4 => cluster.1 = cluster.1.max(last),
+                _ => clusters.push((first, last)),
+            }
+        }
+        let (y0, y1) = half_y(half, OUTER_CONTACT_Y - reach, OUTER_CONTACT_Y + reach);
+        for (first, last) in clusters {
+            shapes.push(Shape::new(Layer::Npc, Rect::new(slot_x(first) - reach, y0, slot_x(last) + reach, y1), None));
         }
     }
 
@@ -274,7 +304,7 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
         shapes.push(Shape::new(Layer::Nsdm, Rect::new(0, y0, width, y1), None));
         if stick.runs.iter().any(|run| run.half == half && run.band == Band::N) {
             let (y0, y1) = half_y(half, LVTN_BOTTOM, LVTN_TOP);
-            shapes.push(Shape::new(Layer::Lvtn, Rect::new(LVTN_INSET, y0, width - LVTN_INSET, y1), None));
+            shapes.push(Shape::new(Layer::Lvtn, Rect::new(0, y0, width, y1), None));
         }
     }
     shapes.push(Shape::new(Layer::AreaStdcell, Rect::new(0, 0, width, HEIGHT), None));

@@ -18,9 +18,11 @@ pub const RAIL_HALF: Nm = 240;
 pub const RAIL_LI_HALF: Nm = 85;
 
 // Lower half, from the VGND rail up; the upper half is its mirror about MIDDLE
-pub const NDIFF_BOTTOM: Nm = 295;
+pub const NDIFF_BOTTOM: Nm = 370;
 pub const NDIFF_MAX_W: Nm = 450;
 pub const GATE_CONTACT_Y: Nm = 1190;
+/// Contacts in an empty NMOS band, for strips that pass through it
+pub const OUTER_CONTACT_Y: Nm = 510;
 pub const PDIFF_TOP: Nm = 2560;
 pub const PDIFF_MAX_W: Nm = 1050;
 /// Highest licon top in the PMOS band, so that li1 keeps li.3 from a rail pad
@@ -29,12 +31,11 @@ pub const NWELL_BOTTOM: Nm = 1305;
 pub const NSDM_BOTTOM: Nm = -190;
 pub const NSDM_TOP: Nm = 1015;
 pub const PSDM_BOTTOM: Nm = 1355;
-/// lvtn reaches the cell's top and bottom edges, so that cells stacked on a
-/// shared VGND rail merge their bands, and stops half of lvtn.2 short of the
-/// side edges, so that diagonal neighbours never meet at a corner
-pub const LVTN_BOTTOM: Nm = 0;
-pub const LVTN_INSET: Nm = 190;
-pub const LVTN_TOP: Nm = 925;
+/// lvtn stays half of lvtn.2 inside the top and bottom edges, so that osa
+/// cells stacked on a shared VGND rail, at any offset, keep 0.38 um between
+/// their bands; this is what sets NDIFF_BOTTOM
+pub const LVTN_BOTTOM: Nm = 190;
+pub const LVTN_TOP: Nm = 1000;
 
 /// First and last diffusion slots leave the cell edge 0.135 um of clear
 /// diffusion spacing, half of difftap.3, against any neighbour
@@ -53,4 +54,41 @@ pub fn slot_x(slot: usize) -> Nm {
 pub fn width_for(last_diff_slot: usize) -> Nm {
     let right = slot_x(last_diff_slot) + slot_x(FIRST_DIFF_SLOT);
     (right + SITE_WIDTH - 1) / SITE_WIDTH * SITE_WIDTH
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::*;
+
+    #[test]
+    fn bands_keep_the_rules_at_their_widest() {
+        let ndiff_top = NDIFF_BOTTOM + NDIFF_MAX_W;
+        let pdiff_bottom = PDIFF_TOP - PDIFF_MAX_W;
+        let contact_bottom = GATE_CONTACT_Y - LICON / 2;
+        let contact_top = GATE_CONTACT_Y + LICON / 2;
+        let checks = [
+            ("licon.14", contact_bottom - ndiff_top, POLY_LICON_TO_DIFF),
+            ("licon.9 with psd.5a", pdiff_bottom - contact_top, POLY_LICON_TO_PDIFF),
+            ("difftap.8", pdiff_bottom - NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF),
+            ("difftap.9", NWELL_BOTTOM - ndiff_top, NDIFF_TO_NWELL),
+            ("lvtn.4b", LVTN_TOP - ndiff_top, LVTN_ENCLOSE_GATE),
+            ("lvtn.4b below", NDIFF_BOTTOM - LVTN_BOTTOM, LVTN_ENCLOSE_GATE),
+            ("lvtn.2 across the edge", 2 * LVTN_BOTTOM, 380),
+            ("nsd.5a", NSDM_TOP - ndiff_top, IMPLANT_ENCLOSE_DIFF),
+            ("psd.5a", pdiff_bottom - PSDM_BOTTOM, IMPLANT_ENCLOSE_DIFF),
+            ("difftap.3 across the rail", 2 * (MIDDLE - PDIFF_TOP), DIFF_SPACE),
+        ];
+        for (rule, room, needed) in checks {
+            eprintln!("template: {rule}: {room} nm, {needed} nm needed");
+            assert!(room >= needed, "{rule}: {room} nm < {needed} nm");
+        }
+    }
+
+    #[test]
+    fn width_rounds_up_to_whole_sites() {
+        assert_eq!(width_for(3), 1380);
+        assert_eq!(width_for(55), 13340);
+        assert_eq!(width_for(56) % SITE_WIDTH, 0);
+    }
 }

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use crate::geom::{Label, Rect};
 use crate::layout::{CellLayout, Direction, PinUse};
-use crate::tech::{Layer, Nm, PWELL_LABEL, PWELL_PIN, Purpose};
+use crate::tech::{Layer, MagicType as Tile, Nm, PWELL_LABEL, PWELL_PIN, Purpose};
 
 /// Nanometres per Magic internal unit under "magscale 1 2"
 const UNIT: Nm = 5;
@@ -16,42 +16,7 @@ const UNIT: Nm = 5;
 const TIMESTAMP: u64 = 946_684_800;
 
 /// Magic tile types that the writer paints, in the order of the sections in the file
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-enum Tile {
-    Nwell,
-    Pwell,
-    NmosLvt,
-    Pmos,
-    Ndiff,
-    Pdiff,
-    NdiffContact,
-    PdiffContact,
-    Poly,
-    PolyContact,
-    Locali,
-    Viali,
-    Metal1,
-}
-
 impl Tile {
-    fn name(self) -> &'static str {
-        match self {
-            Tile::Nwell => "nwell",
-            Tile::Pwell => "pwell",
-            Tile::NmosLvt => "nmoslvt",
-            Tile::Pmos => "pmos",
-            Tile::Ndiff => "ndiff",
-            Tile::Pdiff => "pdiff",
-            Tile::NdiffContact => "ndiffc",
-            Tile::PdiffContact => "pdiffc",
-            Tile::Poly => "poly",
-            Tile::PolyContact => "polycont",
-            Tile::Locali => "locali",
-            Tile::Viali => "viali",
-            Tile::Metal1 => "metal1",
-        }
-    }
-
     /// The tile type that carries a pin or a text on the given GDS layer pair
     fn of_gds(gds: (i16, i16)) -> Option<Tile> {
         match gds {
@@ -61,18 +26,6 @@ impl Tile {
             _ if gds == PWELL_PIN || gds == PWELL_LABEL => Some(Tile::Pwell),
             _ => None,
         }
-    }
-}
-
-/// Generated implant and marker layers, written as mask hints under their cifoutput names
-fn hint_name(layer: Layer) -> Option<&'static str> {
-    match layer {
-        Layer::Lvtn => Some("LVTN"),
-        Layer::Npc => Some("NPC"),
-        Layer::Nsdm => Some("NSDM"),
-        Layer::Psdm => Some("PSDM"),
-        Layer::AreaStdcell => Some("STDCELL"),
-        _ => None,
     }
 }
 
@@ -120,7 +73,7 @@ fn render(cell: &CellLayout) -> Result<String, String> {
             bounded = true;
             continue;
         }
-        match hint_name(shape.layer) {
+        match Layer::mask_hint(shape.layer) {
             Some(name) => hints.entry(name).or_default().push(shape.rect),
             None => drawn.entry(shape.layer).or_default().push(shape.rect),
         }
