@@ -142,12 +142,15 @@ Found while building
        1.19 um keeps 0.235 um.
      - drc of the sign-off run
    * - 2
-     - lvtn that ends at a side edge meets a diagonal neighbour's lvtn at a
-       corner (lvtn.1a and lvtn.2 in abutment).
-     - medium
-     - lvtn stops 0.19 um short of the side edges and reaches the top and
-       bottom edges.
-     - abutment of the sign-off run
+     - lvtn drawn to the top and bottom edges meets the band of an osa cell
+       stacked on the same VGND rail. At some site offsets the two touch only
+       at a corner or over 0.08 um (lvtn.1a and lvtn.2 in abutment).
+     - high
+     - lvtn stays 0.19 um inside the top and bottom edges, which moves the
+       NMOS diffusion to 0.37 um. That closed the li1 row in the gap, and the
+       mirror adder routed again once its sum stage took its COUTB contact
+       in the empty lower NMOS band.
+     - abutment of the sign-off run; ``template::tests``
    * - 3
      - Two mcons of one net, on different paths of its tree, came within
        0.19 um (ct.2), which the router's own check refused.

@@ -18,15 +18,17 @@ Rails                            met1, 0.48 um wide; li1 under VGND over the
                                  whole width, under VPWR only as pads below
                                  its mcons
 NMOS                             sky130_fd_pr__nfet_01v8_lvt, diffusion from
-                                 0.295 um, at most 0.45 um wide
+                                 0.37 um, at most 0.45 um wide
 PMOS                             sky130_fd_pr__pfet_01v8, diffusion up to
                                  2.56 um, at most 1.05 um wide
-Gate contacts                    one row a half, licon centred on y = 1.19 um
-                                 (mirrored in the upper half)
+Gate contacts                    in the gap, licon centred on y = 1.19 um;
+                                 in an empty NMOS band, on y = 0.51 um
+                                 (both mirrored in the upper half)
 nwell                            one band from y = 1.305 um to 4.135 um, to
                                  both side edges
-lvtn                             over the NMOS bands, to the top and bottom
-                                 edges, 0.19 um short of the side edges
+lvtn                             over the NMOS bands, from 0.19 um inside
+                                 the top and bottom edges, over the whole
+                                 width
 Columns                          diffusion on x = 0.23 + 0.46 k (the hd
                                  tracks), gates on x = 0.46 k
 ===============================  =============================================
@@ -38,6 +40,13 @@ channels on x = 0.23 + 0.46 k that hold no rail pad, and never in the outermost
 ones, because the VPWR li1 of a kit neighbour runs to the shared edge. The
 cell has no taps; the block places sky130_fd_sc_hd__tapvpwrvgnd_1 in every row.
 
+lvtn stays 0.19 um inside the top and bottom edges, so that two osa cells
+stacked on a shared VGND rail keep lvtn.2 between their bands at any offset.
+A band that reached the edge would meet the band of a cell above it, and at
+some offsets the two would touch over less than the 0.38 um of lvtn.1a or
+only at a corner. This is what places the NMOS diffusion 0.37 um from the
+edge.
+
 Stick diagrams
 --------------
 
@@ -48,7 +57,9 @@ alternates diffusion and gate columns::
     .run(Half::Lower, Band::N, 3, 420, "COUTB B n1 A VGND A n1 B COUTB")
 
 A bracketed diffusion net such as ``(m2)`` is a series node without contacts.
-Gate contacts are placed by half and slot; several neighbouring slots of one
+Gate contacts are placed by half and slot, in the gap between the bands with
+``contact`` or, where the NMOS band of that half is empty for two slots each
+way, in that band with ``outer_contact``. Several neighbouring slots of one
 net make one poly bar. Pins are li1 rectangles through two points of the hd
 track grid. The stick is checked before anything is drawn, and a stick that
 names an unknown net, has a gate with no diffusion beside it, draws an
@@ -118,7 +129,10 @@ run holds the A-B stacks around the node n1, the second the CIN stacks around
 n2, and the free slot between the runs carries nets from half to half. A has
 its gate contacts in the upper gap, B and CIN in the lower one. The sum stage
 sits in the upper half, with B, A and CIN in series from VGND so that CIN,
-which arrives last in a ripple chain, is nearest the output. The COUT
+which arrives last in a ripple chain, is nearest the output. Its strips reach
+down into the empty lower half, where B and CIN have their contacts in the
+lower gap and COUTB in the empty NMOS band, out of the way of the A wiring
+in the upper half. The COUT
 inverter has three fingers in the lower half and the S inverter one in the
 upper half.
 

@@ -380,6 +380,26 @@ mod tests {
     }
 
     #[test]
+    fn too_wide_a_device_is_refused() {
+        refused(inverter(455, "VGND A Y"), &["osa_test_1", "slot 3", "does not fit the band"]);
+        inverter(450, "VGND A Y").check().unwrap();
+    }
+
+    #[test]
+    fn outer_contacts_keep_clear_of_nmos() {
+        let base = || {
+            Stick::new("osa_test_3", "A VGND VNB VPB VPWR Y", "Y")
+                .run(Half::Upper, Band::N, 3, 420, "VGND A Y")
+                .run(Half::Upper, Band::P, 3, 1000, "VPWR A Y")
+                .contact(Half::Upper, &[4], "A")
+                .pin("A", (9, 850), (9, 1190))
+                .pin("Y", (11, 850), (11, 1190))
+        };
+        refused(base().outer_contact(Half::Upper, &[6], "A"), &["osa_test_3", "outer contact at slot 6", "NMOS run at slot 3"]);
+        base().outer_contact(Half::Upper, &[8], "A").check().unwrap();
+    }
+
+    #[test]
     fn neighbouring_contacts_are_refused() {
         let stick = Stick::new("osa_test_2", "A B VGND VNB VPB VPWR Y", "Y")
             .run(Half::Lower, Band::N, 3, 420, "VGND A n B Y")
