@@ -2,7 +2,7 @@ Sign-off run times
 ==================
 
 These are whole runs of ``signoff run signoff/osa.toml`` (signoff 1.6c) on
-the 8-core development machine, 19 December 2026, at commit 5b61e1e with the
+the 8-core development machine, 19 December 2026, at commit 3b61b15 with the
 views from ``make cells``. The two-core run was limited with
 ``taskset -c 0,1``. An ngspice session is counted as a tool command under
 ``build/signoff/osa`` that runs ngspice
@@ -12,12 +12,12 @@ views from ``make cells``. The two-core run was limited with
 Check                  8 cores     2 cores
 =====================  ==========  =========
 original, pex, lvs     2 s each    2 s each
-lef                    3 s         3 s
-logic                  8 s         14 s
-drc                    10 s        10 s
-abutment               16 s        25 s
-faults (two builds)    24 s        34 s
-Whole run (wall)       41.8 s      60.9 s
+lef                    2 s         3 s
+logic                  7 s         22 s
+drc                    8 s         9 s
+abutment               15 s        21 s
+faults (two builds)    22 s        37 s
+Whole run (wall)       38.0 s      60.0 s
 ngspice sessions       2           2
 =====================  ==========  =========
 
@@ -26,6 +26,5 @@ ngspice sessions are the logic check of osa_fa_mirror_1 at tt_025C_0v50 and
 ss_n40C_0v50. The plan's estimate of at least 44 sessions holds once the
 benches and the other nine cells exist; it will be measured again then.
 
-In the same run, ``make cells`` built osa_fa_mirror_1 in 252 ms (release
-build). The clean-clone run of ``.ci/run`` with an empty HOME took 76 s in
-all: 25 s to build the crate, 9 s of tests and 40 s of sign-off.
+In the same state, ``make cells`` built osa_fa_mirror_1 in 114 ms (release
+build), as ``osa cells`` prints it.
