@@ -14,12 +14,9 @@ pub fn access_keepout(x: Nm, y: Nm) -> Rect {
     Rect::centred(x, y, MCON + 2 * MET1_ENCLOSE_MCON_END, MCON + 2 * MET1_ENCLOSE_MCON).grow(MET1_SPACE)
 }
 
+/// Draw, route and gather the views' shapes; a cell that cannot be routed
+/// gives an error and no layout
 pub fn build(stick: &Stick) -> Result<CellLayout, String> {
-    build_with(stick, |_| {})
-}
-
-/// Build with a hook that may change the router's settings before it runs
-pub fn build_with(stick: &Stick, setup: impl Fn(&mut Router)) -> Result<CellLayout, String> {
     let drawn = draw(stick).map_err(|error| error.to_string())?;
     let width = drawn.width;
 
@@ -40,7 +37,6 @@ pub fn build_with(stick: &Stick, setup: impl Fn(&mut Router)) -> Result<CellLayo
         .flat_map(|(_, _, points)| points.iter().map(|(x, y)| access_keepout(*x, *y)))
         .collect();
     let mut router = Router::new(Grid::new(width), fixed, keepouts);
-    setup(&mut router);
     router.route_all(&stick.name, &drawn.terminals)?;
 
     let mut shapes = drawn.shapes.clone();
