@@ -178,21 +178,3 @@ pub fn scratch_dir(tag: &str) -> PathBuf {
     std::fs::create_dir_all(&dir).expect("create scratch folder");
     dir
 }
-
-/// Emit the three views of the fixture for tests/mag_xor.sh
-#[test]
-#[ignore]
-fn emit_fixture_views() {
-    let dir = match std::env::var_os("OSA_FIXTURE_DIR") {
-        Some(dir) => PathBuf::from(dir),
-        None => PathBuf::from("/tmp/osa_fixture"),
-    };
-    std::fs::create_dir_all(&dir).expect("create fixture folder");
-    let cell = inverter();
-    let base = dir.join(&cell.name);
-    super::gds::write_gds(&cell, &base.with_extension("gds")).unwrap();
-    super::mag::write_mag(&cell, &base.with_extension("mag")).unwrap();
-    super::lef::write_lef(&cell, &base.with_extension("lef")).unwrap();
-    super::lef::write_site_lef(&dir.join("osa_dbl.lef")).unwrap();
-    println!("fixture views written to {}", dir.display());
-}
