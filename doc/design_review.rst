@@ -171,3 +171,66 @@ Found while building
      - None yet: the planted build does break m1.2, and the fault is caught
        once every cell is drawn.
      - ``osa:faults:router_met1_spacing`` in the pending list
+
+Review of the amendments
+------------------------
+
+The routing grid of 0.23 by 0.17 um, the negotiated rounds, the lvtn inset,
+the closed outermost channels and the outer contact row were given to a fresh
+reviewer with the requirements and the plan, and without the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A met1 stretch that goes two columns out, one row up and back has
+       made enough steps for a via down, which then lands 0.17 um from its
+       own via up (ct.2 needs 0.19).
+     - high
+     - A via down is also measured against the via up of its own stretch,
+       found by walking the path back. Before this the router's final check
+       would have stopped the build.
+     - ``a_path_that_turns_back_keeps_ct2_from_its_via_up``
+   * - 2
+     - Gate contacts on neighbouring strips in one row break poly.2, li.3
+       and, in the outer row, npc spacing.
+     - high
+     - Already refused by the stick check unless both are one net in one
+       poly bar; outer contacts within four slots share one npc piece. No
+       drawn cell has neighbouring outer contacts yet.
+     - ``neighbouring_contacts_are_refused``
+   * - 3
+     - A VPWR pad under the rail sits next to a PMOS licon of another net in
+       the same column of the other half.
+     - medium
+     - Already held: PMOS licons stop at 2.385 um, so their li1 ends 0.17 um
+       below the pad (and above it in the upper half).
+     - drc of the sign-off run
+   * - 4
+     - The met1 spacing fault might change no shape, and a negative distance
+       might accept overlaps.
+     - medium
+     - Overlap and abutment are refused whatever the distance. In the
+       sign-off run of commit 3b61b15 the planted build broke m1.2 in 24
+       places (KLayout) and 151 (Magic); a fault that changed nothing would
+       show as not caught.
+     - ``router_met1_spacing`` fault
+   * - 5
+     - li1 on a grid column at the cell edge would reach outside the cell.
+     - low
+     - Already held: the outermost columns are never routing nodes.
+     - ``router`` tests; drc and abutment of the sign-off run
+   * - 6
+     - A clash left after the last round, and ties between equally near
+       groups, need a defined outcome.
+     - low
+     - Already held: the build stops naming the cell and the colliding nets,
+       and ties are broken by group and insertion order.
+     - ``walled_in_net_fails_by_name``,
+       ``equal_costs_route_the_same_way_every_time``

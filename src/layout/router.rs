@@ -469,7 +469,7 @@ impl Router {
                 match state.level {
                     Level::Li1 => moves.push((State { level: Level::Met1, run_x: 0, run_y: 0, ..state }, via_cost + penalty[1][here])),
                     Level::Met1 => {
-                        if state.run_x >= 2 || state.run_y >= 3 {
+                        if (state.run_x >= 2 || state.run_y >= 3) && self.clear_of_via_up(&state, &before) {
                             moves.push((State { level: Level::Li1, run_x: 0, run_y: 0, ..state }, via_cost + penalty[0][here]));
                         }
                     }
@@ -481,6 +481,23 @@ impl Router {
             }
         }
         None
+    }
+
+    /// The step counts of a state are a lower bound on how far it lies from
+    /// its via up, but a path that turns back can come near it again, so
+    /// walk back to that via and measure
+    fn clear_of_via_up(&self, state: &State, before: &[Option<State>]) -> bool {
+        let (x, y) = self.grid.point(state.column, state.row);
+        let here = mcon_box(x, y);
+        let mut at = *state;
+        while let Some(previous) = before[self.state_index(&at)] {
+            if previous.level == Level::Li1 {
+                let (ux, uy) = self.grid.point(previous.column, previous.row);
+                return !conflicts(&here, &mcon_box(ux, uy), self.spacing.mcon);
+            }
+            at = previous;
+        }
+        true
     }
 
     /// Wires, pads and cuts of a path; straight stretches become one rectangle
@@ -764,6 +781,24 @@ mod tests {
         let mut router = Router::new(grid, fixed, Vec::new());
         let error = router.route_all("boxed", &nets(&[("TRAPPED", vec![vec![inside], vec![outside]])])).unwrap_err();
         assert!(error.contains("boxed") && error.contains("TRAPPED"), "{error}");
+    }
+
+    #[test]
+    fn a_path_that_turns_back_keeps_ct2_from_its_via_up() {
+        eprintln!("router: met1 out two columns, up a row and back; the cut below must be refused");
+        let router = Router::new(small(), Wiring::default(), Vec::new());
+        let steps = [(5, 4, Level::Li1, 0, 0), (5, 4, Level::Met1, 0, 0), (6, 4, Level::Met1, 1, 0), (7, 4, Level::Met1, 2, 0),
+            (7, 5, Level::Met1, 2, 1), (6, 5, Level::Met1, 2, 1), (5, 5, Level::Met1, 2, 1)];
+        let states: Vec<State> = steps
+            .iter()
+            .map(|&(column, row, level, run_x, run_y)| State { level, column, row, run_x, run_y })
+            .collect();
+        let mut before = vec![None; router.grid.size() * 12];
+        for pair in states.windows(2) {
+            before[router.state_index(&pair[1])] = Some(pair[0]);
+        }
+        assert!(!router.clear_of_via_up(&states[6], &before), "0.17 um from the via up");
+        assert!(router.clear_of_via_up(&states[3], &before), "0.46 um from the via up");
     }
 
     #[test]
