@@ -29,6 +29,7 @@ signoff: cells
 test: $(OSA)
 	$(CARGO) test --release --locked
 	tests/views.sh
+	tests/faults/met1_spacing.sh
 
 clean:
 	rm -rf build

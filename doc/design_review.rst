@@ -168,9 +168,12 @@ Found while building
        cells are errors, so signoff cannot count osa_fa_mirror_1's new
        per-rule items as having passed before.
      - low
-     - None yet: the planted build does break m1.2, and the fault is caught
-       once every cell is drawn.
-     - ``osa:faults:router_met1_spacing`` in the pending list
+     - Open, with a stand-in: the planted build does break m1.2, and
+       ``tests/faults/met1_spacing.sh`` plants the patch in a copy and finds
+       24 met1 pairs under 0.14 um, against none in the clean build.
+       signoff should catch it once every cell is drawn.
+     - ``tests/faults/met1_spacing.sh`` in ``make test``;
+       ``osa:faults:router_met1_spacing`` in the pending list
 
 Review of the amendments
 ------------------------
