@@ -76,6 +76,19 @@ impl Layer {
         }
     }
 
+    /// Implant and marker layers that Magic would grow by itself; the .mag
+    /// view carries them as mask hints under their cifoutput names
+    pub fn mask_hint(self) -> Option<&'static str> {
+        match self {
+            Layer::Lvtn => Some("LVTN"),
+            Layer::Npc => Some("NPC"),
+            Layer::Nsdm => Some("NSDM"),
+            Layer::Psdm => Some("PSDM"),
+            Layer::AreaStdcell => Some("STDCELL"),
+            _ => None,
+        }
+    }
+
     pub fn name(self) -> &'static str {
         match self {
             Layer::Nwell => "nwell",
@@ -129,21 +142,6 @@ impl MagicType {
             MagicType::Locali => "locali",
             MagicType::Viali => "viali",
             MagicType::Metal1 => "metal1",
-        }
-    }
-}
-
-impl Layer {
-    /// Implant and marker layers that Magic would grow by itself; the .mag
-    /// view carries them as mask hints under their cifoutput names
-    pub fn mask_hint(self) -> Option<&'static str> {
-        match self {
-            Layer::Lvtn => Some("LVTN"),
-            Layer::Npc => Some("NPC"),
-            Layer::Nsdm => Some("NSDM"),
-            Layer::Psdm => Some("PSDM"),
-            Layer::AreaStdcell => Some("STDCELL"),
-            _ => None,
         }
     }
 }

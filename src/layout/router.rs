@@ -728,32 +728,44 @@ mod tests {
         assert!(router.routed.met1.iter().all(|(rect, _)| !rect.overlaps(&rail)));
     }
 
+    /// A node beside another net's shape at exactly the rule is open, and
+    /// closed once the shape comes one 5 nm step closer
+    fn keeps_exactly(level: Level, shape_at_rule: impl Fn(Nm, Nm) -> Rect, closer: impl Fn(Rect) -> Rect) {
+        let grid = small();
+        let (x, y) = grid.point(5, 4);
+        let at_rule = shape_at_rule(x, y);
+        let fixed = |rect: Rect| match level {
+            Level::Li1 => Wiring { li1: vec![owned(rect, "Y")], ..Default::default() },
+            Level::Met1 => Wiring { met1: vec![owned(rect, "Y")], ..Default::default() },
+        };
+        assert!(Router::new(grid.clone(), fixed(at_rule), Vec::new()).node_allowed("X", level, 5, 4));
+        assert!(!Router::new(grid, fixed(closer(at_rule)), Vec::new()).node_allowed("X", level, 5, 4));
+    }
+
     #[test]
     fn met1_keeps_exactly_the_rule() {
         eprintln!("router: met1 of another net at 0.14 um is accepted, 5 nm closer is refused");
-        let grid = small();
-        let (x, y) = grid.point(5, 4);
-        let node = met1_box(x, y);
-        let at_rule = Rect::new(node.x1 + MET1_SPACE, y - 70, node.x1 + MET1_SPACE + 300, y + 70);
-        let router = Router::new(grid.clone(), Wiring { met1: vec![owned(at_rule, "Y")], ..Default::default() }, Vec::new());
-        assert!(router.node_allowed("X", Level::Met1, 5, 4));
-        let closer = Rect::new(at_rule.x0 - GRID, at_rule.y0, at_rule.x1, at_rule.y1);
-        let router = Router::new(grid, Wiring { met1: vec![owned(closer, "Y")], ..Default::default() }, Vec::new());
-        assert!(!router.node_allowed("X", Level::Met1, 5, 4));
+        keeps_exactly(
+            Level::Met1,
+            |x, y| {
+                let node = met1_box(x, y);
+                Rect::new(node.x1 + MET1_SPACE, y - 70, node.x1 + MET1_SPACE + 300, y + 70)
+            },
+            |rect| Rect::new(rect.x0 - GRID, rect.y0, rect.x1, rect.y1),
+        );
     }
 
     #[test]
     fn li1_keeps_exactly_the_rule() {
         eprintln!("router: li1 of another net at 0.17 um is accepted, 5 nm closer is refused");
-        let grid = small();
-        let (x, y) = grid.point(5, 4);
-        let node = li1_box(x, y);
-        let at_rule = Rect::new(x - 85, node.y1 + LI_SPACE, x + 85, node.y1 + LI_SPACE + 170);
-        let router = Router::new(grid.clone(), Wiring { li1: vec![owned(at_rule, "Y")], ..Default::default() }, Vec::new());
-        assert!(router.node_allowed("X", Level::Li1, 5, 4));
-        let closer = Rect::new(at_rule.x0, at_rule.y0 - GRID, at_rule.x1, at_rule.y1);
-        let router = Router::new(grid, Wiring { li1: vec![owned(closer, "Y")], ..Default::default() }, Vec::new());
-        assert!(!router.node_allowed("X", Level::Li1, 5, 4));
+        keeps_exactly(
+            Level::Li1,
+            |x, y| {
+                let node = li1_box(x, y);
+                Rect::new(x - 85, node.y1 + LI_SPACE, x + 85, node.y1 + LI_SPACE + 170)
+            },
+            |rect| Rect::new(rect.x0, rect.y0 - GRID, rect.x1, rect.y1),
+        );
     }
 
     #[test]

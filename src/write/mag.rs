@@ -15,7 +15,8 @@ const UNIT: Nm = 5;
 /// Fixed "timestamp" line value (2000-01-01 00:00:00 UTC), so the bytes repeat
 const TIMESTAMP: u64 = 946_684_800;
 
-/// Magic tile types that the writer paints, in the order of the sections in the file
+// Tiles are painted in the order of MagicType, which is the order of the
+// sections in the file
 impl Tile {
     /// The tile type that carries a pin or a text on the given GDS layer pair
     fn of_gds(gds: (i16, i16)) -> Option<Tile> {
