@@ -192,6 +192,8 @@ pub const IMPLANT_ENCLOSE_DIFF: Nm = 125; // nsd.5a, psd.5a
 pub const IMPLANT_WIDTH: Nm = 380; // nsd.1, psd.1
 pub const LVTN_ENCLOSE_GATE: Nm = 180; // lvtn.4b
 pub const LVTN_WIDTH: Nm = 380; // lvtn.1a
+pub const LVTN_SPACE: Nm = 380; // lvtn.2
+pub const LVTN_HVTP_SPACE: Nm = 380; // lvtn.9
 
 // Device limits of the library
 pub const NFET_LVT_MIN_W: Nm = 420;

@@ -304,7 +304,7 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
         shapes.push(Shape::new(Layer::Nsdm, Rect::new(0, y0, width, y1), None));
         if stick.runs.iter().any(|run| run.half == half && run.band == Band::N) {
             let (y0, y1) = half_y(half, LVTN_BOTTOM, LVTN_TOP);
-            shapes.push(Shape::new(Layer::Lvtn, Rect::new(0, y0, width, y1), None));
+            shapes.push(Shape::new(Layer::Lvtn, Rect::new(LVTN_SIDE, y0, width - LVTN_SIDE, y1), None));
         }
     }
     shapes.push(Shape::new(Layer::AreaStdcell, Rect::new(0, 0, width, HEIGHT), None));

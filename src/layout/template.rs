@@ -36,6 +36,12 @@ pub const PSDM_BOTTOM: Nm = 1355;
 /// their bands; this is what sets NDIFF_BOTTOM
 pub const LVTN_BOTTOM: Nm = 190;
 pub const LVTN_TOP: Nm = 1000;
+/// Every hd kit cell draws hvtp to its side edges from y = 1.25 um, so lvtn
+/// ends this far inside both side edges to keep lvtn.9 at the corner
+pub const LVTN_SIDE: Nm = 290;
+
+/// Lowest hvtp of a kit neighbour at the shared edge, lower-half coordinates
+pub const KIT_HVTP_BOTTOM: Nm = 1250;
 
 /// First and last diffusion slots leave the cell edge 0.135 um of clear
 /// diffusion spacing, half of difftap.3, against any neighbour
@@ -74,14 +80,40 @@ mod tests {
             ("difftap.9", NWELL_BOTTOM - ndiff_top, NDIFF_TO_NWELL),
             ("lvtn.4b", LVTN_TOP - ndiff_top, LVTN_ENCLOSE_GATE),
             ("lvtn.4b below", NDIFF_BOTTOM - LVTN_BOTTOM, LVTN_ENCLOSE_GATE),
-            ("lvtn.2 across the edge", 2 * LVTN_BOTTOM, 380),
+            ("lvtn.2 across the edge", 2 * LVTN_BOTTOM, LVTN_SPACE),
             ("nsd.5a", NSDM_TOP - ndiff_top, IMPLANT_ENCLOSE_DIFF),
             ("psd.5a", pdiff_bottom - PSDM_BOTTOM, IMPLANT_ENCLOSE_DIFF),
             ("difftap.3 across the rail", 2 * (MIDDLE - PDIFF_TOP), DIFF_SPACE),
+            ("lvtn.2 across a side edge", 2 * LVTN_SIDE, LVTN_SPACE),
+            ("lvtn.4b at the first gate", slot_x(FIRST_DIFF_SLOT + 1) - GATE_L / 2 - LVTN_SIDE, LVTN_ENCLOSE_GATE),
         ];
         for (rule, room, needed) in checks {
             eprintln!("template: {rule}: {room} nm, {needed} nm needed");
             assert!(room >= needed, "{rule}: {room} nm < {needed} nm");
+        }
+    }
+
+    #[test]
+    fn lvtn_keeps_lvtn9_from_kit_hvtp_at_a_side_edge() {
+        let across = LVTN_SIDE as f64;
+        let along = (KIT_HVTP_BOTTOM - LVTN_TOP) as f64;
+        let apart = across.hypot(along);
+        eprintln!("template: lvtn.9 at the corner: {apart:.1} nm, {LVTN_HVTP_SPACE} nm needed");
+        assert!(apart >= LVTN_HVTP_SPACE as f64);
+
+        // One grid step less inset would break the rule
+        let closer = (across - GRID as f64).hypot(along);
+        assert!(closer < LVTN_HVTP_SPACE as f64, "the inset is larger than it needs to be");
+    }
+
+    #[test]
+    fn lvt_gates_sit_far_enough_from_the_side_edges() {
+        let first_gate = slot_x(FIRST_DIFF_SLOT + 1) - GATE_L / 2;
+        assert!(first_gate >= 470, "first gate edge at {first_gate} nm");
+        for last_diff in [5, 7, 55, 57] {
+            let width = width_for(last_diff);
+            let last_gate = slot_x(last_diff - 1) + GATE_L / 2;
+            assert!(width - last_gate >= 470, "last gate edge {} nm from the right edge", width - last_gate);
         }
     }
 
