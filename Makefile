@@ -5,7 +5,7 @@ OSA := target/release/osa
 SIGNOFF ?= signoff
 CONFIG := signoff/osa.toml
 
-.PHONY: all cells lef extract signoff test clean
+.PHONY: all cells lef extract signoff lvtn9 test clean
 
 all: cells
 
@@ -26,9 +26,16 @@ extract: cells
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
+# lvtn.9 against kit hvtp on the placements of the last sign-off run, which
+# signoff's own drc does not check
+PLACEMENTS := build/signoff/osa/drc/placed.gds build/signoff/osa/abutment/placed.gds
+lvtn9:
+	drc/lvtn9.sh $(PLACEMENTS)
+
 test: $(OSA)
 	$(CARGO) test --release --locked
 	tests/views.sh
+	tests/lvtn9.sh
 	tests/faults/met1_spacing.sh
 
 clean:

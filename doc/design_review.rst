@@ -35,7 +35,7 @@ Review of the plan
      - high
      - Open: waits for the pass-transistor cells, each proven by a weak-level
        bench at tt, ss, sf and fs, -40 C, before its layout.
-     - none yet
+     - waits for the cells; ``plan:bench:weak_level`` in the pending list
    * - 3
      - One failed kit measure voids the whole compare bench.
      - high
@@ -93,6 +93,8 @@ Review of the plan
 Second review of the plan
 -------------------------
 
+These rows continue the numbering of the first review.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -102,7 +104,7 @@ Second review of the plan
      - Severity
      - Fix, or reason for none
      - Test or run
-   * - 1
+   * - 11
      - Input-pin energy and leakage are not counted, which favours styles
        whose carry node is charged through an input pin (a transmission-gate
        multiplexer fed by CIN) over the mirror adder.
@@ -111,7 +113,7 @@ Second review of the plan
        input drivers from its measured supply, and subtract the energy and
        leakage of the same drivers unloaded.
      - waits for the benches; ``plan:bench:input_drivers`` in the pending list
-   * - 2
+   * - 12
      - osa_xor2_gdi_1, osa_xnor2_tg_1 and osa_maj3_gdi_1 have no restoring
        output, so their Liberty delays omit the load that the upstream driver
        sees through a channel.
@@ -121,6 +123,63 @@ Second review of the plan
        output pin.
      - waits for the cells; ``plan:cells:restoring_outputs`` in the pending
        list
+   * - 13
+     - osa_fa_mirror_1 drew lvtn to its side edges, up to y = 1.00 um, while
+       every hd kit cell draws hvtp to its side edges from y = 1.25 um. Beside
+       a kit cell the two were 0.25 um apart against the 0.38 um of lvtn.9:
+       4 errors in signoff's drc placement between taps and 104 in its
+       abutment array at commit cd71717, both of which signoff passed,
+       because neither of its decks checks the rule.
+     - high
+     - lvtn ends 0.29 um inside both side edges, which keeps 0.383 um to a
+       kit neighbour's hvtp at the corner, and lvt gates sit at least
+       0.47 um from a side edge. ``drc/lvtn9.drc`` checks lvtn.9 and nothing
+       else, and ``make lvtn9`` runs it in CI on signoff's drc and abutment
+       placements, where it now finds no error. It stands in under the
+       ``tool:`` row ``own:drc:lvtn9`` until signoff checks the rule. The
+       routed block does not exist yet, so the check has not run on it.
+     - ``tests/lvtn9.sh`` in ``make test`` (pairs 0.375 and 0.380 um apart
+       on three sides and at a corner, an overlap, missing and garbled
+       inputs, and the mirror beside taps with and without the planted
+       ``lvtn_to_edge`` patch, which gives 4 errors);
+       ``template::tests::lvtn_keeps_lvtn9_from_kit_hvtp_at_a_side_edge``;
+       ``make lvtn9`` in CI; ``plan:drc:lvtn9_routed`` for the block
+   * - 14
+     - A GDI adder whose carry multiplexers pass the carry through one
+       device into a plain inverter cannot restore a weak 1 within a half
+       period at 0.5 V (66 us at tt, 56 ms at ss, -40 C), so its chain and
+       the logic check fail at ss.
+     - high
+     - Not built yet. The GDI cells are to be full-swing, with a device that
+       drives each node a GDI device can leave weak to its rail, and a weak 0
+       is to be avoided by the form rather than restored.
+     - waits for osa_fa_gdi_1 and its weak-level bench;
+       ``plan:bench:weak_level`` in the pending list
+   * - 15
+     - A re-size sweep that steps finger counts with ``alterparam`` and
+       ``reset`` leaves every set at the same delay on ngspice 45, so it
+       would rank identical sets.
+     - medium
+     - Not built yet. Sets are to be stepped by altering each device's
+       multiplier, with a test that two sets give different delays.
+     - waits for the re-size; ``plan:study:resize`` in the pending list
+   * - 16
+     - A ratio of two delays moves by only about 11% when a logical effort
+       is doubled, so it cannot catch that error in the effort sums.
+     - medium
+     - Not built yet. The sums are to be held to the sweep by a quotient of
+       delay differences, in which the parasitic delay and the time unit
+       cancel.
+     - waits for the re-size; ``plan:study:resize`` in the pending list
+   * - 17
+     - Eight minimum load inverters on the adder's supply leak about 43 pA at
+       tt, the order of an adder's own leakage, and add short-circuit energy
+       that grows with the adder's output slew.
+     - medium
+     - Not built yet. The load inverters of the compare and kit benches are
+       to sit on a supply of their own, while the adder still pays for
+       charging their gates.
+     - waits for the benches; ``plan:bench:load_supply`` in the pending list
 
 Found while building
 --------------------

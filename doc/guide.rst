@@ -26,9 +26,10 @@ Gate contacts                    in the gap, licon centred on y = 1.19 um;
                                  (both mirrored in the upper half)
 nwell                            one band from y = 1.305 um to 4.135 um, to
                                  both side edges
-lvtn                             over the NMOS bands, from 0.19 um inside
-                                 the top and bottom edges, over the whole
-                                 width
+lvtn                             over the NMOS bands, 0.19 um inside the
+                                 top and bottom edges and 0.29 um inside
+                                 both side edges; lvt gates at least
+                                 0.47 um from a side edge
 Columns                          diffusion on x = 0.23 + 0.46 k (the hd
                                  tracks), gates on x = 0.46 k
 ===============================  =============================================
@@ -46,6 +47,22 @@ A band that reached the edge would meet the band of a cell above it, and at
 some offsets the two would touch over less than the 0.38 um of lvtn.1a or
 only at a corner. This is what places the NMOS diffusion 0.37 um from the
 edge.
+
+lvtn also ends 0.29 um inside both side edges, because every hd kit cell
+draws hvtp to its side edges from y = 1.25 um (from 4.19 um down in a flipped
+row). At the shared edge the lvtn corner then lies 0.29 um across and 0.25 um
+below the neighbour's hvtp, 0.383 um apart, which keeps the 0.38 um of lvtn.9.
+Two osa cells side by side keep 0.58 um between their bands. signoff's drc does
+not check lvtn.9, so the project checks it itself::
+
+    make signoff
+    make lvtn9
+
+``make lvtn9`` runs ``drc/lvtn9.drc`` in KLayout on the drc and abutment
+placements of the last sign-off run and writes one report each into
+``build/lvtn9/``. It fails on any lvtn.9 error, and on an input that is
+missing, unreadable, has more than one top cell or holds no lvtn or no hvtp.
+You can run it on any other placement with ``drc/lvtn9.sh PLACED.gds``.
 
 Stick diagrams
 --------------
@@ -146,3 +163,9 @@ subtracted. Otherwise charge that a style draws through its input pins, such
 as a carry node charged from the CIN driver through a transmission gate, or
 leakage from one driver to another through an off GDI device, would be missed
 for that style and counted for the mirror adder.
+
+The four load inverters on each output are to sit on a supply of their own,
+while the adder still charges their gates. Eight minimum load inverters leak
+about 43 pA at tt, the same order as an adder's own leakage, and their
+short-circuit energy grows with the adder's output slew, so on the adder's
+supply they would be counted as the adder's.

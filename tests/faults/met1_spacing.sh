@@ -12,6 +12,7 @@ root=$(dirname "$(dirname "$here")")
 work=$(mktemp -d /tmp/osa_fault.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 cd "$root" || exit 1
+source "$here/plant.sh"
 
 fail() {
     echo "FAIL: $*"
@@ -19,16 +20,10 @@ fail() {
     exit 1
 }
 
-# Copy the tracked files and plant the patch
-echo "fault: copying the project and planting router_met1_spacing.patch"
-git ls-files -z | rsync -a --from0 --files-from=- "$root/" "$work/copy/" || fail "cannot copy the project"
-(cd "$work/copy" && patch -p1 --batch --forward -i tests/faults/router_met1_spacing.patch >/dev/null) || fail "the patch does not apply"
-
-# Build the clean and the faulted views
+# Build the clean cells, and the cells of a copy with the patch planted
 echo "fault: building the clean and the faulted cells"
 "$root/target/release/osa" cells --out "$work/clean" >/dev/null || fail "the clean build failed"
-(cd "$work/copy" && CARGO_TARGET_DIR="$root/target/fault" cargo build --release --locked --quiet) || fail "the faulted crate does not build"
-"$root/target/fault/release/osa" cells --out "$work/faulted" >/dev/null || fail "the faulted build failed"
+plant tests/faults/router_met1_spacing.patch "$work/faulted" || fail "the faulted build failed"
 
 # Count met1 pairs under m1.2 in each cell
 cat >"$work/space.py" <<'PY'
