@@ -7,19 +7,7 @@ root=$(dirname "$here")
 work=$(mktemp -d /tmp/osa_lvtn9.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 cd "$root" || exit 1
-source "$here/faults/plant.sh"
-passed=0
-failed=0
-
-result() {
-    if [ "$1" -eq 0 ]; then
-        passed=$((passed + 1))
-        echo "pass: $2"
-    else
-        failed=$((failed + 1))
-        echo "FAIL: $2"
-    fi
-}
+source "$here/common.sh"
 
 # Run the check with its reports and output kept in the scratch folder
 check() {

@@ -7,18 +7,7 @@ root=$(dirname "$here")
 osa="$root/target/release/osa"
 work=$(mktemp -d /tmp/osa_views.XXXXXX)
 trap 'rm -rf "$work"' EXIT
-passed=0
-failed=0
-
-result() {
-    if [ "$1" -eq 0 ]; then
-        passed=$((passed + 1))
-        echo "pass: $2"
-    else
-        failed=$((failed + 1))
-        echo "FAIL: $2"
-    fi
-}
+source "$here/common.sh"
 
 # Build every drawn cell into a scratch folder
 "$osa" cells --out "$work" || { echo "FAIL: osa cells"; echo "0 passed, 1 failed"; exit 1; }

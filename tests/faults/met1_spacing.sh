@@ -12,7 +12,7 @@ root=$(dirname "$(dirname "$here")")
 work=$(mktemp -d /tmp/osa_fault.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 cd "$root" || exit 1
-source "$here/plant.sh"
+source "$root/tests/common.sh"
 
 fail() {
     echo "FAIL: $*"

@@ -1,8 +1,22 @@
-# Planting a fault patch in a copy of the project
+# Helpers of the test scripts
 #
-# Sourced by the fault scripts, which set root and work first.
+# Sourced after root and work are set.
 
-# Copy the tracked files, apply PATCH and build the copy's cells into OUT
+passed=0
+failed=0
+
+# Count and print one result from a status
+result() {
+    if [ "$1" -eq 0 ]; then
+        passed=$((passed + 1))
+        echo "pass: $2"
+    else
+        failed=$((failed + 1))
+        echo "FAIL: $2"
+    fi
+}
+
+# Copy the tracked files, apply a fault PATCH and build the copy's cells into OUT
 plant() {
     local patch=$1 out=$2
     local copy="$work/copy_$(basename "$patch" .patch)"
