@@ -85,7 +85,6 @@ mod tests {
             ("psd.5a", pdiff_bottom - PSDM_BOTTOM, IMPLANT_ENCLOSE_DIFF),
             ("difftap.3 across the rail", 2 * (MIDDLE - PDIFF_TOP), DIFF_SPACE),
             ("lvtn.2 across a side edge", 2 * LVTN_SIDE, LVTN_SPACE),
-            ("lvtn.4b at the first gate", slot_x(FIRST_DIFF_SLOT + 1) - GATE_L / 2 - LVTN_SIDE, LVTN_ENCLOSE_GATE),
         ];
         for (rule, room, needed) in checks {
             eprintln!("template: {rule}: {room} nm, {needed} nm needed");
@@ -107,13 +106,15 @@ mod tests {
     }
 
     #[test]
-    fn lvt_gates_sit_far_enough_from_the_side_edges() {
+    fn lvtn_encloses_the_gates_nearest_the_side_edges() {
+        // lvtn.4b inside the side inset needs gates 0.47 um from the edge
+        let least = LVTN_SIDE + LVTN_ENCLOSE_GATE;
         let first_gate = slot_x(FIRST_DIFF_SLOT + 1) - GATE_L / 2;
-        assert!(first_gate >= 470, "first gate edge at {first_gate} nm");
+        assert!(first_gate >= least, "first gate edge at {first_gate} nm");
         for last_diff in [5, 7, 55, 57] {
             let width = width_for(last_diff);
             let last_gate = slot_x(last_diff - 1) + GATE_L / 2;
-            assert!(width - last_gate >= 470, "last gate edge {} nm from the right edge", width - last_gate);
+            assert!(width - last_gate >= least, "last gate edge {} nm from the right edge", width - last_gate);
         }
     }
 
