@@ -48,7 +48,8 @@ result $? "a call with no placement is refused"
 echo "lvtn9: building the clean and the faulted cells"
 if "$root/target/release/osa" cells --out "$work/clean" >/dev/null && plant tests/faults/lvtn_to_edge.patch "$work/faulted"; then
     for build in clean faulted; do
-        "$PYTHON_EXE" "$here/place_beside_tap.py" "$work/$build/gds/osa_fa_mirror_1.gds" "$work/$build/placed.gds" || true
+        "$PYTHON_EXE" "$here/place_beside_tap.py" "$work/$build/gds/osa_fa_mirror_1.gds" "$work/$build/placed.gds"
+        result $? "osa_fa_mirror_1 ($build) is placed between taps"
     done
     check "$work/clean/placed.gds"
     result $? "osa_fa_mirror_1 as built passes beside taps"

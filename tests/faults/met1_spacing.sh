@@ -37,8 +37,6 @@ metal = db.Region(cell.begin_shapes_rec(layout.layer(68, 20)))
 metal.merge()
 print(metal.space_check(140).count())
 PY
-passed=0
-failed=0
 
 # The count itself: pairs 0.14 um apart are legal, 0.135 um apart are not,
 # and a missing file is an error
