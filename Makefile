@@ -5,7 +5,10 @@ OSA := target/release/osa
 SIGNOFF ?= signoff
 CONFIG := signoff/osa.toml
 
-.PHONY: all cells lef extract signoff lvtn9 test clean
+# Cells with a schematic are the drawn ones
+DRAWN := $(basename $(notdir $(wildcard cdl/*.cdl)))
+
+.PHONY: all cells lef extract char lib signoff lvtn9 test clean
 
 all: cells
 
@@ -21,7 +24,18 @@ lef: cells
 	cp build/lef/*.lef lef/
 
 extract: cells
-	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+
+# Liberty at every corner of the limits into build/lib, and the Verilog
+# delays from it into build/verilog
+char: extract
+	$(OSA) char
+	$(OSA) verilog
+
+# Refresh the committed Liberty and Verilog from a fresh characterisation
+lib: char
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)

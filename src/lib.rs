@@ -1,6 +1,7 @@
 //! osadderstudy: full-adder cells for SKY130 at 0.5 V
 
 pub mod cells;
+pub mod char;
 pub mod geom;
 pub mod layout;
 pub mod stick;

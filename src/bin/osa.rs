@@ -5,19 +5,32 @@ use std::process::ExitCode;
 use std::time::Instant;
 
 use osadderstudy::cells::{self, CELLS};
+use osadderstudy::char::{liberty, limits, run, verilog};
 use osadderstudy::layout::cell::build;
 use osadderstudy::tech::Layer;
 use osadderstudy::write::{gds, lef, mag};
 
 const USAGE: &str = "usage: osa cells [--out DIR] [CELL ...]
+       osa char [-j N] [--limits FILE] [--extracted DIR] [--lef DIR] [--out DIR] [CELL ...]
+       osa verilog [--limits FILE] [--lib DIR] [--models DIR] [--out DIR] [CELL ...]
 
-  cells   build the GDS, Magic and LEF views of the drawn cells into DIR
-          (default build): DIR/gds, DIR/mag and DIR/lef, with DIR/lef/osa_site.lef";
+  cells    build the GDS, Magic and LEF views of the drawn cells into DIR
+           (default build): DIR/gds, DIR/mag and DIR/lef, with DIR/lef/osa_site.lef
+  char     simulate the drawn cells (default: all) at every corner of the limits
+           (default signoff/osa.limits.toml), one ngspice session a cell and corner
+           and N at a time (default: the number of cores), from the netlists of
+           signoff extract (default build/extracted) and the areas of the LEF
+           (default build/lef); writes DIR/char/CELL/CORNER and DIR/lib/osa__CORNER.lib
+           (default DIR: build)
+  verilog  write the specify block of each model in --models (default verilog)
+           from the Liberty files in --lib (default build/lib), into DIR/verilog";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("cells") => run_cells(&args[1..]),
+        Some("char") => run_char(&args[1..]),
+        Some("verilog") => run_verilog(&args[1..]),
         Some("-h") | Some("--help") | Some("help") => {
             println!("{USAGE}");
             Ok(())
@@ -106,5 +119,108 @@ fn write_views(cell: &osadderstudy::layout::CellLayout, out: &Path) -> Result<()
     gds::write_gds(cell, &out.join(format!("gds/{}.gds", cell.name)))?;
     mag::write_mag(cell, &out.join(format!("mag/{}.mag", cell.name)))?;
     lef::write_lef(cell, &out.join(format!("lef/{}.lef", cell.name)))?;
+    Ok(())
+}
+
+/// Options of the form --name VALUE, -j N and a list of cells
+struct Parsed {
+    values: Vec<(String, String)>,
+    cells: Vec<String>,
+}
+
+fn parse(args: &[String], known: &[&str]) -> Result<Parsed, String> {
+    let mut parsed = Parsed { values: Vec::new(), cells: Vec::new() };
+    let mut index = 0;
+    while index < args.len() {
+        let arg = args[index].as_str();
+        if arg.starts_with('-') {
+            if !known.contains(&arg) {
+                return Err(format!("unknown option '{arg}'"));
+            }
+            index += 1;
+            let value = args.get(index).ok_or(format!("{arg} needs a value"))?;
+            parsed.values.push((arg.to_string(), value.clone()));
+        } else {
+            if !CELLS.contains(&arg) {
+                return Err(format!("unknown cell '{arg}'; the library has {}", CELLS.join(", ")));
+            }
+            parsed.cells.push(arg.to_string());
+        }
+        index += 1;
+    }
+    Ok(parsed)
+}
+
+impl Parsed {
+    fn path(&self, name: &str, default: &str) -> PathBuf {
+        PathBuf::from(self.values.iter().rev().find(|(key, _)| key == name).map_or(default, |(_, value)| value.as_str()))
+    }
+}
+
+fn run_char(args: &[String]) -> Result<(), String> {
+    let parsed = parse(args, &["-j", "--limits", "--extracted", "--lef", "--out"])?;
+    let jobs = match parsed.values.iter().rev().find(|(key, _)| key == "-j") {
+        Some((_, value)) => match value.parse::<usize>() {
+            Ok(jobs) if jobs > 0 => jobs,
+            _ => return Err(format!("-j needs a positive count, not '{value}'")),
+        },
+        None => std::thread::available_parallelism().map_or(1, |count| count.get()),
+    };
+    let options = run::Options {
+        limits: parsed.path("--limits", "signoff/osa.limits.toml"),
+        extracted: parsed.path("--extracted", "build/extracted"),
+        lef: parsed.path("--lef", "build/lef"),
+        out: parsed.path("--out", "build"),
+        jobs,
+        cells: parsed.cells,
+    };
+    let summary = run::characterise(&options)?;
+    for timing in &summary.sessions {
+        println!("{} at {}: {:.1} s", timing.cell, timing.corner, timing.seconds);
+    }
+    for library in &summary.libraries {
+        println!("wrote {}", library.display());
+    }
+    println!(
+        "osa char: {} sessions, {} model loads, {} at a time, {:.1} s",
+        summary.sessions.len(),
+        summary.sessions.len(),
+        jobs.min(summary.sessions.len().max(1)),
+        summary.seconds
+    );
+    Ok(())
+}
+
+fn run_verilog(args: &[String]) -> Result<(), String> {
+    let parsed = parse(args, &["--limits", "--lib", "--models", "--out"])?;
+    let limits = limits::read(&parsed.path("--limits", "signoff/osa.limits.toml"))?;
+    let lib = parsed.path("--lib", "build/lib");
+    let models = parsed.path("--models", "verilog");
+    let out = parsed.path("--out", "build").join("verilog");
+    std::fs::create_dir_all(&out).map_err(|error| format!("cannot create {}: {error}", out.display()))?;
+
+    // The tt corner gives typical delays, the ss corner the maximum
+    let library = |process: &str| -> Result<liberty::Group, String> {
+        let corner = limits.corners.iter().find(|corner| corner.process == process).ok_or(format!("the limits have no {process} corner"))?;
+        let path = lib.join(format!("{}.lib", liberty::library_name(corner)));
+        let text = std::fs::read_to_string(&path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
+        liberty::parse(&text).map_err(|error| format!("{}: {error}", path.display()))
+    };
+    let typical = library("tt")?;
+    let slow = library("ss")?;
+    let names: Vec<String> = if parsed.cells.is_empty() {
+        CELLS.iter().filter(|name| cells::logic(name).is_some()).map(|name| name.to_string()).collect()
+    } else {
+        parsed.cells
+    };
+    for name in names {
+        let source = models.join(format!("{name}.v"));
+        let model = std::fs::read_to_string(&source).map_err(|error| format!("cannot read {}: {error}", source.display()))?;
+        let block = verilog::specify(&verilog::middle_delays(&typical, &name)?, &verilog::middle_delays(&slow, &name)?)?;
+        let text = verilog::splice(&model, &block).map_err(|error| format!("{}: {error}", source.display()))?;
+        let path = out.join(format!("{name}.v"));
+        std::fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
     Ok(())
 }

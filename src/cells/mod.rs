@@ -18,6 +18,27 @@ pub const CELLS: [&str; 10] = [
     "osa_maj3_gdi_1",
 ];
 
+/// The logic of a drawn cell: its inputs, and each output's Liberty function
+#[derive(Clone, Debug)]
+pub struct Logic {
+    pub inputs: Vec<String>,
+    pub outputs: Vec<(String, String)>,
+}
+
+pub fn logic(name: &str) -> Option<Logic> {
+    let full_adder = || Logic {
+        inputs: ["A", "B", "CIN"].map(String::from).to_vec(),
+        outputs: vec![
+            ("COUT".to_string(), "(A&B) | (A&CIN) | (B&CIN)".to_string()),
+            ("S".to_string(), "(A^B)^CIN".to_string()),
+        ],
+    };
+    match name {
+        "osa_fa_mirror_1" => Some(full_adder()),
+        _ => None,
+    }
+}
+
 pub fn stick(name: &str) -> Option<Stick> {
     match name {
         "osa_fa_mirror_1" => Some(mirror::stick()),

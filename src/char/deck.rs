@@ -1,0 +1,403 @@
+//! One ngspice deck for each cell and corner
+
+use std::fmt::Write;
+
+use super::expr::Expr;
+use super::limits::{Corner, Limits};
+use crate::cells::Logic;
+
+/// Input slews of the tables, as multiples of the cell's own output slew
+pub const SLEW_FACTORS: [&str; 5] = ["0.25", "0.5", "1", "2", "4"];
+
+/// Output loads of the tables in farads, the same at every corner
+pub const LOADS: [&str; 5] = ["1e-15", "2e-15", "4e-15", "8e-15", "16e-15"];
+
+/// Load of the first estimate, and the one that a run's length is scaled from
+pub const REFERENCE_LOAD: &str = "4e-15";
+
+/// Least number of time steps in a run: the largest step is the stop time
+/// divided by this count
+pub const POINTS: u32 = 1000;
+
+/// A run lasts this many estimated delays at the reference load for each
+/// edge, more in proportion to a larger load
+pub const SETTLE_DELAYS: u32 = 4;
+
+/// Supply ports and their level
+pub const SUPPLIES: [(&str, bool); 4] = [("VGND", false), ("VNB", false), ("VPB", true), ("VPWR", true)];
+
+/// Supplies whose charge is the cell's energy
+pub const MEASURED_SUPPLIES: [&str; 2] = ["VPWR", "VPB"];
+
+/// Sources at ground whose currents give the leakage
+pub const GROUND_SUPPLIES: [&str; 2] = ["VGND", "VNB"];
+
+/// A cell's ports and functions, checked against its netlist
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<(String, Expr)>,
+}
+
+impl Cell {
+    /// Join a cell's logic with the port list of its extracted netlist
+    pub fn new(name: &str, logic: &Logic, netlist: &str) -> Result<Cell, String> {
+        let ports = subckt_ports(name, netlist)?;
+        let mut outputs = Vec::new();
+        for (output, function) in &logic.outputs {
+            outputs.push((output.clone(), Expr::parse(function, &logic.inputs)?));
+        }
+        for port in &ports {
+            let known = logic.inputs.contains(port)
+                || logic.outputs.iter().any(|(output, _)| output == port)
+                || SUPPLIES.iter().any(|(supply, _)| supply == port);
+            if !known {
+                return Err(format!("{name}: port {port} of the netlist is no input, output or supply"));
+            }
+        }
+        let named = logic.inputs.iter().chain(logic.outputs.iter().map(|(output, _)| output));
+        for port in named.chain(SUPPLIES.iter().map(|(supply, _)| supply).copied().map(String::from).collect::<Vec<_>>().iter()) {
+            if !ports.contains(port) {
+                return Err(format!("{name}: the netlist has no port {port}"));
+            }
+        }
+        Ok(Cell { name: name.to_string(), ports, inputs: logic.inputs.clone(), outputs })
+    }
+
+    /// Every input with every state of the other inputs, in a fixed order
+    pub fn cases(&self) -> Vec<Case> {
+        let others = self.inputs.len() - 1;
+        let mut cases = Vec::new();
+        for pin in 0..self.inputs.len() {
+            for code in 0..1usize << others {
+                let mut levels = Vec::new();
+                let mut label = String::new();
+                let mut bit = others;
+                for input in 0..self.inputs.len() {
+                    if input == pin {
+                        levels.push(false);
+                    } else {
+                        bit -= 1;
+                        let level = code >> bit & 1 == 1;
+                        levels.push(level);
+                        label.push(if level { '1' } else { '0' });
+                    }
+                }
+                cases.push(Case { pin, levels, label });
+            }
+        }
+        cases
+    }
+
+    /// An output's level before and after the case's input rises
+    pub fn levels(&self, case: &Case, output: usize) -> (bool, bool) {
+        let mut levels = case.levels.clone();
+        levels[case.pin] = false;
+        let before = self.outputs[output].1.eval(&levels);
+        levels[case.pin] = true;
+        (before, self.outputs[output].1.eval(&levels))
+    }
+
+    pub fn switches(&self, case: &Case, output: usize) -> bool {
+        let (before, after) = self.levels(case, output);
+        before != after
+    }
+}
+
+/// One input toggled with the others held: its rise and fall are one run
+#[derive(Clone, Debug, PartialEq)]
+pub struct Case {
+    pub pin: usize,
+    pub levels: Vec<bool>,
+    /// The other inputs' levels in input order, as 0 and 1
+    pub label: String,
+}
+
+/// Ports of the cell's .subckt line, in order
+pub fn subckt_ports(name: &str, netlist: &str) -> Result<Vec<String>, String> {
+    for line in netlist.lines() {
+        let mut words = line.split_whitespace();
+        if words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && words.next() == Some(name) {
+            return Ok(words.map(str::to_string).collect());
+        }
+    }
+    Err(format!("the netlist has no .subckt {name}"))
+}
+
+/// A number in SPICE form with no loss
+fn spice(value: f64) -> String {
+    format!("{value:e}")
+}
+
+fn source(port: &str) -> String {
+    format!("v{}", port.to_lowercase())
+}
+
+fn load(port: &str) -> String {
+    format!("cload_{}", port.to_lowercase())
+}
+
+/// A pulse vector that holds one level
+fn held(level: f64) -> String {
+    format!("[ {0} {0} 0 1 1 1 4 ]", spice(level))
+}
+
+/// Write the deck of one cell at one corner; the netlist is included from
+/// its path and named by its hash, so that a stale run can be told
+pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netlist_path: &str, netlist_hash: u64) -> String {
+    let vdd = corner.vdd;
+    let mut deck = String::new();
+    let line = |deck: &mut String, text: &str| {
+        deck.push_str(text);
+        deck.push('\n');
+    };
+
+    // Title and models
+    writeln!(deck, "* {} characterisation at {}", cell.name, corner.name).unwrap();
+    line(&mut deck, "* Written by osa char; the netlist is the one that signoff extract wrote");
+    writeln!(deck, "* netlist {netlist_path} fnv64 {netlist_hash:016x}").unwrap();
+    line(&mut deck, "");
+    line(&mut deck, "* Models and conditions");
+    writeln!(deck, ".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {}", corner.process).unwrap();
+    writeln!(deck, ".option {}", limits.options).unwrap();
+    writeln!(deck, ".temp {}", corner.temp).unwrap();
+    line(&mut deck, "");
+
+    // Cell, supplies, inputs and loads
+    line(&mut deck, "* Cell");
+    writeln!(deck, ".include \"{netlist_path}\"").unwrap();
+    writeln!(deck, "xdut {} {}", cell.ports.join(" "), cell.name).unwrap();
+    line(&mut deck, "");
+    line(&mut deck, "* Supplies");
+    for (supply, high) in SUPPLIES {
+        writeln!(deck, "{} {supply} 0 {}", source(supply), if high { spice(vdd) } else { "0".into() }).unwrap();
+    }
+    line(&mut deck, "");
+    line(&mut deck, "* Inputs, held low until a run moves them");
+    for input in &cell.inputs {
+        writeln!(deck, "{} {input} 0 pulse(0 0 0 1 1 1 4)", source(input)).unwrap();
+    }
+    line(&mut deck, "");
+    line(&mut deck, "* Loads");
+    for (output, _) in &cell.outputs {
+        writeln!(deck, "{} {output} 0 {REFERENCE_LOAD}", load(output)).unwrap();
+    }
+    line(&mut deck, "");
+
+    line(&mut deck, ".control");
+    let mut saved: Vec<String> = cell.inputs.iter().chain(cell.outputs.iter().map(|(output, _)| output)).map(|port| format!("v({port})")).collect();
+    saved.extend(MEASURED_SUPPLIES.iter().chain(GROUND_SUPPLIES.iter()).map(|supply| format!("i({})", source(supply))));
+    saved.extend(cell.inputs.iter().map(|input| format!("i({})", source(input))));
+    writeln!(deck, "save {}", saved.join(" ")).unwrap();
+    line(&mut deck, "");
+
+    // First estimate: the case that moves the most outputs, a short ramp,
+    // the reference load and the corner's half period between edges
+    let cases = cell.cases();
+    let estimate = cases
+        .iter()
+        .enumerate()
+        .max_by_key(|(index, case)| ((0..cell.outputs.len()).filter(|&output| cell.switches(case, output)).count(), std::cmp::Reverse(*index)))
+        .map(|(_, case)| case.clone())
+        .expect("a cell has inputs");
+    let half_period = corner.half_period_ns * 1e-9;
+    line(&mut deck, "* First estimate of the output slew and delay");
+    hold_side_inputs(&mut deck, cell, &estimate, vdd);
+    writeln!(deck, "let ramp = {}", spice(half_period / 1000.0)).unwrap();
+    writeln!(deck, "let span = {}", spice(half_period)).unwrap();
+    writeln!(deck, "let t0 = {}", spice(half_period / 100.0)).unwrap();
+    timing_lets(&mut deck);
+    writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(&cell.inputs[estimate.pin]), spice(vdd)).unwrap();
+    for (output, _) in &cell.outputs {
+        writeln!(deck, "alter {} = {REFERENCE_LOAD}", load(output)).unwrap();
+    }
+    line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
+    let mut delays = Vec::new();
+    let mut slews = Vec::new();
+    for output in 0..cell.outputs.len() {
+        if cell.switches(&estimate, output) {
+            for (name, kind) in edge_measures(&mut deck, cell, &estimate, output, vdd, "est_") {
+                if kind == 'd' { delays.push(name) } else { slews.push(name) }
+            }
+        }
+    }
+    let listed = |names: &[String]| names.iter().map(|name| format!("{name}=$&{name}")).collect::<Vec<_>>().join(" ");
+    writeln!(deck, "echo \"estimate {} {}\"", listed(&delays), listed(&slews)).unwrap();
+    let values = |names: &[String]| names.iter().map(|name| format!("$&{name}")).collect::<Vec<_>>().join(" ");
+    writeln!(deck, "compose est_delays values {}", values(&delays)).unwrap();
+    writeln!(deck, "compose est_slews values {}", values(&slews)).unwrap();
+    line(&mut deck, "let own = mean(est_slews)");
+    line(&mut deck, "let longest = vecmax(est_delays)");
+    line(&mut deck, "set own_slew = \"$&own\"");
+    line(&mut deck, "set est_delay = \"$&longest\"");
+    line(&mut deck, "echo \"scale own_slew=$own_slew est_delay=$est_delay\"");
+    line(&mut deck, "destroy all");
+    line(&mut deck, "");
+
+    // Every case over every slew and load
+    for case in &cases {
+        let pin = &cell.inputs[case.pin];
+        writeln!(deck, "* {pin} with the other inputs at {}", case.label).unwrap();
+        hold_side_inputs(&mut deck, cell, case, vdd);
+        writeln!(deck, "foreach factor {}", SLEW_FACTORS.join(" ")).unwrap();
+        writeln!(deck, "foreach load {}", LOADS.join(" ")).unwrap();
+        line(&mut deck, "let slew = $factor * $own_slew");
+        line(&mut deck, "let ramp = slew / 0.6");
+        writeln!(deck, "let span = ramp + {SETTLE_DELAYS} * $est_delay * (1 + $load / {REFERENCE_LOAD})").unwrap();
+        line(&mut deck, "let t0 = span / 20");
+        timing_lets(&mut deck);
+        writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(pin), spice(vdd)).unwrap();
+        for (output, _) in &cell.outputs {
+            writeln!(deck, "alter {} = $load", load(output)).unwrap();
+        }
+        writeln!(deck, "echo \"run {pin} {} $factor $load slew=$&slew span=$&span\"", case.label).unwrap();
+        line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
+        let mut names = Vec::new();
+        for output in 0..cell.outputs.len() {
+            if cell.switches(case, output) {
+                names.extend(edge_measures(&mut deck, cell, case, output, vdd, "").into_iter().map(|(name, _)| name));
+            }
+            let port = &cell.outputs[output].0;
+            let key = port.to_lowercase();
+            writeln!(deck, "meas tran l1_{key} find v({port}) at=$&t1").unwrap();
+            writeln!(deck, "meas tran l2_{key} find v({port}) at=$&tlast").unwrap();
+            names.extend([format!("l1_{key}"), format!("l2_{key}")]);
+        }
+        for supply in MEASURED_SUPPLIES {
+            let key = supply.to_lowercase();
+            let branch = format!("i({})", source(supply));
+            writeln!(deck, "meas tran q1_{key} integ {branch} from=$&t0 to=$&t1").unwrap();
+            writeln!(deck, "meas tran q2_{key} integ {branch} from=$&t1 to=$&tlast").unwrap();
+            names.extend(["q1", "q2"].map(|kind| format!("{kind}_{key}")));
+        }
+        let branch = format!("i({})", source(pin));
+        writeln!(deck, "meas tran q1_pin integ {branch} from=$&t0 to=$&t1").unwrap();
+        writeln!(deck, "meas tran q2_pin integ {branch} from=$&t1 to=$&tlast").unwrap();
+        line(&mut deck, "let window2 = tlast - t1");
+        names.extend(["q1_pin", "q2_pin", "window2"].map(String::from));
+        writeln!(deck, "echo \"values {}\"", listed(&names)).unwrap();
+        line(&mut deck, "destroy all");
+        line(&mut deck, "end");
+        line(&mut deck, "end");
+        writeln!(deck, "alter @{}[pulse] = {}", source(pin), held(0.0)).unwrap();
+        line(&mut deck, "");
+    }
+
+    // Leakage in every input state, from the currents that return to
+    // ground: at ss, -40 C the VPB branch current is at the solver's
+    // roundoff (-0.8 fA with KLU, +1.0 fA with Sparse in one state), while
+    // the ground-side currents agree to 1%
+    line(&mut deck, "* Leakage in every input state");
+    line(&mut deck, "echo \"leakage\"");
+    for code in 0..1usize << cell.inputs.len() {
+        let mut label = String::new();
+        for (index, input) in cell.inputs.iter().enumerate() {
+            let high = code >> (cell.inputs.len() - 1 - index) & 1 == 1;
+            label.push(if high { '1' } else { '0' });
+            writeln!(deck, "alter @{}[pulse] = {}", source(input), held(if high { vdd } else { 0.0 })).unwrap();
+        }
+        line(&mut deck, "op");
+        let mut names = Vec::new();
+        for port in GROUND_SUPPLIES.iter().map(|supply| supply.to_string()).chain(cell.inputs.iter().cloned()) {
+            let name = format!("leak_{}", source(&port));
+            writeln!(deck, "let {name} = i({})", source(&port)).unwrap();
+            names.push(name);
+        }
+        writeln!(deck, "echo \"leak {label} {}\"", listed(&names)).unwrap();
+        line(&mut deck, "destroy all");
+    }
+    line(&mut deck, "echo \"done\"");
+    line(&mut deck, ".endc");
+    line(&mut deck, ".end");
+    deck
+}
+
+/// Hold every input but the case's own at its level
+fn hold_side_inputs(deck: &mut String, cell: &Cell, case: &Case, vdd: f64) {
+    for (index, input) in cell.inputs.iter().enumerate() {
+        let level = if index != case.pin && case.levels[index] { vdd } else { 0.0 };
+        writeln!(deck, "alter @{}[pulse] = {}", source(input), held(level)).unwrap();
+    }
+}
+
+/// Edge times of a run from its ramp, span and start: the input rises at t0
+/// and falls at t1, and the run stops one span later
+fn timing_lets(deck: &mut String) {
+    for text in [
+        "let pw = span - ramp",
+        "let period = 4 * span",
+        "let t1 = t0 + span",
+        "let tstop = t1 + span",
+    ] {
+        deck.push_str(text);
+        deck.push('\n');
+    }
+    writeln!(deck, "let tstep = tstop / {POINTS}").unwrap();
+    // A measure exactly at the stop time can fall outside the last point
+    deck.push_str("let tlast = tstop - tstep\n");
+}
+
+/// Delay and slew measures of one output on both edges of a case; returns
+/// the names with 'd' for a delay and 's' for a slew
+fn edge_measures(deck: &mut String, cell: &Cell, case: &Case, output: usize, vdd: f64, prefix: &str) -> Vec<(String, char)> {
+    let pin = &cell.inputs[case.pin];
+    let port = &cell.outputs[output].0;
+    let key = port.to_lowercase();
+    let (_, after_rise) = cell.levels(case, output);
+    let half = spice(vdd / 2.0);
+    let low = spice(vdd * 0.2);
+    let high = spice(vdd * 0.8);
+    let mut names = Vec::new();
+    for (edge, input_rises, start) in [(1, true, "t0"), (2, false, "t1")] {
+        let output_rises = after_rise == input_rises;
+        let input_edge = if input_rises { "rise" } else { "fall" };
+        let output_edge = if output_rises { "rise" } else { "fall" };
+        let (first, second) = if output_rises { (&low, &high) } else { (&high, &low) };
+        let delay = format!("{prefix}d{edge}_{key}");
+        let slew = format!("{prefix}s{edge}_{key}");
+        writeln!(deck, "meas tran {delay} trig v({pin}) val={half} {input_edge}=1 targ v({port}) val={half} {output_edge}=1 td=$&{start}").unwrap();
+        writeln!(deck, "meas tran {slew} trig v({port}) val={first} {output_edge}=1 td=$&{start} targ v({port}) val={second} {output_edge}=1 td=$&{start}").unwrap();
+        names.push((delay, 'd'));
+        names.push((slew, 's'));
+    }
+    names
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::logic;
+
+    const NETLIST: &str = ".subckt osa_fa_mirror_1 A B CIN VGND VNB VPB VPWR COUT S\n.ends\n";
+
+    fn cell() -> Cell {
+        Cell::new("osa_fa_mirror_1", &logic("osa_fa_mirror_1").unwrap(), NETLIST).unwrap()
+    }
+
+    #[test]
+    fn cases_cover_every_side_state() {
+        let cell = cell();
+        let cases = cell.cases();
+        assert_eq!(cases.len(), 12);
+        assert_eq!(cases[1].label, "01");
+        assert_eq!(cases[1].levels, vec![false, false, true]);
+        // CIN with A = 1 and B = 0 moves both outputs; with A = B = 1 only S
+        let both = cases.iter().find(|case| case.pin == 2 && case.label == "10").unwrap();
+        assert!(cell.switches(both, 0) && cell.switches(both, 1));
+        let sum_only = cases.iter().find(|case| case.pin == 2 && case.label == "11").unwrap();
+        assert!(!cell.switches(sum_only, 0) && cell.switches(sum_only, 1));
+    }
+
+    #[test]
+    fn ports_must_match_the_netlist() {
+        let logic = logic("osa_fa_mirror_1").unwrap();
+        let error = Cell::new("osa_fa_mirror_1", &logic, ".subckt osa_fa_mirror_1 A B VGND VNB VPB VPWR COUT S\n").unwrap_err();
+        assert!(error.contains("no port CIN"), "{error}");
+        let error = Cell::new("osa_fa_mirror_1", &logic, ".subckt osa_fa_mirror_1 A B CIN X VGND VNB VPB VPWR COUT S\n").unwrap_err();
+        assert!(error.contains("port X"), "{error}");
+        let error = Cell::new("osa_fa_mirror_1", &logic, "* empty\n").unwrap_err();
+        assert!(error.contains("no .subckt"), "{error}");
+    }
+}

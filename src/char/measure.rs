@@ -1,0 +1,255 @@
+//! Reader of a characterisation session's ngspice log
+
+use std::collections::BTreeMap;
+
+/// What one session printed
+#[derive(Clone, Debug, PartialEq)]
+pub struct Session {
+    pub own_slew: f64,
+    pub est_delay: f64,
+    pub runs: Vec<Run>,
+    pub leakage: Vec<Leak>,
+}
+
+/// One toggle of an input at one slew and load
+#[derive(Clone, Debug, PartialEq)]
+pub struct Run {
+    pub pin: String,
+    pub label: String,
+    pub factor: String,
+    pub load: String,
+    pub slew: f64,
+    pub span: f64,
+    pub values: BTreeMap<String, f64>,
+}
+
+impl Run {
+    pub fn get(&self, name: &str) -> Result<f64, String> {
+        self.values.get(name).copied().ok_or_else(|| format!("no measure {name}"))
+    }
+}
+
+/// Currents of the measured sources in one input state
+#[derive(Clone, Debug, PartialEq)]
+pub struct Leak {
+    pub label: String,
+    pub currents: BTreeMap<String, f64>,
+}
+
+/// The runs that a session must print: pin and label of each case, with
+/// every slew factor and load
+pub struct Expected<'a> {
+    pub cases: Vec<(String, String)>,
+    pub factors: &'a [&'a str],
+    pub loads: &'a [&'a str],
+    pub states: usize,
+}
+
+/// Read a session's log; `context` names the cell and corner in errors
+pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, String> {
+    let mut where_ = "before the first run".to_string();
+    let mut scale: Option<(f64, f64)> = None;
+    let mut runs: Vec<Run> = Vec::new();
+    let mut open_run: Option<Run> = None;
+    let mut leakage = Vec::new();
+    let mut done = false;
+
+    for line in log.lines() {
+        let text = line.trim();
+        let lower = text.to_lowercase();
+        if lower.starts_with("error") || lower.contains("failed!") || lower.contains("fatal") || lower.contains("timestep too small") || lower.contains("aborted") {
+            return Err(format!("{context}, {where_}: ngspice says '{text}'"));
+        }
+        let Some((word, rest)) = text.split_once(' ') else {
+            match text {
+                "done" => done = true,
+                "leakage" => {
+                    if let Some(run) = &open_run {
+                        return Err(format!("{context}, {}: no measures before the leakage runs", describe(run)));
+                    }
+                    where_ = "the leakage runs".to_string();
+                }
+                _ => {}
+            }
+            continue;
+        };
+        match word {
+            "estimate" => {
+                where_ = "the first estimate".to_string();
+                pairs(rest).map_err(|error| format!("{context}, {where_}: {error}"))?;
+            }
+            "scale" => {
+                let values = pairs(rest).map_err(|error| format!("{context}, the first estimate: {error}"))?;
+                let value = |name: &str| values.get(name).copied().ok_or(format!("{context}, the first estimate: no {name}"));
+                scale = Some((value("own_slew")?, value("est_delay")?));
+            }
+            "run" => {
+                if let Some(run) = &open_run {
+                    return Err(format!("{context}, {}: no measures before the next run", describe(run)));
+                }
+                let fields: Vec<&str> = rest.split_whitespace().collect();
+                if fields.len() != 6 {
+                    return Err(format!("{context}: garbled run line '{text}'"));
+                }
+                let values = pairs(&fields[4..].join(" ")).map_err(|error| format!("{context}: run line '{text}': {error}"))?;
+                let run = Run {
+                    pin: fields[0].to_string(),
+                    label: fields[1].to_string(),
+                    factor: fields[2].to_string(),
+                    load: fields[3].to_string(),
+                    slew: *values.get("slew").ok_or(format!("{context}: run line '{text}' has no slew"))?,
+                    span: *values.get("span").ok_or(format!("{context}: run line '{text}' has no span"))?,
+                    values: BTreeMap::new(),
+                };
+                where_ = describe(&run);
+                open_run = Some(run);
+            }
+            "values" => {
+                let Some(mut run) = open_run.take() else {
+                    return Err(format!("{context}, {where_}: measures with no run"));
+                };
+                run.values = pairs(rest).map_err(|error| format!("{context}, {where_}: {error}"))?;
+                runs.push(run);
+            }
+            "leak" => {
+                let (label, rest) = rest.split_once(' ').ok_or(format!("{context}: garbled leakage line '{text}'"))?;
+                where_ = format!("leakage with the inputs at {label}");
+                let currents = pairs(rest).map_err(|error| format!("{context}, {where_}: {error}"))?;
+                leakage.push(Leak { label: label.to_string(), currents });
+            }
+            _ => {}
+        }
+    }
+
+    if let Some(run) = open_run {
+        return Err(format!("{context}, {}: ngspice stopped before the measures", describe(&run)));
+    }
+    if !done {
+        return Err(format!("{context}: ngspice stopped early, {where_}"));
+    }
+    let (own_slew, est_delay) = scale.ok_or(format!("{context}: no first estimate"))?;
+
+    // Every planned run once, and every input state
+    let mut seen = BTreeMap::new();
+    for run in &runs {
+        let key = (run.pin.clone(), run.label.clone(), run.factor.clone(), run.load.clone());
+        if seen.insert(key, ()).is_some() {
+            return Err(format!("{context}, {}: printed twice", describe(run)));
+        }
+    }
+    for (pin, label) in &expected.cases {
+        for factor in expected.factors {
+            for load in expected.loads {
+                let key = (pin.clone(), label.clone(), factor.to_string(), load.to_string());
+                if !seen.contains_key(&key) {
+                    return Err(format!("{context}: no run of {pin} with the other inputs at {label}, slew factor {factor}, load {load}"));
+                }
+            }
+        }
+    }
+    if runs.len() != expected.cases.len() * expected.factors.len() * expected.loads.len() {
+        return Err(format!("{context}: {} runs printed where {} were planned", runs.len(), seen.len()));
+    }
+    if leakage.len() != expected.states {
+        return Err(format!("{context}: leakage in {} input states, {} expected", leakage.len(), expected.states));
+    }
+    Ok(Session { own_slew, est_delay, runs, leakage })
+}
+
+pub fn describe(run: &Run) -> String {
+    format!("arc {} with the other inputs at {}, slew factor {}, load {}", run.pin, run.label, run.factor, run.load)
+}
+
+/// name=value pairs; an empty or unreadable value is an error
+fn pairs(text: &str) -> Result<BTreeMap<String, f64>, String> {
+    let mut values = BTreeMap::new();
+    for field in text.split_whitespace() {
+        let (name, value) = field.split_once('=').ok_or(format!("garbled field '{field}'"))?;
+        if value.is_empty() {
+            return Err(format!("missing measure {name}"));
+        }
+        let number: f64 = value.parse().map_err(|_| format!("measure {name} is not a number: '{value}'"))?;
+        if !number.is_finite() {
+            return Err(format!("measure {name} is not finite: '{value}'"));
+        }
+        values.insert(name.to_string(), number);
+    }
+    Ok(values)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FACTORS: [&str; 1] = ["1"];
+    const LOADS: [&str; 1] = ["4e-15"];
+
+    fn expected() -> Expected<'static> {
+        Expected { cases: vec![("A".into(), "01".into())], factors: &FACTORS, loads: &LOADS, states: 1 }
+    }
+
+    const LOG: &str = "\
+Circuit: * osa_fa_mirror_1 characterisation
+estimate est_d1_cout=1.2E-07 est_s1_cout=5E-08
+scale own_slew=5E-08 est_delay=1.2E-07
+run A 01 1 4e-15 slew=5E-08 span=1E-06
+No. of Data Rows : 1125
+d1_s            =  2.0e-07 targ=  3.0e-07 trig=  1.0e-07
+values d1_s=2.1E-07 s1_s=6E-08
+leakage
+leak 000 leak_vvpwr=-4E-11
+done
+";
+
+    #[test]
+    fn reads_a_whole_session() {
+        let session = parse(LOG, "cell at tt", &expected()).unwrap();
+        assert_eq!(session.own_slew, 5e-8);
+        assert_eq!(session.runs[0].get("d1_s").unwrap(), 2.1e-7);
+        assert_eq!(session.runs[0].span, 1e-6);
+        assert_eq!(session.leakage[0].currents["leak_vvpwr"], -4e-11);
+    }
+
+    #[test]
+    fn a_missing_measure_names_the_arc() {
+        let log = LOG.replace("d1_s=2.1E-07", "d1_s=");
+        let error = parse(&log, "osa_fa_mirror_1 at tt_025C_0v50", &expected()).unwrap_err();
+        assert!(error.contains("osa_fa_mirror_1 at tt_025C_0v50"), "{error}");
+        assert!(error.contains("arc A with the other inputs at 01, slew factor 1, load 4e-15"), "{error}");
+        assert!(error.contains("missing measure d1_s"), "{error}");
+    }
+
+    #[test]
+    fn an_ngspice_error_names_the_arc() {
+        let log = LOG.replace("No. of Data Rows : 1125", "Error: measure  d1_s  trig(TARG) : out of interval");
+        let error = parse(&log, "osa_fa_mirror_1 at ss_n40C_0v50", &expected()).unwrap_err();
+        assert!(error.contains("ss_n40C_0v50, arc A with the other inputs at 01"), "{error}");
+        assert!(error.contains("out of interval"), "{error}");
+        let log = LOG.replace("No. of Data Rows : 1125", " meas tran d1_s trig v(a) val=0.25 rise=1 targ v(s) val=0.25 fall=1 failed!");
+        assert!(parse(&log, "cell", &expected()).unwrap_err().contains("failed!"));
+        let log = LOG.replace("No. of Data Rows : 1125", "doAnalyses: TRAN:  Timestep too small; time = 1e-07");
+        assert!(parse(&log, "cell", &expected()).unwrap_err().contains("Timestep too small"));
+    }
+
+    #[test]
+    fn garbled_output_fails() {
+        for (from, to, says) in [
+            ("d1_s=2.1E-07", "d1_s=2.1E-0x7", "not a number"),
+            ("d1_s=2.1E-07", "d1_s=nan", "not finite"),
+            ("values d1_s=2.1E-07 s1_s=6E-08", "values d1_s 2.1E-07", "garbled field"),
+            ("run A 01 1 4e-15 slew=5E-08 span=1E-06", "run A 01 1 slew=5E-08", "garbled run line"),
+            ("done\n", "", "stopped early"),
+            ("values d1_s=2.1E-07 s1_s=6E-08\nleakage\nleak 000 leak_vvpwr=-4E-11\ndone\n", "", "stopped before the measures"),
+            ("values d1_s=2.1E-07 s1_s=6E-08\n", "", "no measures before the leakage runs"),
+            ("scale own_slew=5E-08 est_delay=1.2E-07\n", "", "no first estimate"),
+            ("run A 01 1 4e-15", "run A 10 1 4e-15", "no run of A with the other inputs at 01"),
+            ("leak 000 leak_vvpwr=-4E-11\n", "", "leakage in 0 input states"),
+        ] {
+            let log = LOG.replace(from, to);
+            assert_ne!(log, LOG, "{from}");
+            let error = parse(&log, "cell", &expected()).unwrap_err();
+            assert!(error.contains(says), "{from}: {error}");
+        }
+        assert!(parse("", "cell", &expected()).unwrap_err().contains("stopped early"));
+    }
+}

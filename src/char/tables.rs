@@ -1,0 +1,344 @@
+//! Liberty tables from a session's runs
+
+use super::deck::{Case, Cell, GROUND_SUPPLIES, LOADS, MEASURED_SUPPLIES, SLEW_FACTORS};
+use super::limits::Corner;
+use super::measure::{describe, Run, Session};
+
+/// Outputs must end within this share of the supply from their rail
+const SETTLED_SHARE: f64 = 0.1;
+
+/// A 5 x 5 table: rows by input slew (ns), columns by load (pF)
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
+    }
+}
+
+/// One timing group: the delays and slews of the slowest side states
+#[derive(Clone, Debug, PartialEq)]
+pub struct TimingArc {
+    pub pin: String,
+    pub output: String,
+    pub sense: Sense,
+    pub cell_rise: Table,
+    pub rise_transition: Table,
+    pub cell_fall: Table,
+    pub fall_transition: Table,
+}
+
+/// Internal energy of an output's edges caused by one input, in pJ
+#[derive(Clone, Debug, PartialEq)]
+pub struct PowerArc {
+    pub pin: String,
+    pub output: String,
+    pub rise: Table,
+    pub fall: Table,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+/// A characterised cell at one corner; times in ns, capacitance in pF,
+/// energy in pJ and leakage in nW
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellModel {
+    pub name: String,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<(String, String)>,
+    pub timing: Vec<TimingArc>,
+    pub power: Vec<PowerArc>,
+    pub leakage: Vec<(String, f64)>,
+    pub max_transition: f64,
+    pub max_capacitance: f64,
+}
+
+/// One measured output edge of one run
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Edge {
+    pub delay: f64,
+    pub slew: f64,
+}
+
+/// The slowest of the side states that an arc allows; on equal delays the
+/// first is kept
+pub fn slowest<'a>(candidates: impl IntoIterator<Item = (&'a str, Edge)>) -> Option<(&'a str, Edge)> {
+    let mut worst: Option<(&str, Edge)> = None;
+    for (label, edge) in candidates {
+        if worst.is_none_or(|(_, kept)| edge.delay > kept.delay) {
+            worst = Some((label, edge));
+        }
+    }
+    worst
+}
+
+/// Build a cell's tables from its session; `functions` are the outputs'
+/// Liberty strings
+pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, session: &Session, context: &str) -> Result<CellModel, String> {
+    let vdd = corner.vdd;
+    let find = |case: &Case, factor: &str, load: &str| -> Result<&Run, String> {
+        let pin = &cell.inputs[case.pin];
+        session
+            .runs
+            .iter()
+            .find(|run| &run.pin == pin && run.label == case.label && run.factor == factor && run.load == load)
+            .ok_or(format!("{context}: no run of {pin} with the other inputs at {}", case.label))
+    };
+
+    // Indices: the slews that the session used, and the loads in pF
+    let cases = cell.cases();
+    let mut slews = Vec::new();
+    for factor in SLEW_FACTORS {
+        slews.push(find(&cases[0], factor, LOADS[0])?.slew * 1e9);
+    }
+    let loads: Vec<f64> = LOADS.iter().map(|load| load.parse::<f64>().unwrap() * 1e12).collect();
+    corner.check_indices(&slews, &loads).map_err(|error| format!("{context}: {error}"))?;
+    for run in &session.runs {
+        let index = SLEW_FACTORS.iter().position(|factor| *factor == run.factor).ok_or(format!("{context}, {}: unknown slew factor", describe(run)))?;
+        if (run.slew * 1e9 - slews[index]).abs() > 1e-9 * slews[index] {
+            return Err(format!("{context}, {}: slew {} s differs from the index", describe(run), run.slew));
+        }
+    }
+
+    // Every output settles on its rail after every edge
+    for case in &cases {
+        for factor in SLEW_FACTORS {
+            for load in LOADS {
+                let run = find(case, factor, load)?;
+                for (output, (port, _)) in cell.outputs.iter().enumerate() {
+                    let (low, high) = cell.levels(case, output);
+                    let key = port.to_lowercase();
+                    for (edge, expected) in [(1, high), (2, low)] {
+                        let level = run.get(&format!("l{edge}_{key}")).map_err(|error| format!("{context}, {}: {error}", describe(run)))?;
+                        let target = if expected { vdd } else { 0.0 };
+                        if (level - target).abs() > SETTLED_SHARE * vdd {
+                            return Err(format!(
+                                "{context}, {}: {port} is at {level:.4} V after edge {edge}, not within 10% of {target} V",
+                                describe(run)
+                            ));
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    let edge_of = |run: &Run, output: &str, edge: u32| -> Result<Edge, String> {
+        let key = output.to_lowercase();
+        let get = |name: String| run.get(&name).map_err(|error| format!("{context}, {}: {error}", describe(run)));
+        Ok(Edge { delay: get(format!("d{edge}_{key}"))?, slew: get(format!("s{edge}_{key}"))? })
+    };
+
+    // Timing: for each input, output and sense, the slowest side state at
+    // every point
+    let mut timing = Vec::new();
+    for (pin_index, pin) in cell.inputs.iter().enumerate() {
+        for (output_index, (output, _)) in cell.outputs.iter().enumerate() {
+            for sense in [Sense::Positive, Sense::Negative] {
+                let members: Vec<&Case> = cases
+                    .iter()
+                    .filter(|case| case.pin == pin_index && cell.switches(case, output_index))
+                    .filter(|case| (cell.levels(case, output_index).1) == (sense == Sense::Positive))
+                    .collect();
+                if members.is_empty() {
+                    continue;
+                }
+                // Edge 1 is the input's rise, edge 2 its fall
+                let (rise_edge, fall_edge) = if sense == Sense::Positive { (1, 2) } else { (2, 1) };
+                let mut tables = [(); 4].map(|_| vec![vec![0.0; LOADS.len()]; SLEW_FACTORS.len()]);
+                for (row, factor) in SLEW_FACTORS.iter().enumerate() {
+                    for (column, load) in LOADS.iter().enumerate() {
+                        for (slot, edge) in [(0, rise_edge), (2, fall_edge)] {
+                            let mut candidates = Vec::new();
+                            for case in &members {
+                                candidates.push((case.label.as_str(), edge_of(find(case, factor, load)?, output, edge)?));
+                            }
+                            let (_, worst) = slowest(candidates).expect("members are not empty");
+                            tables[slot][row][column] = worst.delay * 1e9;
+                            tables[slot + 1][row][column] = worst.slew * 1e9;
+                        }
+                    }
+                }
+                let [cell_rise, rise_transition, cell_fall, fall_transition] =
+                    tables.map(|values| Table { slews: slews.clone(), loads: loads.clone(), values });
+                timing.push(TimingArc { pin: pin.clone(), output: output.clone(), sense, cell_rise, rise_transition, cell_fall, fall_transition });
+            }
+        }
+    }
+
+    // Leakage in each input state: by Kirchhoff's current law the power
+    // that the sources deliver is vdd times the current that returns
+    // through VGND, VNB and the inputs held low
+    let mut leakage = Vec::new();
+    let mut state_power = std::collections::BTreeMap::new();
+    for leak in &session.leakage {
+        let mut amperes = 0.0;
+        for (name, current) in &leak.currents {
+            let port = name.strip_prefix("leak_v").ok_or(format!("{context}: unknown leakage current {name}"))?;
+            if GROUND_SUPPLIES.iter().any(|supply| supply.eq_ignore_ascii_case(port)) {
+                amperes += current;
+            } else {
+                let index = cell.inputs.iter().position(|input| input.eq_ignore_ascii_case(port)).ok_or(format!("{context}: unknown leakage current {name}"))?;
+                if leak.label.as_bytes().get(index) == Some(&b'0') {
+                    amperes += current;
+                }
+            }
+        }
+        for supply in GROUND_SUPPLIES {
+            let name = format!("leak_v{}", supply.to_lowercase());
+            if !leak.currents.contains_key(&name) {
+                return Err(format!("{context}: leakage with the inputs at {} has no {name}", leak.label));
+            }
+        }
+        let when = cell
+            .inputs
+            .iter()
+            .zip(leak.label.chars())
+            .map(|(input, bit)| if bit == '1' { input.clone() } else { format!("!{input}") })
+            .collect::<Vec<_>>()
+            .join("&");
+        state_power.insert(leak.label.clone(), vdd * amperes);
+        leakage.push((when, vdd * amperes * 1e9));
+    }
+    let label = |levels: &[bool]| levels.iter().map(|&level| if level { '1' } else { '0' }).collect::<String>();
+
+    // Energy of each edge: charge from the measured supplies, less the
+    // leakage in the state after the edge and the charge of every load that
+    // rose, shared among the outputs that moved
+    let energy = |case: &Case, run: &Run, edge: u32| -> Result<(f64, usize), String> {
+        let get = |name: String| run.get(&name).map_err(|error| format!("{context}, {}: {error}", describe(run)));
+        let mut levels = case.levels.clone();
+        levels[case.pin] = edge == 1;
+        let state = label(&levels);
+        let leak = *state_power.get(&state).ok_or(format!("{context}: no leakage with the inputs at {state}"))?;
+        let window = if edge == 1 { run.span } else { get("window2".to_string())? };
+        let mut total = -leak * window;
+        for supply in MEASURED_SUPPLIES {
+            total += -vdd * get(format!("q{edge}_{}", supply.to_lowercase()))?;
+        }
+        let load: f64 = run.load.parse().map_err(|_| format!("{context}: garbled load {}", run.load))?;
+        let mut moved = 0;
+        for output in 0..cell.outputs.len() {
+            if cell.switches(case, output) {
+                moved += 1;
+                let (_, after_rise) = cell.levels(case, output);
+                let rose = if edge == 1 { after_rise } else { !after_rise };
+                if rose {
+                    total -= load * vdd * vdd;
+                }
+            }
+        }
+        Ok((total, moved))
+    };
+    let mut power = Vec::new();
+    for (pin_index, pin) in cell.inputs.iter().enumerate() {
+        for (output_index, (output, _)) in cell.outputs.iter().enumerate() {
+            let members: Vec<&Case> = cases.iter().filter(|case| case.pin == pin_index && cell.switches(case, output_index)).collect();
+            if members.is_empty() {
+                continue;
+            }
+            let mut rise = vec![vec![0.0; LOADS.len()]; SLEW_FACTORS.len()];
+            let mut fall = rise.clone();
+            for (row, factor) in SLEW_FACTORS.iter().enumerate() {
+                for (column, load) in LOADS.iter().enumerate() {
+                    let mut sums = [0.0, 0.0];
+                    let mut counts = [0, 0];
+                    for case in &members {
+                        let run = find(case, factor, load)?;
+                        let (_, after_rise) = cell.levels(case, output_index);
+                        for edge in [1, 2] {
+                            let (total, moved) = energy(case, run, edge)?;
+                            let output_rose = if edge == 1 { after_rise } else { !after_rise };
+                            let slot = if output_rose { 0 } else { 1 };
+                            sums[slot] += total / moved as f64;
+                            counts[slot] += 1;
+                        }
+                    }
+                    // Joules to pJ
+                    rise[row][column] = sums[0] / counts[0] as f64 * 1e12;
+                    fall[row][column] = sums[1] / counts[1] as f64 * 1e12;
+                }
+            }
+            power.push(PowerArc {
+                pin: pin.clone(),
+                output: output.clone(),
+                rise: Table { slews: slews.clone(), loads: loads.clone(), values: rise },
+                fall: Table { slews: slews.clone(), loads: loads.clone(), values: fall },
+            });
+        }
+    }
+
+    // Pin capacitance: charge over swing at the middle point, mean over the
+    // side states
+    let middle = (SLEW_FACTORS[SLEW_FACTORS.len() / 2], LOADS[LOADS.len() / 2]);
+    let mut inputs = Vec::new();
+    for (pin_index, pin) in cell.inputs.iter().enumerate() {
+        let mut rise = 0.0;
+        let mut fall = 0.0;
+        let members: Vec<&Case> = cases.iter().filter(|case| case.pin == pin_index).collect();
+        for case in &members {
+            let run = find(case, middle.0, middle.1)?;
+            let get = |name: &str| run.get(name).map_err(|error| format!("{context}, {}: {error}", describe(run)));
+            // A source's current is positive into its + node, so a rising
+            // input draws negative current from its source
+            rise += -get("q1_pin")? / vdd;
+            fall += get("q2_pin")? / vdd;
+        }
+        let count = members.len() as f64;
+        inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise / count * 1e12, fall_capacitance: fall / count * 1e12 });
+    }
+
+    Ok(CellModel {
+        name: cell.name.clone(),
+        inputs,
+        outputs: functions.to_vec(),
+        timing,
+        power,
+        leakage,
+        max_transition: *slews.last().unwrap(),
+        max_capacitance: *loads.last().unwrap(),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn edge(delay: f64) -> Edge {
+        Edge { delay, slew: delay / 2.0 }
+    }
+
+    #[test]
+    fn slowest_side_state_in_either_order() {
+        let picked = slowest([("01", edge(2.0)), ("10", edge(3.0))]).unwrap();
+        assert_eq!(picked.0, "10");
+        let picked = slowest([("10", edge(3.0)), ("01", edge(2.0))]).unwrap();
+        assert_eq!(picked.0, "10");
+        assert_eq!(picked.1.slew, 1.5);
+    }
+
+    #[test]
+    fn slowest_keeps_the_first_of_equals_and_needs_a_candidate() {
+        assert_eq!(slowest([("00", edge(1.0)), ("11", edge(1.0))]).unwrap().0, "00");
+        assert!(slowest(Vec::<(&str, Edge)>::new()).is_none());
+    }
+}
