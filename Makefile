@@ -46,7 +46,7 @@ PLACEMENTS := build/signoff/osa/drc/placed.gds build/signoff/osa/abutment/placed
 lvtn9:
 	drc/lvtn9.sh $(PLACEMENTS)
 
-test: $(OSA)
+test: extract
 	$(CARGO) test --release --locked
 	tests/views.sh
 	tests/lvtn9.sh

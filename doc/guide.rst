@@ -153,6 +153,77 @@ in the upper half. The COUT
 inverter has three fingers in the lower half and the S inverter one in the
 upper half.
 
+Characterisation
+----------------
+
+``make char`` extracts every drawn cell with ``signoff extract``, runs
+``osa char`` on the netlists in ``build/extracted`` and writes
+``build/lib/osa__tt_025C_0v50.lib`` and ``build/lib/osa__ss_n40C_0v50.lib``.
+It then runs ``osa verilog``, which writes each model with its generated
+``specify`` block to ``build/verilog``. ``make lib`` copies both into
+``lib/`` and ``verilog/``. Sign-off judges the committed files and its
+rebuilt check holds them equal to the fresh ones (Liberty figures within 1%).
+
+``osa char`` reads the corners and the simulator settings from the locked
+``signoff/osa.limits.toml``, so its runs share gmin = 1e-18 and one thread
+with sign-off. It writes one deck for each cell and corner to
+``build/char/CELL/CORNER/deck.sp``, with a ``.spiceinit`` from the limits'
+start-up lines, and runs one ngspice session on it. The models are therefore
+loaded once for each cell and corner. Sessions run side by side, ``-j N`` at
+a time (default: the number of cores). ``osa char CELL`` simulates only that
+cell and takes the others from their last sessions, and it refuses a session
+whose netlist has changed since.
+
+The session starts with a first estimate. The input case that moves the
+most outputs (CIN with A = 1 and B = 0 in a full adder) is run with a short
+ramp (a thousandth of the corner's half period), 4 fF on every output and a
+half period between the edges. The mean of its output slews is the cell's
+own slew, and its largest delay sets the length of every later run.
+
+=====================  ====================================================
+Table item             Value
+=====================  ====================================================
+Input slews            0.25, 0.5, 1, 2 and 4 times the cell's own slew,
+                       20% to 80% of a straight ramp
+Loads                  1, 2, 4, 8 and 16 fF at both corners, on every
+                       output at once
+Delay, slew            50% to 50%, and 20% to 80% of the output
+Run length             the ramp plus 4 estimated delays for each edge, times
+                       (1 + load / 4 fF)
+Time step              at most a thousandth of the run's stop time
+Refused indices        a slew that is not positive or exceeds 0.3 of the
+                       corner's half period, a load outside (0, 100] fF
+=====================  ====================================================
+
+Each input is toggled, rise then fall in one run, with every state of the
+other inputs, at every slew and load. A delay or slew table holds the slowest
+side state that its arc allows. S has a positive-unate and a negative-unate
+timing group for each input, as in the kit's fa cells. Every output must end
+within 10% of its rail after each edge, and a missing or failed measure, an
+ngspice error or a log cut short stops ``osa char`` with the cell, corner and
+arc named. No Liberty file is written then.
+
+The internal energy of an edge is the charge drawn from VPWR and VPB during
+the edge's window, times the supply, less the leakage over the window and the
+energy of every load that rose. When both outputs move, each gets half. A
+table entry is the mean over the side states in which its output makes that
+edge. Pin capacitance is the charge that the input source delivers on each
+edge divided by the supply, at the middle slew and load, averaged over the
+side states.
+
+Leakage is taken at the operating point of each of the eight input states, as
+the supply times the current that returns through VGND, VNB and the inputs
+held low. This equals the power of all sources by Kirchhoff's current law.
+The VPB branch current itself is not used, because at ss, -40 C it is at the
+linear solver's roundoff (see the design review, found while building).
+
+Each cell has its own ``cell_footprint`` (its name), so that no resizer can
+swap one adder style for another. ``osa verilog`` writes each path delay from
+the middle point of the tt table as the typical and minimum value and from
+the ss table as the maximum. Where S has two timing groups for one input, the
+larger of the two is used. The block sits between a marked comment line and
+``endspecify``, and ``osa verilog`` replaces only that block.
+
 Benches
 -------
 
