@@ -58,14 +58,18 @@ Review of the plan
      - ngspice's default gmin leaks more than the devices at ss, -40 C.
      - medium
      - gmin = 1e-18 is in the locked simulator settings that every sign-off
-       simulation uses. The characteriser's own leakage check waits for it.
-     - sign-off logic runs; the leakage hand sum waits for the characteriser
+       simulation uses, and ``osa char`` reads the same line into its decks.
+     - sign-off logic runs; ``tests/char_hand.sh`` holds the ss, -40 C
+       leakage of one state of osa_fa_mirror_1 to a hand sum of device off
+       currents
    * - 7
      - OpenROAD's resizer swaps one adder topology for another.
      - high
-     - Open: waits for the block (dont_touch, DONT_USE_CELLS, footprints, no
-       timing repair).
-     - none yet
+     - Each cell has its own ``cell_footprint`` in the Liberty (its name).
+       dont_touch, DONT_USE_CELLS and the flow without timing repair wait for
+       the block.
+     - the liberty check of the sign-off run reads the footprints; the test on
+       6_final.odb waits for the block
    * - 8
      - Magic regrows implants, so the .mag and GDS views never agree by XOR.
      - medium
@@ -233,6 +237,41 @@ Found while building
        signoff should catch it once every cell is drawn.
      - ``tests/faults/met1_spacing.sh`` in ``make test``;
        ``osa:faults:router_met1_spacing`` in the pending list
+   * - 6
+     - A supply current read at the end of a transient window carries the
+       integration's noise, up to 1 nA at tt. Subtracted as leakage over a
+       window of microseconds it swamped the internal energy, whose table
+       entries for one arc ranged from -1.1 to 1.8 fJ.
+     - medium
+     - The leakage subtracted from an edge's energy is that of the operating
+       point of the state after the edge. The tables are now smooth to a few
+       percent.
+     - ``tests/char_hand.sh``: the internal energy of one arc against C V^2
+       from the extracted capacitances
+   * - 7
+     - At ss, -40 C the VPB branch current is at the linear solver's
+       roundoff. For osa_fa_mirror_1 with all inputs high, signoff's own
+       leakage deck, run again with abstol 1e-18 and no node sets, gives VPB
+       -0.82 fA with KLU and +1.0 fA with Sparse, while VGND agrees to 0.4%,
+       so a leakage that adds every source's power is off by up to a factor
+       of 5.
+     - medium
+     - ``osa char`` takes leakage from the currents that return through
+       VGND, VNB and the inputs held low, which equals the power of all
+       sources by Kirchhoff's current law. signoff's arcs check adds every
+       source and fails that state by a factor of 1.57, which stands as a
+       'tool:' row.
+     - ``tests/char_hand.sh``: the leakage of one state at ss, -40 C against
+       a hand sum of device off currents;
+       ``osa:arcs:osa_fa_mirror_1/ss_n40C_0v50/leakage/A&B&CIN`` in the
+       pending list
+   * - 8
+     - A measure taken exactly at a run's stop time can fall beyond the last
+       time point (``find(AT) : out of interval``), which stopped both
+       sessions.
+     - low
+     - The end measures are taken one time step before the stop time.
+     - every ``osa char`` session in CI
 
 Review of the amendments
 ------------------------

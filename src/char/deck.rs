@@ -57,9 +57,9 @@ impl Cell {
                 return Err(format!("{name}: port {port} of the netlist is no input, output or supply"));
             }
         }
-        let named = logic.inputs.iter().chain(logic.outputs.iter().map(|(output, _)| output));
-        for port in named.chain(SUPPLIES.iter().map(|(supply, _)| supply).copied().map(String::from).collect::<Vec<_>>().iter()) {
-            if !ports.contains(port) {
+        let named = logic.inputs.iter().chain(logic.outputs.iter().map(|(output, _)| output)).map(String::as_str);
+        for port in named.chain(SUPPLIES.iter().map(|(supply, _)| *supply)) {
+            if !ports.iter().any(|known| known == port) {
                 return Err(format!("{name}: the netlist has no port {port}"));
             }
         }

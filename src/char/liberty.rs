@@ -406,6 +406,46 @@ library ("osa__tt") {
     }
 
     #[test]
+    fn written_libraries_read_back() {
+        use crate::char::tables::{InputPin, Sense, TimingArc};
+        let corner = Corner { name: "tt_025C_0v50".into(), process: "tt".into(), vdd: 0.5, temp: 25.0, half_period_ns: 2000.0 };
+        let table = |base: f64| Table {
+            slews: vec![1.0, 2.0, 3.0],
+            loads: vec![0.001, 0.002, 0.004],
+            values: (0..3).map(|row| (0..3).map(|column| base + (row * 3 + column) as f64).collect()).collect(),
+        };
+        let cell = CellModel {
+            name: "osa_x".into(),
+            inputs: vec![InputPin { name: "A".into(), rise_capacitance: 0.002, fall_capacitance: 0.004 }],
+            outputs: vec![("Y".into(), "!A".into())],
+            timing: vec![TimingArc {
+                pin: "A".into(),
+                output: "Y".into(),
+                sense: Sense::Negative,
+                cell_rise: table(100.0),
+                rise_transition: table(10.0),
+                cell_fall: table(200.0),
+                fall_transition: table(20.0),
+            }],
+            power: Vec::new(),
+            leakage: vec![("!A".into(), 0.01), ("A".into(), 0.03)],
+            max_transition: 3.0,
+            max_capacitance: 0.004,
+        };
+        let library = parse(&write(&corner, &[(cell, 1.25)])).unwrap();
+        assert_eq!(library.args, vec!["osa__tt_025C_0v50"]);
+        let cell = library.groups("cell").next().unwrap();
+        assert_eq!(cell.attribute("cell_footprint"), Some("osa_x"));
+        assert_eq!(cell.attribute("cell_leakage_power"), Some("2.000000e-2"));
+        let pin = cell.groups("pin").find(|pin| pin.args == ["A"]).unwrap();
+        assert_eq!(pin.attribute("capacitance"), Some("3.000000e-3"));
+        let timing = cell.groups("pin").find(|pin| pin.args == ["Y"]).unwrap().groups("timing").next().unwrap();
+        assert_eq!(timing.attribute("timing_sense"), Some("negative_unate"));
+        let read = timing.groups("cell_fall").next().unwrap().table().unwrap();
+        assert_eq!(read, table(200.0));
+    }
+
+    #[test]
     fn garbled_liberty_fails() {
         for (from, to, says) in [
             ("area : 1.5;", "area : 1.5", "missing ';'"),

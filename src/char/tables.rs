@@ -321,7 +321,151 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
 
 #[cfg(test)]
 mod tests {
+    use std::collections::BTreeMap;
+
     use super::*;
+    use crate::cells::Logic;
+    use crate::char::limits::Corner;
+    use crate::char::measure::{Leak, Run, Session};
+
+    const FUNCTION: &str = "A&(B|C)";
+
+    fn corner() -> Corner {
+        Corner { name: "tt_025C_0v50".into(), process: "tt".into(), vdd: 0.5, temp: 25.0, half_period_ns: 2000.0 }
+    }
+
+    fn cell() -> Cell {
+        let logic = Logic { inputs: ["A", "B", "C"].map(String::from).to_vec(), outputs: vec![("Y".into(), FUNCTION.into())] };
+        Cell::new("osa_test", &logic, ".subckt osa_test A B C VGND VNB VPB VPWR Y\n").unwrap()
+    }
+
+    /// A session in which every delay is 100 ns plus 10 ns for each state
+    /// step, so that the side state 11 is the slowest
+    fn session(cell: &Cell) -> Session {
+        let mut runs = Vec::new();
+        for case in cell.cases() {
+            let state = u32::from_str_radix(&case.label, 2).unwrap() as f64;
+            for factor in SLEW_FACTORS {
+                for load in LOADS {
+                    let slew = factor.parse::<f64>().unwrap() * 40e-9;
+                    let mut values = BTreeMap::new();
+                    let (low, high) = cell.levels(&case, 0);
+                    let level = |up: bool| if up { 0.5 } else { 0.0 };
+                    values.insert("l1_y".to_string(), level(high));
+                    values.insert("l2_y".to_string(), level(low));
+                    if cell.switches(&case, 0) {
+                        for edge in [1, 2] {
+                            values.insert(format!("d{edge}_y"), (100.0 + 10.0 * state + edge as f64) * 1e-9);
+                            values.insert(format!("s{edge}_y"), (20.0 + state) * 1e-9);
+                        }
+                    }
+                    // 3 fC from VPWR on each edge, none from VPB
+                    for edge in [1, 2] {
+                        values.insert(format!("q{edge}_vpwr"), -3e-15);
+                        values.insert(format!("q{edge}_vpb"), 0.0);
+                    }
+                    values.insert("q1_pin".to_string(), -2e-15);
+                    values.insert("q2_pin".to_string(), 1e-15);
+                    values.insert("window2".to_string(), 1e-6);
+                    runs.push(Run {
+                        pin: cell.inputs[case.pin].clone(),
+                        label: case.label.clone(),
+                        factor: factor.to_string(),
+                        load: load.to_string(),
+                        slew,
+                        span: 1e-6,
+                        values,
+                    });
+                }
+            }
+        }
+        let mut leakage = Vec::new();
+        for code in 0..8 {
+            let label = format!("{code:03b}");
+            let currents = BTreeMap::from([
+                ("leak_vvgnd".to_string(), 10e-12),
+                ("leak_vvnb".to_string(), 1e-12),
+                ("leak_va".to_string(), 1e-12),
+                ("leak_vb".to_string(), 1e-12),
+                ("leak_vc".to_string(), 1e-12),
+            ]);
+            leakage.push(Leak { label, currents });
+        }
+        Session { own_slew: 40e-9, est_delay: 120e-9, runs, leakage }
+    }
+
+    fn build(session: &Session) -> Result<CellModel, String> {
+        let cell = cell();
+        model(&cell, &[("Y".into(), FUNCTION.into())], &corner(), session, "osa_test at tt_025C_0v50")
+    }
+
+    #[test]
+    fn tables_take_the_slowest_state_and_the_shared_energy() {
+        let cell = cell();
+        let built = build(&session(&cell)).unwrap();
+        let arc = built.timing.iter().find(|arc| arc.pin == "A").unwrap();
+        assert_eq!(arc.sense, Sense::Positive);
+        // Side state 11 (B = C = 1) is the slowest of 01, 10 and 11; edge 1 is the rise
+        assert!((arc.cell_rise.values[0][0] - 131.0).abs() < 1e-9, "{:?}", arc.cell_rise.values);
+        assert!((arc.cell_fall.values[4][4] - 132.0).abs() < 1e-9);
+        assert!((arc.rise_transition.values[2][2] - 23.0).abs() < 1e-9);
+        // B moves Y only with A = 1 and C = 0, the state 10 of its case
+        let arc = built.timing.iter().find(|arc| arc.pin == "B").unwrap();
+        assert!((arc.cell_rise.values[0][0] - 121.0).abs() < 1e-9);
+        assert_eq!(built.timing.len(), 3);
+        assert_eq!(arc.cell_rise.slews[4], 160.0);
+        assert_eq!(arc.cell_rise.loads[4], 0.016);
+    }
+
+    #[test]
+    fn energy_leakage_and_capacitance_follow_their_definitions() {
+        let cell = cell();
+        let built = build(&session(&cell)).unwrap();
+        // Leakage: 0.5 V times VGND, VNB and each input held low
+        let leak = |when: &str| built.leakage.iter().find(|(state, _)| state == when).unwrap().1;
+        assert!((leak("!A&!B&!C") - 0.5 * 14e-12 * 1e9).abs() < 1e-12);
+        assert!((leak("A&B&C") - 0.5 * 11e-12 * 1e9).abs() < 1e-12);
+        // Energy of a rise of Y at 1 fF: 0.5 V x 3 fC, less 1 fF x 0.25 V2,
+        // less the leakage over 1 us of the states after it (101, 110 and
+        // 111: 6, 6 and 5.5 pW), averaged over those three side states
+        let power = &built.power[0];
+        let leakage = (6e-12 + 6e-12 + 5.5e-12) / 3.0;
+        let expected = (0.5 * 3e-15 - leakage * 1e-6 - 1e-15 * 0.25) * 1e12;
+        assert!((power.rise.values[0][0] - expected).abs() < 1e-9, "{} {expected}", power.rise.values[0][0]);
+        // A rising input draws 2 fC, a falling one returns 1 fC, over 0.5 V
+        let pin = built.inputs.iter().find(|pin| pin.name == "A").unwrap();
+        assert!((pin.rise_capacitance - 4e-3).abs() < 1e-12);
+        assert!((pin.fall_capacitance - 2e-3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn an_output_just_off_its_rail_fails() {
+        let cell = cell();
+        let mut session = session(&cell);
+        let run = session.runs.iter_mut().find(|run| run.pin == "A" && run.label == "11").unwrap();
+        run.values.insert("l1_y".into(), 0.5 - 0.0499);
+        build(&session).unwrap();
+        let run = session.runs.iter_mut().find(|run| run.pin == "A" && run.label == "11").unwrap();
+        run.values.insert("l1_y".into(), 0.5 - 0.0501);
+        let error = build(&session).unwrap_err();
+        assert!(error.contains("osa_test at tt_025C_0v50, arc A with the other inputs at 11"), "{error}");
+        assert!(error.contains("Y is at 0.4499 V after edge 1"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_measure_or_state_fails() {
+        let cell = cell();
+        let mut session = session(&cell);
+        let run = session.runs.iter_mut().find(|run| run.pin == "A" && run.label == "11").unwrap();
+        run.values.remove("q1_vpwr");
+        assert!(build(&session).unwrap_err().contains("no measure q1_vpwr"));
+        let mut session = self::session(&cell);
+        session.leakage.pop();
+        assert!(build(&session).unwrap_err().contains("no leakage with the inputs at 111"));
+        let mut session = self::session(&cell);
+        session.runs.iter_mut().for_each(|run| if run.factor == "4" { run.slew = 1e-3 });
+        assert!(build(&session).unwrap_err().contains("slew index"));
+    }
 
     fn edge(delay: f64) -> Edge {
         Edge { delay, slew: delay / 2.0 }

@@ -108,6 +108,26 @@ mod tests {
     }
 
     #[test]
+    fn middle_points_take_the_larger_of_two_groups() {
+        let group = |sense: &str, rise: f64, fall: f64| {
+            let table = |value: f64| format!("(\"t\") {{ index_1 (\"1, 2, 3\"); index_2 (\"1, 2, 3\"); values (\"0, 0, 0\", \"0, {value}, 0\", \"0, 0, 0\"); }}");
+            format!("timing () {{ related_pin : \"A\"; timing_sense : {sense}; cell_rise {} cell_fall {} }}", table(rise), table(fall))
+        };
+        let text = format!(
+            "library (l) {{ cell (\"osa_x\") {{ pin (\"S\") {{ {} {} }} }} }}",
+            group("positive_unate", 5.0, 2.0),
+            group("negative_unate", 3.0, 4.0)
+        );
+        let library = crate::char::liberty::parse(&text).unwrap();
+        let delays = middle_delays(&library, "osa_x").unwrap();
+        assert_eq!(delays[&("A".to_string(), "S".to_string())], Delay { rise: 5.0, fall: 4.0 });
+        let text = text.replace("negative_unate; cell_rise", "negative_unate; cell_rose");
+        let library = crate::char::liberty::parse(&text).unwrap();
+        assert!(middle_delays(&library, "osa_x").unwrap_err().contains("no cell_rise"));
+        assert!(middle_delays(&library, "osa_y").unwrap_err().contains("no cell osa_y"));
+    }
+
+    #[test]
     fn hand_written_or_broken_models_are_refused() {
         let hand = MODEL.replace("endmodule", "specify\n(A => Y) = 1;\nendspecify\nendmodule");
         assert!(splice(&hand, "x").unwrap_err().contains("did not write"));
