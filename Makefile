@@ -50,6 +50,8 @@ test: extract
 	$(CARGO) test --release --locked
 	tests/views.sh
 	tests/lvtn9.sh
+	tests/char_second.sh
+	tests/char_hand.sh
 	tests/faults/met1_spacing.sh
 
 clean:
