@@ -57,18 +57,17 @@ pub fn write(corner: &Corner, cells: &[(CellModel, f64)]) -> String {
     for (supply, level) in [("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)] {
         writeln!(w, "    voltage_map (\"{supply}\", {level});").unwrap();
     }
-    writeln!(w, "    lu_table_template (\"delay_5x5\") {{").unwrap();
-    writeln!(w, "        variable_1 : input_net_transition;").unwrap();
-    writeln!(w, "        variable_2 : total_output_net_capacitance;").unwrap();
-    writeln!(w, "        index_1 (\"1, 2, 3, 4, 5\");").unwrap();
-    writeln!(w, "        index_2 (\"1, 2, 3, 4, 5\");").unwrap();
-    writeln!(w, "    }}").unwrap();
-    writeln!(w, "    power_lut_template (\"energy_5x5\") {{").unwrap();
-    writeln!(w, "        variable_1 : input_transition_time;").unwrap();
-    writeln!(w, "        variable_2 : total_output_net_capacitance;").unwrap();
-    writeln!(w, "        index_1 (\"1, 2, 3, 4, 5\");").unwrap();
-    writeln!(w, "        index_2 (\"1, 2, 3, 4, 5\");").unwrap();
-    writeln!(w, "    }}").unwrap();
+    for (kind, template, slew) in [
+        ("lu_table_template", "delay_5x5", "input_net_transition"),
+        ("power_lut_template", "energy_5x5", "input_transition_time"),
+    ] {
+        writeln!(w, "    {kind} (\"{template}\") {{").unwrap();
+        writeln!(w, "        variable_1 : {slew};").unwrap();
+        writeln!(w, "        variable_2 : total_output_net_capacitance;").unwrap();
+        writeln!(w, "        index_1 (\"1, 2, 3, 4, 5\");").unwrap();
+        writeln!(w, "        index_2 (\"1, 2, 3, 4, 5\");").unwrap();
+        writeln!(w, "    }}").unwrap();
+    }
     for (cell, area) in cells {
         write_cell(w, cell, *area);
     }
