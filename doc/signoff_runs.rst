@@ -28,3 +28,34 @@ benches and the other nine cells exist; it will be measured again then.
 
 In the same state, ``make cells`` built osa_fa_mirror_1 in 114 ms (release
 build), as ``osa cells`` prints it.
+
+Characterisation run times
+--------------------------
+
+``osa char -j 2`` characterised osa_fa_mirror_1 at both corners in 72.5 s on
+the 8-core development machine at commit 833b5a4, one ngspice session for each
+corner side by side, as ``osa char`` prints it. Each session loads the models
+once and runs 300 two-edge transients (12 input cases at 25 table points),
+the first estimate and the eight leakage operating points. The tt session took
+74 s and the ss session 72 s in the run of commit 7928e0c with the same decks.
+The Liberty files of two runs were equal byte for byte.
+
+``bench/char_per_point.sh -j 2`` characterises the same cell twice in one
+run: with ``osa char``, and with the same decks split into one ngspice process
+for each table point (``bench/split_deck.py``). The leakage points stay in the
+first point's deck of each corner, and every point deck repeats the first
+estimate. Every ``run``, ``values`` and ``leak`` line of the split decks
+equalled those of the single sessions.
+
+=======================================  ============  ==========
+Way                                      Model loads   Wall time
+=======================================  ============  ==========
+``osa char``, one session a corner       2             70.9 s
+one process a table point                50            205.1 s
+Ratio, per point to ``osa char``         25.0          2.89
+=======================================  ============  ==========
+
+This run was made at commit 833b5a4 (with a change under ``src/`` that did not
+alter the decks), with both ways under ``nice -n 10`` while other work ran on
+the machine. An earlier run under the same conditions gave 70.9 s and 191.7 s
+(ratio 2.70). Loading the models alone took 3.7 to 4.1 s a process.
