@@ -44,6 +44,9 @@ pub struct Cell {
 impl Cell {
     /// Join a cell's logic with the port list of its extracted netlist
     pub fn new(name: &str, logic: &Logic, netlist: &str) -> Result<Cell, String> {
+        if logic.inputs.is_empty() || logic.outputs.is_empty() {
+            return Err(format!("{name}: a cell needs inputs and outputs to be characterised"));
+        }
         let ports = subckt_ports(name, netlist)?;
         let mut outputs = Vec::new();
         for (output, function) in &logic.outputs {
@@ -115,12 +118,17 @@ pub struct Case {
     pub label: String,
 }
 
-/// Ports of the cell's .subckt line, in order
+/// Ports of the cell's .subckt line and its continuation lines, in order
 pub fn subckt_ports(name: &str, netlist: &str) -> Result<Vec<String>, String> {
-    for line in netlist.lines() {
+    let mut lines = netlist.lines().peekable();
+    while let Some(line) = lines.next() {
         let mut words = line.split_whitespace();
         if words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && words.next() == Some(name) {
-            return Ok(words.map(str::to_string).collect());
+            let mut ports: Vec<String> = words.map(str::to_string).collect();
+            while let Some(more) = lines.next_if(|next| next.starts_with('+')) {
+                ports.extend(more[1..].split_whitespace().map(str::to_string));
+            }
+            return Ok(ports);
         }
     }
     Err(format!("the netlist has no .subckt {name}"))
@@ -145,7 +153,7 @@ fn held(level: f64) -> String {
 }
 
 /// Write the deck of one cell at one corner; the netlist is included from
-/// its path and named by its hash, so that a stale run can be told
+/// its path and named by its hash, so that a stale session can be told
 pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netlist_path: &str, netlist_hash: u64) -> String {
     let vdd = corner.vdd;
     let mut deck = String::new();
@@ -281,7 +289,6 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
         line(&mut deck, "destroy all");
         line(&mut deck, "end");
         line(&mut deck, "end");
-        writeln!(deck, "alter @{}[pulse] = {}", source(pin), held(0.0)).unwrap();
         line(&mut deck, "");
     }
 
@@ -399,5 +406,7 @@ mod tests {
         assert!(error.contains("port X"), "{error}");
         let error = Cell::new("osa_fa_mirror_1", &logic, "* empty\n").unwrap_err();
         assert!(error.contains("no .subckt"), "{error}");
+        let split = ".subckt osa_fa_mirror_1 A B CIN\n+ VGND VNB VPB VPWR\n+ COUT S\nX0 a b c d nfet\n";
+        assert_eq!(Cell::new("osa_fa_mirror_1", &logic, split).unwrap().ports.len(), 9);
     }
 }

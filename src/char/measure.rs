@@ -42,12 +42,12 @@ pub struct Expected<'a> {
     pub cases: Vec<(String, String)>,
     pub factors: &'a [&'a str],
     pub loads: &'a [&'a str],
-    pub states: usize,
+    pub inputs: usize,
 }
 
 /// Read a session's log; `context` names the cell and corner in errors
 pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, String> {
-    let mut where_ = "before the first run".to_string();
+    let mut place = "before the first run".to_string();
     let mut scale: Option<(f64, f64)> = None;
     let mut runs: Vec<Run> = Vec::new();
     let mut open_run: Option<Run> = None;
@@ -58,7 +58,7 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
         let text = line.trim();
         let lower = text.to_lowercase();
         if lower.starts_with("error") || lower.contains("failed!") || lower.contains("fatal") || lower.contains("timestep too small") || lower.contains("aborted") {
-            return Err(format!("{context}, {where_}: ngspice says '{text}'"));
+            return Err(format!("{context}, {place}: ngspice says '{text}'"));
         }
         let Some((word, rest)) = text.split_once(' ') else {
             match text {
@@ -67,7 +67,7 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
                     if let Some(run) = &open_run {
                         return Err(format!("{context}, {}: no measures before the leakage runs", describe(run)));
                     }
-                    where_ = "the leakage runs".to_string();
+                    place = "the leakage runs".to_string();
                 }
                 _ => {}
             }
@@ -75,8 +75,8 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
         };
         match word {
             "estimate" => {
-                where_ = "the first estimate".to_string();
-                pairs(rest).map_err(|error| format!("{context}, {where_}: {error}"))?;
+                place = "the first estimate".to_string();
+                pairs(rest).map_err(|error| format!("{context}, {place}: {error}"))?;
             }
             "scale" => {
                 let values = pairs(rest).map_err(|error| format!("{context}, the first estimate: {error}"))?;
@@ -101,20 +101,20 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
                     span: *values.get("span").ok_or(format!("{context}: run line '{text}' has no span"))?,
                     values: BTreeMap::new(),
                 };
-                where_ = describe(&run);
+                place = describe(&run);
                 open_run = Some(run);
             }
             "values" => {
                 let Some(mut run) = open_run.take() else {
-                    return Err(format!("{context}, {where_}: measures with no run"));
+                    return Err(format!("{context}, {place}: measures with no run"));
                 };
-                run.values = pairs(rest).map_err(|error| format!("{context}, {where_}: {error}"))?;
+                run.values = pairs(rest).map_err(|error| format!("{context}, {place}: {error}"))?;
                 runs.push(run);
             }
             "leak" => {
                 let (label, rest) = rest.split_once(' ').ok_or(format!("{context}: garbled leakage line '{text}'"))?;
-                where_ = format!("leakage with the inputs at {label}");
-                let currents = pairs(rest).map_err(|error| format!("{context}, {where_}: {error}"))?;
+                place = format!("leakage with the inputs at {label}");
+                let currents = pairs(rest).map_err(|error| format!("{context}, {place}: {error}"))?;
                 leakage.push(Leak { label: label.to_string(), currents });
             }
             _ => {}
@@ -125,7 +125,7 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
         return Err(format!("{context}, {}: ngspice stopped before the measures", describe(&run)));
     }
     if !done {
-        return Err(format!("{context}: ngspice stopped early, {where_}"));
+        return Err(format!("{context}: ngspice stopped early, {place}"));
     }
     let (own_slew, est_delay) = scale.ok_or(format!("{context}: no first estimate"))?;
 
@@ -147,11 +147,21 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
             }
         }
     }
-    if runs.len() != expected.cases.len() * expected.factors.len() * expected.loads.len() {
-        return Err(format!("{context}: {} runs printed where {} were planned", runs.len(), seen.len()));
+    let planned = expected.cases.len() * expected.factors.len() * expected.loads.len();
+    if runs.len() != planned {
+        return Err(format!("{context}: {} runs printed where {planned} were planned", runs.len()));
     }
-    if leakage.len() != expected.states {
-        return Err(format!("{context}: leakage in {} input states, {} expected", leakage.len(), expected.states));
+    let width = expected.inputs;
+    let count = 1usize << width;
+    let mut states = std::collections::BTreeSet::new();
+    for leak in &leakage {
+        let binary = leak.label.len() == width && leak.label.chars().all(|bit| bit == '0' || bit == '1');
+        if !binary || !states.insert(leak.label.clone()) {
+            return Err(format!("{context}: leakage state '{}' is garbled or printed twice", leak.label));
+        }
+    }
+    if leakage.len() != count {
+        return Err(format!("{context}: leakage in {} input states, {count} expected", leakage.len()));
     }
     Ok(Session { own_slew, est_delay, runs, leakage })
 }
@@ -185,7 +195,7 @@ mod tests {
     const LOADS: [&str; 1] = ["4e-15"];
 
     fn expected() -> Expected<'static> {
-        Expected { cases: vec![("A".into(), "01".into())], factors: &FACTORS, loads: &LOADS, states: 1 }
+        Expected { cases: vec![("A".into(), "01".into())], factors: &FACTORS, loads: &LOADS, inputs: 1 }
     }
 
     const LOG: &str = "\
@@ -197,7 +207,8 @@ No. of Data Rows : 1125
 d1_s            =  2.0e-07 targ=  3.0e-07 trig=  1.0e-07
 values d1_s=2.1E-07 s1_s=6E-08
 leakage
-leak 000 leak_vvpwr=-4E-11
+leak 0 leak_vvpwr=-4E-11
+leak 1 leak_vvpwr=-3E-11
 done
 ";
 
@@ -239,11 +250,14 @@ done
             ("values d1_s=2.1E-07 s1_s=6E-08", "values d1_s 2.1E-07", "garbled field"),
             ("run A 01 1 4e-15 slew=5E-08 span=1E-06", "run A 01 1 slew=5E-08", "garbled run line"),
             ("done\n", "", "stopped early"),
-            ("values d1_s=2.1E-07 s1_s=6E-08\nleakage\nleak 000 leak_vvpwr=-4E-11\ndone\n", "", "stopped before the measures"),
+            ("values d1_s=2.1E-07 s1_s=6E-08\nleakage\nleak 0 leak_vvpwr=-4E-11\nleak 1 leak_vvpwr=-3E-11\ndone\n", "", "stopped before the measures"),
             ("values d1_s=2.1E-07 s1_s=6E-08\n", "", "no measures before the leakage runs"),
             ("scale own_slew=5E-08 est_delay=1.2E-07\n", "", "no first estimate"),
             ("run A 01 1 4e-15", "run A 10 1 4e-15", "no run of A with the other inputs at 01"),
-            ("leak 000 leak_vvpwr=-4E-11\n", "", "leakage in 0 input states"),
+            ("leak 1 leak_vvpwr=-3E-11\n", "", "leakage in 1 input states, 2 expected"),
+            ("leak 1 leak_vvpwr=-3E-11\n", "leak 0 leak_vvpwr=-3E-11\n", "printed twice"),
+            ("leak 1 ", "leak 01 ", "garbled or printed twice"),
+            ("values d1_s=2.1E-07 s1_s=6E-08\n", "values d1_s=2.1E-07 s1_s=6E-08\nrun A 01 1 5e-15 slew=5E-08 span=1E-06\nvalues d1_s=1\n", "2 runs printed where 1 were planned"),
         ] {
             let log = LOG.replace(from, to);
             assert_ne!(log, LOG, "{from}");

@@ -100,7 +100,7 @@ fn expected(cell: &Cell) -> Expected<'static> {
         cases: cell.cases().iter().map(|case| (cell.inputs[case.pin].clone(), case.label.clone())).collect(),
         factors: &SLEW_FACTORS,
         loads: &LOADS,
-        states: 1 << cell.inputs.len(),
+        inputs: cell.inputs.len(),
     }
 }
 
@@ -127,6 +127,15 @@ fn simulate(session: &Session) -> Result<f64, String> {
         ));
     }
     Ok(started.elapsed().as_secs_f64())
+}
+
+/// Why an earlier session cannot stand for today's deck, if it cannot
+fn stale(ran: Option<&str>, current: &str) -> Option<&'static str> {
+    match ran {
+        None => Some("there is no session"),
+        Some(text) if text != current => Some("the last session ran another deck or netlist"),
+        Some(_) => None,
+    }
 }
 
 /// Read a session's log into the cell's model
@@ -225,11 +234,13 @@ pub fn characterise(options: &Options) -> Result<Summary, String> {
     for corner in &limits.corners {
         let mut models = Vec::new();
         for name in &drawn {
-            let (cell, _, hash) = load_cell(name, &options.extracted)?;
+            // A session counts only if today's deck, netlist hash included, is the one it ran
+            let (cell, netlist, hash) = load_cell(name, &options.extracted)?;
             let folder = folder(&options.out, name, corner);
-            let deck = read(&folder.join("deck.sp")).map_err(|_| format!("{name} has no session at {}; run osa char {name}", corner.name))?;
-            if !deck.contains(&format!("fnv64 {hash:016x}")) {
-                return Err(format!("{name} at {}: the session simulated another netlist; run osa char {name}", corner.name));
+            let ran = std::fs::read_to_string(folder.join("deck.sp")).ok();
+            let current = deck::write(&cell, corner, &limits, &pdk_root, &netlist.to_string_lossy(), hash);
+            if let Some(reason) = stale(ran.as_deref(), &current) {
+                return Err(format!("{name} at {}: {reason}; run osa char {name}", corner.name));
             }
             match model(&cell, corner, &folder) {
                 Ok(model) => models.push((model, area(&options.lef, name)?)),
@@ -251,6 +262,13 @@ pub fn characterise(options: &Options) -> Result<Summary, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn only_the_same_deck_stands() {
+        assert_eq!(stale(None, "deck"), Some("there is no session"));
+        assert_eq!(stale(Some("deck with fnv64 0001"), "deck with fnv64 0002"), Some("the last session ran another deck or netlist"));
+        assert_eq!(stale(Some("deck"), "deck"), None);
+    }
 
     #[test]
     fn fnv_tells_netlists_apart() {

@@ -203,8 +203,8 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
                 }
             }
         }
-        for supply in GROUND_SUPPLIES {
-            let name = format!("leak_v{}", supply.to_lowercase());
+        for port in GROUND_SUPPLIES.iter().copied().chain(cell.inputs.iter().map(String::as_str)) {
+            let name = format!("leak_v{}", port.to_lowercase());
             if !leak.currents.contains_key(&name) {
                 return Err(format!("{context}: leakage with the inputs at {} has no {name}", leak.label));
             }
@@ -459,6 +459,9 @@ mod tests {
         let run = session.runs.iter_mut().find(|run| run.pin == "A" && run.label == "11").unwrap();
         run.values.remove("q1_vpwr");
         assert!(build(&session).unwrap_err().contains("no measure q1_vpwr"));
+        let mut session = self::session(&cell);
+        session.leakage[2].currents.remove("leak_vc");
+        assert!(build(&session).unwrap_err().contains("leakage with the inputs at 010 has no leak_vc"));
         let mut session = self::session(&cell);
         session.leakage.pop();
         assert!(build(&session).unwrap_err().contains("no leakage with the inputs at 111"));
