@@ -32,13 +32,19 @@ build), as ``osa cells`` prints it.
 Characterisation run times
 --------------------------
 
-``osa char -j 2`` characterised osa_fa_mirror_1 at both corners in 72.5 s on
-the 8-core development machine at commit 833b5a4, one ngspice session for each
-corner side by side, as ``osa char`` prints it. Each session loads the models
-once and runs 300 two-edge transients (12 input cases at 25 table points),
-the first estimate and the eight leakage operating points. The tt session took
-74 s and the ss session 72 s in the run of commit 7928e0c with the same decks.
-The Liberty files of two runs were equal byte for byte.
+``osa char`` characterises osa_fa_mirror_1 with one ngspice session for each
+corner, the two side by side. Each session loads the models once and runs the
+first estimate, 300 two-edge transients (12 input cases at 25 table points)
+and the eight leakage operating points. In the clean-clone run of ``.ci/run``
+at commit 7769650 on the 8-core development machine, ``osa char`` took 89 s,
+of which the tt session took 88.6 s and the ss session 84.3 s, as ``osa
+char`` prints them. ``osa char -j 2`` took 72.5 s at commit 833b5a4 with no
+other run beside it. The Liberty files of repeated runs were equal byte for
+byte.
+
+The other steps of that CI run took 16 s (cargo build), 1 s (``signoff
+extract``), under 1 s (``osa cells`` and ``osa verilog``), 78 s (``make
+test``) and 21 s (``signoff run``).
 
 ``bench/char_per_point.sh -j 2`` characterises the same cell twice in one
 run: with ``osa char``, and with the same decks split into one ngspice process
