@@ -224,6 +224,16 @@ the ss table as the maximum. Where S has two timing groups for one input, the
 larger of the two is used. The block sits between a marked comment line and
 ``endspecify``, and ``osa verilog`` replaces only that block.
 
+``make test`` holds the committed Liberty against simulations that do not use
+the characteriser. ``tests/char_second.sh`` runs a hand-written deck
+(``tests/cases/mirror_cin_cout_tt.sp``) on the extracted mirror adder at the
+middle point of the tt CIN to COUT table and wants the rise delay and slew
+within 5%. ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
+states with a sum of single-device off currents, and the tt internal energy of
+CIN rising with C V^2 from the extracted capacitances, each within a factor of
+1.4. ``bench/char_per_point.sh`` times ``osa char`` against one ngspice
+process for each table point (see the sign-off run times).
+
 Benches
 -------
 
