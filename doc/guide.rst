@@ -172,7 +172,7 @@ start-up lines, and runs one ngspice session on it. The models are therefore
 loaded once for each cell and corner. Sessions run side by side, ``-j N`` at
 a time (default: the number of cores). ``osa char CELL`` simulates only that
 cell and takes the others from their last sessions, and it refuses a session
-whose netlist has changed since.
+whose deck or netlist has changed since.
 
 The session starts with a first estimate. The input case that moves the
 most outputs (CIN with A = 1 and B = 0 in a full adder) is run with a short
