@@ -48,28 +48,9 @@ fn main() -> ExitCode {
 }
 
 fn run_cells(args: &[String]) -> Result<(), String> {
-    let mut out = PathBuf::from("build");
-    let mut names = Vec::new();
-    let mut index = 0;
-    while index < args.len() {
-        match args[index].as_str() {
-            "--out" => {
-                index += 1;
-                out = PathBuf::from(args.get(index).ok_or("--out needs a folder")?);
-            }
-            flag if flag.starts_with('-') => return Err(format!("unknown option '{flag}'")),
-            name => {
-                if !CELLS.contains(&name) {
-                    return Err(format!("unknown cell '{name}'; the library has {}", CELLS.join(", ")));
-                }
-                names.push(name.to_string());
-            }
-        }
-        index += 1;
-    }
-    if names.is_empty() {
-        names = CELLS.iter().map(|name| name.to_string()).collect();
-    }
+    let parsed = parse(args, &["--out"])?;
+    let out = parsed.path("--out", "build");
+    let names: Vec<String> = if parsed.cells.is_empty() { CELLS.iter().map(|name| name.to_string()).collect() } else { parsed.cells };
 
     for folder in ["gds", "mag", "lef"] {
         let path = out.join(folder);
@@ -152,15 +133,20 @@ fn parse(args: &[String], known: &[&str]) -> Result<Parsed, String> {
 }
 
 impl Parsed {
+    /// The last value given for an option
+    fn value(&self, name: &str) -> Option<&str> {
+        self.values.iter().rev().find(|(key, _)| key == name).map(|(_, value)| value.as_str())
+    }
+
     fn path(&self, name: &str, default: &str) -> PathBuf {
-        PathBuf::from(self.values.iter().rev().find(|(key, _)| key == name).map_or(default, |(_, value)| value.as_str()))
+        PathBuf::from(self.value(name).unwrap_or(default))
     }
 }
 
 fn run_char(args: &[String]) -> Result<(), String> {
     let parsed = parse(args, &["-j", "--limits", "--extracted", "--lef", "--out"])?;
-    let jobs = match parsed.values.iter().rev().find(|(key, _)| key == "-j") {
-        Some((_, value)) => match value.parse::<usize>() {
+    let jobs = match parsed.value("-j") {
+        Some(value) => match value.parse::<usize>() {
             Ok(jobs) if jobs > 0 => jobs,
             _ => return Err(format!("-j needs a positive count, not '{value}'")),
         },
@@ -208,11 +194,7 @@ fn run_verilog(args: &[String]) -> Result<(), String> {
     };
     let typical = library("tt")?;
     let slow = library("ss")?;
-    let names: Vec<String> = if parsed.cells.is_empty() {
-        CELLS.iter().filter(|name| cells::logic(name).is_some()).map(|name| name.to_string()).collect()
-    } else {
-        parsed.cells
-    };
+    let names: Vec<String> = if parsed.cells.is_empty() { cells::drawn().into_iter().map(String::from).collect() } else { parsed.cells };
     for name in names {
         let source = models.join(format!("{name}.v"));
         let model = std::fs::read_to_string(&source).map_err(|error| format!("cannot read {}: {error}", source.display()))?;

@@ -25,6 +25,11 @@ pub struct Logic {
     pub outputs: Vec<(String, String)>,
 }
 
+/// The drawn cells, in cell order
+pub fn drawn() -> Vec<&'static str> {
+    CELLS.iter().copied().filter(|name| logic(name).is_some()).collect()
+}
+
 pub fn logic(name: &str) -> Option<Logic> {
     let full_adder = || Logic {
         inputs: ["A", "B", "CIN"].map(String::from).to_vec(),

@@ -161,7 +161,7 @@ pub fn characterise(options: &Options) -> Result<Summary, String> {
     let started = Instant::now();
     let limits: Limits = limits::read(&options.limits)?;
     let pdk_root = pdk_root()?;
-    let drawn: Vec<&str> = cells::CELLS.iter().copied().filter(|name| cells::logic(name).is_some()).collect();
+    let drawn = cells::drawn();
     for name in &options.cells {
         if !cells::CELLS.contains(&name.as_str()) {
             return Err(format!("unknown cell '{name}'; the library has {}", cells::CELLS.join(", ")));
