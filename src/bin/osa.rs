@@ -12,7 +12,7 @@ use osadderstudy::tech::Layer;
 use osadderstudy::write::{gds, lef, mag};
 
 const USAGE: &str = "usage: osa cells [--out DIR] [CELL ...]
-       osa char [-j N] [--limits FILE] [--extracted DIR] [--lef DIR] [--out DIR] [CELL ...]
+       osa char [-j N] [--reuse] [--limits FILE] [--extracted DIR] [--lef DIR] [--out DIR] [CELL ...]
        osa verilog [--limits FILE] [--lib DIR] [--models DIR] [--out DIR] [CELL ...]
        osa tables [--report FILE] [--out FILE] [--run TEXT]
 
@@ -23,7 +23,8 @@ const USAGE: &str = "usage: osa cells [--out DIR] [CELL ...]
            and N at a time (default: the number of cores), from the netlists of
            signoff extract (default build/extracted) and the areas of the LEF
            (default build/lef); writes DIR/char/CELL/CORNER and DIR/lib/osa__CORNER.lib
-           (default DIR: build)
+           (default DIR: build); --reuse reads a finished session of the same deck
+           and netlist instead of simulating it again
   verilog  write the specify block of each model in --models (default verilog)
            from the Liberty files in --lib (default build/lib), into DIR/verilog
   tables   write the study's result tables to FILE (default doc/results.md) from the
@@ -110,18 +111,25 @@ fn write_views(cell: &osadderstudy::layout::CellLayout, out: &Path) -> Result<()
     Ok(())
 }
 
-/// Options of the form --name VALUE, -j N and a list of cells
+/// Options of the form --name VALUE, -j N, flags and a list of cells
 struct Parsed {
     values: Vec<(String, String)>,
+    flags: Vec<String>,
     cells: Vec<String>,
 }
 
 fn parse(args: &[String], known: &[&str]) -> Result<Parsed, String> {
-    let mut parsed = Parsed { values: Vec::new(), cells: Vec::new() };
+    parse_with_flags(args, known, &[])
+}
+
+fn parse_with_flags(args: &[String], known: &[&str], flags: &[&str]) -> Result<Parsed, String> {
+    let mut parsed = Parsed { values: Vec::new(), flags: Vec::new(), cells: Vec::new() };
     let mut index = 0;
     while index < args.len() {
         let arg = args[index].as_str();
-        if arg.starts_with('-') {
+        if flags.contains(&arg) {
+            parsed.flags.push(arg.to_string());
+        } else if arg.starts_with('-') {
             if !known.contains(&arg) {
                 return Err(format!("unknown option '{arg}'"));
             }
@@ -151,7 +159,7 @@ impl Parsed {
 }
 
 fn run_char(args: &[String]) -> Result<(), String> {
-    let parsed = parse(args, &["-j", "--limits", "--extracted", "--lef", "--out"])?;
+    let parsed = parse_with_flags(args, &["-j", "--limits", "--extracted", "--lef", "--out"], &["--reuse"])?;
     let jobs = match parsed.value("-j") {
         Some(value) => match value.parse::<usize>() {
             Ok(jobs) if jobs > 0 => jobs,
@@ -165,6 +173,7 @@ fn run_char(args: &[String]) -> Result<(), String> {
         lef: parsed.path("--lef", "build/lef"),
         out: parsed.path("--out", "build"),
         jobs,
+        reuse: parsed.flags.iter().any(|flag| flag == "--reuse"),
         cells: parsed.cells,
     };
     let summary = run::characterise(&options)?;

@@ -3,24 +3,30 @@
 use std::fmt::Write;
 
 use super::expr::Expr;
-use super::limits::{Corner, Limits};
+use super::limits::{Corner, Limits, MAX_LOAD_PF};
+use super::run::{KIT, MODEL_LIBRARY};
 use crate::cells::Logic;
 
 /// Input slews of the tables, as multiples of the cell's own output slew
 pub const SLEW_FACTORS: [&str; 5] = ["0.25", "0.5", "1", "2", "4"];
 
-/// Output loads of the tables in farads, the same at every corner
-pub const LOADS: [&str; 5] = ["1e-15", "2e-15", "4e-15", "8e-15", "16e-15"];
+/// Output loads of the tables, as shares of the cell's largest load
+pub const LOAD_FACTORS: [&str; 5] = ["0.0625", "0.125", "0.25", "0.5", "1"];
 
-/// Load of the first estimate, and the one that a run's length is scaled from
+/// Load of the first estimate, in farads
 pub const REFERENCE_LOAD: &str = "4e-15";
+
+/// Load of the second estimate, in farads; the growth of the output slew
+/// between the two sets the largest load
+pub const SECOND_LOAD: &str = "16e-15";
 
 /// Least number of time steps in a run: the largest step is the stop time
 /// divided by this count
 pub const POINTS: u32 = 1000;
 
-/// A run lasts this many estimated delays at the reference load for each
-/// edge, more in proportion to a larger load
+/// A run lasts this many estimated delays for each edge, the delay taken
+/// from the two estimates at the run's load, and never less than at the
+/// reference load
 pub const SETTLE_DELAYS: u32 = 4;
 
 /// Supply ports and their level
@@ -168,7 +174,7 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
     writeln!(deck, "* netlist {netlist_path} fnv64 {netlist_hash:016x}").unwrap();
     line(&mut deck, "");
     line(&mut deck, "* Models and conditions");
-    writeln!(deck, ".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {}", corner.process).unwrap();
+    writeln!(deck, ".lib {pdk_root}/{KIT}/{MODEL_LIBRARY} {}", corner.process).unwrap();
     writeln!(deck, ".option {}", limits.options).unwrap();
     writeln!(deck, ".temp {}", corner.temp).unwrap();
     line(&mut deck, "");
@@ -201,8 +207,9 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
     writeln!(deck, "save {}", saved.join(" ")).unwrap();
     line(&mut deck, "");
 
-    // First estimate: the case that moves the most outputs, a short ramp,
-    // the reference load and the corner's half period between edges
+    // First estimate: the case that moves the most outputs, a short ramp
+    // and the corner's half period between edges, at the reference load and
+    // at the second load
     let cases = cell.cases();
     let estimate = cases
         .iter()
@@ -211,37 +218,65 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
         .map(|(_, case)| case.clone())
         .expect("a cell has inputs");
     let half_period = corner.half_period_ns * 1e-9;
-    line(&mut deck, "* First estimate of the output slew and delay");
-    hold_side_inputs(&mut deck, cell, &estimate, vdd);
-    writeln!(deck, "let ramp = {}", spice(half_period / 1000.0)).unwrap();
-    writeln!(deck, "let span = {}", spice(half_period)).unwrap();
-    writeln!(deck, "let t0 = {}", spice(half_period / 100.0)).unwrap();
-    timing_lets(&mut deck);
-    writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(&cell.inputs[estimate.pin]), spice(vdd)).unwrap();
-    for (output, _) in &cell.outputs {
-        writeln!(deck, "alter {} = {REFERENCE_LOAD}", load(output)).unwrap();
-    }
-    line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
-    let mut delays = Vec::new();
-    let mut slews = Vec::new();
-    for output in 0..cell.outputs.len() {
-        if cell.switches(&estimate, output) {
-            for (name, kind) in edge_measures(&mut deck, cell, &estimate, output, vdd, "est_") {
-                if kind == 'd' { delays.push(name) } else { slews.push(name) }
+    let listed = |names: &[String]| names.iter().map(|name| format!("{name}=$&{name}")).collect::<Vec<_>>().join(" ");
+    let values = |names: &[String]| names.iter().map(|name| format!("$&{name}")).collect::<Vec<_>>().join(" ");
+    for (word, prefix, cap) in [("estimate", "est_", REFERENCE_LOAD), ("estimate2", "est2_", SECOND_LOAD)] {
+        writeln!(deck, "* First estimate at {cap} F").unwrap();
+        hold_side_inputs(&mut deck, cell, &estimate, vdd);
+        writeln!(deck, "let ramp = {}", spice(half_period / 1000.0)).unwrap();
+        writeln!(deck, "let span = {}", spice(half_period)).unwrap();
+        writeln!(deck, "let t0 = {}", spice(half_period / 100.0)).unwrap();
+        timing_lets(&mut deck);
+        writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(&cell.inputs[estimate.pin]), spice(vdd)).unwrap();
+        for (output, _) in &cell.outputs {
+            writeln!(deck, "alter {} = {cap}", load(output)).unwrap();
+        }
+        line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
+        let mut delays = Vec::new();
+        let mut slews = Vec::new();
+        for output in 0..cell.outputs.len() {
+            if cell.switches(&estimate, output) {
+                for (name, kind) in edge_measures(&mut deck, cell, &estimate, output, vdd, prefix) {
+                    if kind == 'd' { delays.push(name) } else { slews.push(name) }
+                }
             }
         }
+        writeln!(deck, "echo \"{word} {} {}\"", listed(&delays), listed(&slews)).unwrap();
+        writeln!(deck, "compose est_delays values {}", values(&delays)).unwrap();
+        writeln!(deck, "compose est_slews values {}", values(&slews)).unwrap();
+        line(&mut deck, "let own = mean(est_slews)");
+        line(&mut deck, "let longest = vecmax(est_delays)");
+        writeln!(deck, "set {prefix}slew = \"$&own\"").unwrap();
+        writeln!(deck, "set {prefix}delay = \"$&longest\"").unwrap();
+        line(&mut deck, "destroy all");
+        line(&mut deck, "");
     }
-    let listed = |names: &[String]| names.iter().map(|name| format!("{name}=$&{name}")).collect::<Vec<_>>().join(" ");
-    writeln!(deck, "echo \"estimate {} {}\"", listed(&delays), listed(&slews)).unwrap();
-    let values = |names: &[String]| names.iter().map(|name| format!("$&{name}")).collect::<Vec<_>>().join(" ");
-    writeln!(deck, "compose est_delays values {}", values(&delays)).unwrap();
-    writeln!(deck, "compose est_slews values {}", values(&slews)).unwrap();
-    line(&mut deck, "let own = mean(est_slews)");
-    line(&mut deck, "let longest = vecmax(est_delays)");
-    line(&mut deck, "set own_slew = \"$&own\"");
-    line(&mut deck, "set est_delay = \"$&longest\"");
-    line(&mut deck, "echo \"scale own_slew=$own_slew est_delay=$est_delay\"");
-    line(&mut deck, "destroy all");
+
+    // Scale of the runs: the largest load is the one at which the output
+    // slew, on the line through the two estimates, reaches the largest slew
+    // index; the run length follows the delay on the same kind of line
+    let largest_factor = SLEW_FACTORS[SLEW_FACTORS.len() - 1];
+    let max_load = spice(MAX_LOAD_PF * 1e-12);
+    line(&mut deck, "* Largest load and run length from the two estimates");
+    writeln!(deck, "let grown = {SECOND_LOAD} - {REFERENCE_LOAD}").unwrap();
+    line(&mut deck, "let slope = ($est2_slew - $est_slew) / grown");
+    line(&mut deck, "if slope <= 0");
+    line(&mut deck, "  echo \"Error: the output slew of the first estimate does not grow with its load\"");
+    line(&mut deck, "  quit");
+    line(&mut deck, "end");
+    writeln!(deck, "let largest = {REFERENCE_LOAD} + ({largest_factor} - 1) * $est_slew / slope").unwrap();
+    writeln!(deck, "if largest > {max_load}").unwrap();
+    writeln!(deck, "  let largest = {max_load}").unwrap();
+    line(&mut deck, "end");
+    line(&mut deck, "let delay_slope = ($est2_delay - $est_delay) / grown");
+    line(&mut deck, "if delay_slope < 0");
+    line(&mut deck, "  let delay_slope = 0");
+    line(&mut deck, "end");
+    line(&mut deck, "set own_slew = \"$est_slew\"");
+    line(&mut deck, "set est_delay = \"$est_delay\"");
+    line(&mut deck, "set largest_load = \"$&largest\"");
+    line(&mut deck, "set delay_slope = \"$&delay_slope\"");
+    line(&mut deck, "echo \"scale own_slew=$own_slew est_delay=$est_delay largest_load=$largest_load delay_slope=$delay_slope\"");
     line(&mut deck, "");
 
     // Every case over every slew and load
@@ -249,18 +284,20 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
         let pin = &cell.inputs[case.pin];
         writeln!(deck, "* {pin} with the other inputs at {}", case.label).unwrap();
         hold_side_inputs(&mut deck, cell, case, vdd);
-        writeln!(deck, "foreach factor {}", SLEW_FACTORS.join(" ")).unwrap();
-        writeln!(deck, "foreach load {}", LOADS.join(" ")).unwrap();
-        line(&mut deck, "let slew = $factor * $own_slew");
+        writeln!(deck, "foreach slew_factor {}", SLEW_FACTORS.join(" ")).unwrap();
+        writeln!(deck, "foreach load_factor {}", LOAD_FACTORS.join(" ")).unwrap();
+        line(&mut deck, "let slew = $slew_factor * $own_slew");
         line(&mut deck, "let ramp = slew / 0.6");
-        writeln!(deck, "let span = ramp + {SETTLE_DELAYS} * $est_delay * (1 + $load / {REFERENCE_LOAD})").unwrap();
+        line(&mut deck, "let cap = $load_factor * $largest_load");
+        writeln!(deck, "let grow = (cap - {REFERENCE_LOAD}) * (cap gt {REFERENCE_LOAD})").unwrap();
+        writeln!(deck, "let span = ramp + {SETTLE_DELAYS} * ($est_delay + $delay_slope * grow)").unwrap();
         line(&mut deck, "let t0 = span / 20");
         timing_lets(&mut deck);
         writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(pin), spice(vdd)).unwrap();
         for (output, _) in &cell.outputs {
-            writeln!(deck, "alter {} = $load", load(output)).unwrap();
+            writeln!(deck, "alter {} = $&cap", load(output)).unwrap();
         }
-        writeln!(deck, "echo \"run {pin} {} $factor $load slew=$&slew span=$&span\"", case.label).unwrap();
+        writeln!(deck, "echo \"run {pin} {} $slew_factor $load_factor slew=$&slew load=$&cap span=$&span\"", case.label).unwrap();
         line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
         let mut names = Vec::new();
         for output in 0..cell.outputs.len() {

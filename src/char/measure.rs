@@ -7,6 +7,8 @@ use std::collections::BTreeMap;
 pub struct Session {
     pub own_slew: f64,
     pub est_delay: f64,
+    /// Largest load of the tables, in farads
+    pub largest_load: f64,
     pub runs: Vec<Run>,
     pub leakage: Vec<Leak>,
 }
@@ -16,9 +18,11 @@ pub struct Session {
 pub struct Run {
     pub pin: String,
     pub label: String,
-    pub factor: String,
-    pub load: String,
+    pub slew_factor: String,
+    pub load_factor: String,
+    /// Input slew in seconds and load in farads
     pub slew: f64,
+    pub load: f64,
     pub span: f64,
     pub values: BTreeMap<String, f64>,
 }
@@ -37,18 +41,18 @@ pub struct Leak {
 }
 
 /// The runs that a session must print: pin and label of each case, with
-/// every slew factor and load
+/// every slew factor and load factor
 pub struct Expected<'a> {
     pub cases: Vec<(String, String)>,
-    pub factors: &'a [&'a str],
-    pub loads: &'a [&'a str],
+    pub slew_factors: &'a [&'a str],
+    pub load_factors: &'a [&'a str],
     pub inputs: usize,
 }
 
 /// Read a session's log; `context` names the cell and corner in errors
 pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, String> {
     let mut place = "before the first run".to_string();
-    let mut scale: Option<(f64, f64)> = None;
+    let mut scale: Option<(f64, f64, f64)> = None;
     let mut runs: Vec<Run> = Vec::new();
     let mut open_run: Option<Run> = None;
     let mut leakage = Vec::new();
@@ -74,31 +78,33 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
             continue;
         };
         match word {
-            "estimate" => {
+            "estimate" | "estimate2" => {
                 place = "the first estimate".to_string();
                 pairs(rest).map_err(|error| format!("{context}, {place}: {error}"))?;
             }
             "scale" => {
                 let values = pairs(rest).map_err(|error| format!("{context}, the first estimate: {error}"))?;
                 let value = |name: &str| values.get(name).copied().ok_or(format!("{context}, the first estimate: no {name}"));
-                scale = Some((value("own_slew")?, value("est_delay")?));
+                scale = Some((value("own_slew")?, value("est_delay")?, value("largest_load")?));
             }
             "run" => {
                 if let Some(run) = &open_run {
                     return Err(format!("{context}, {}: no measures before the next run", describe(run)));
                 }
                 let fields: Vec<&str> = rest.split_whitespace().collect();
-                if fields.len() != 6 {
+                if fields.len() != 7 {
                     return Err(format!("{context}: garbled run line '{text}'"));
                 }
                 let values = pairs(&fields[4..].join(" ")).map_err(|error| format!("{context}: run line '{text}': {error}"))?;
+                let value = |name: &str| values.get(name).copied().ok_or(format!("{context}: run line '{text}' has no {name}"));
                 let run = Run {
                     pin: fields[0].to_string(),
                     label: fields[1].to_string(),
-                    factor: fields[2].to_string(),
-                    load: fields[3].to_string(),
-                    slew: *values.get("slew").ok_or(format!("{context}: run line '{text}' has no slew"))?,
-                    span: *values.get("span").ok_or(format!("{context}: run line '{text}' has no span"))?,
+                    slew_factor: fields[2].to_string(),
+                    load_factor: fields[3].to_string(),
+                    slew: value("slew")?,
+                    load: value("load")?,
+                    span: value("span")?,
                     values: BTreeMap::new(),
                 };
                 place = describe(&run);
@@ -127,27 +133,27 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
     if !done {
         return Err(format!("{context}: ngspice stopped early, {place}"));
     }
-    let (own_slew, est_delay) = scale.ok_or(format!("{context}: no first estimate"))?;
+    let (own_slew, est_delay, largest_load) = scale.ok_or(format!("{context}: no first estimate"))?;
 
     // Every planned run once, and every input state
     let mut seen = BTreeMap::new();
     for run in &runs {
-        let key = (run.pin.clone(), run.label.clone(), run.factor.clone(), run.load.clone());
+        let key = (run.pin.clone(), run.label.clone(), run.slew_factor.clone(), run.load_factor.clone());
         if seen.insert(key, ()).is_some() {
             return Err(format!("{context}, {}: printed twice", describe(run)));
         }
     }
     for (pin, label) in &expected.cases {
-        for factor in expected.factors {
-            for load in expected.loads {
-                let key = (pin.clone(), label.clone(), factor.to_string(), load.to_string());
+        for slew_factor in expected.slew_factors {
+            for load_factor in expected.load_factors {
+                let key = (pin.clone(), label.clone(), slew_factor.to_string(), load_factor.to_string());
                 if !seen.contains_key(&key) {
-                    return Err(format!("{context}: no run of {pin} with the other inputs at {label}, slew factor {factor}, load {load}"));
+                    return Err(format!("{context}: no run of {pin} with the other inputs at {label}, slew factor {slew_factor}, load factor {load_factor}"));
                 }
             }
         }
     }
-    let planned = expected.cases.len() * expected.factors.len() * expected.loads.len();
+    let planned = expected.cases.len() * expected.slew_factors.len() * expected.load_factors.len();
     if runs.len() != planned {
         return Err(format!("{context}: {} runs printed where {planned} were planned", runs.len()));
     }
@@ -163,11 +169,11 @@ pub fn parse(log: &str, context: &str, expected: &Expected) -> Result<Session, S
     if leakage.len() != count {
         return Err(format!("{context}: leakage in {} input states, {count} expected", leakage.len()));
     }
-    Ok(Session { own_slew, est_delay, runs, leakage })
+    Ok(Session { own_slew, est_delay, largest_load, runs, leakage })
 }
 
 pub fn describe(run: &Run) -> String {
-    format!("arc {} with the other inputs at {}, slew factor {}, load {}", run.pin, run.label, run.factor, run.load)
+    format!("arc {} with the other inputs at {}, slew factor {}, load factor {}", run.pin, run.label, run.slew_factor, run.load_factor)
 }
 
 /// name=value pairs; an empty or unreadable value is an error
@@ -191,18 +197,19 @@ fn pairs(text: &str) -> Result<BTreeMap<String, f64>, String> {
 mod tests {
     use super::*;
 
-    const FACTORS: [&str; 1] = ["1"];
-    const LOADS: [&str; 1] = ["4e-15"];
+    const SLEW_FACTORS: [&str; 1] = ["1"];
+    const LOAD_FACTORS: [&str; 1] = ["0.25"];
 
     fn expected() -> Expected<'static> {
-        Expected { cases: vec![("A".into(), "01".into())], factors: &FACTORS, loads: &LOADS, inputs: 1 }
+        Expected { cases: vec![("A".into(), "01".into())], slew_factors: &SLEW_FACTORS, load_factors: &LOAD_FACTORS, inputs: 1 }
     }
 
     const LOG: &str = "\
 Circuit: * osa_fa_mirror_1 characterisation
 estimate est_d1_cout=1.2E-07 est_s1_cout=5E-08
-scale own_slew=5E-08 est_delay=1.2E-07
-run A 01 1 4e-15 slew=5E-08 span=1E-06
+estimate2 est2_d1_cout=1.5E-07 est2_s1_cout=8E-08
+scale own_slew=5E-08 est_delay=1.2E-07 largest_load=2.4E-14 delay_slope=2.5E+00
+run A 01 1 0.25 slew=5E-08 load=6E-15 span=1E-06
 No. of Data Rows : 1125
 d1_s            =  2.0e-07 targ=  3.0e-07 trig=  1.0e-07
 values d1_s=2.1E-07 s1_s=6E-08
@@ -218,6 +225,8 @@ done
         assert_eq!(session.own_slew, 5e-8);
         assert_eq!(session.runs[0].get("d1_s").unwrap(), 2.1e-7);
         assert_eq!(session.runs[0].span, 1e-6);
+        assert_eq!(session.runs[0].load, 6e-15);
+        assert_eq!(session.largest_load, 2.4e-14);
         assert_eq!(session.leakage[0].currents["leak_vvpwr"], -4e-11);
     }
 
@@ -226,7 +235,7 @@ done
         let log = LOG.replace("d1_s=2.1E-07", "d1_s=");
         let error = parse(&log, "osa_fa_mirror_1 at tt_025C_0v50", &expected()).unwrap_err();
         assert!(error.contains("osa_fa_mirror_1 at tt_025C_0v50"), "{error}");
-        assert!(error.contains("arc A with the other inputs at 01, slew factor 1, load 4e-15"), "{error}");
+        assert!(error.contains("arc A with the other inputs at 01, slew factor 1, load factor 0.25"), "{error}");
         assert!(error.contains("missing measure d1_s"), "{error}");
     }
 
@@ -248,16 +257,19 @@ done
             ("d1_s=2.1E-07", "d1_s=2.1E-0x7", "not a number"),
             ("d1_s=2.1E-07", "d1_s=nan", "not finite"),
             ("values d1_s=2.1E-07 s1_s=6E-08", "values d1_s 2.1E-07", "garbled field"),
-            ("run A 01 1 4e-15 slew=5E-08 span=1E-06", "run A 01 1 slew=5E-08", "garbled run line"),
+            ("run A 01 1 0.25 slew=5E-08 load=6E-15 span=1E-06", "run A 01 1 slew=5E-08 load=6E-15", "garbled run line"),
+            ("load=6E-15 span", "cap=6E-15 span", "has no load"),
+            ("largest_load=2.4E-14 ", "", "the first estimate: no largest_load"),
             ("done\n", "", "stopped early"),
             ("values d1_s=2.1E-07 s1_s=6E-08\nleakage\nleak 0 leak_vvpwr=-4E-11\nleak 1 leak_vvpwr=-3E-11\ndone\n", "", "stopped before the measures"),
             ("values d1_s=2.1E-07 s1_s=6E-08\n", "", "no measures before the leakage runs"),
-            ("scale own_slew=5E-08 est_delay=1.2E-07\n", "", "no first estimate"),
-            ("run A 01 1 4e-15", "run A 10 1 4e-15", "no run of A with the other inputs at 01"),
+            ("scale own_slew=5E-08 est_delay=1.2E-07 largest_load=2.4E-14 delay_slope=2.5E+00\n", "", "no first estimate"),
+            ("run A 01 1 0.25", "run A 10 1 0.25", "no run of A with the other inputs at 01"),
+            ("run A 01 1 0.25", "run A 01 1 0.5", "load factor 0.25"),
             ("leak 1 leak_vvpwr=-3E-11\n", "", "leakage in 1 input states, 2 expected"),
             ("leak 1 leak_vvpwr=-3E-11\n", "leak 0 leak_vvpwr=-3E-11\n", "printed twice"),
             ("leak 1 ", "leak 01 ", "garbled or printed twice"),
-            ("values d1_s=2.1E-07 s1_s=6E-08\n", "values d1_s=2.1E-07 s1_s=6E-08\nrun A 01 1 5e-15 slew=5E-08 span=1E-06\nvalues d1_s=1\n", "2 runs printed where 1 were planned"),
+            ("values d1_s=2.1E-07 s1_s=6E-08\n", "values d1_s=2.1E-07 s1_s=6E-08\nrun A 01 1 0.5 slew=5E-08 load=1.2E-14 span=1E-06\nvalues d1_s=1\n", "2 runs printed where 1 were planned"),
         ] {
             let log = LOG.replace(from, to);
             assert_ne!(log, LOG, "{from}");

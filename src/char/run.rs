@@ -5,7 +5,7 @@ use std::process::{Command, Stdio};
 use std::sync::Mutex;
 use std::time::Instant;
 
-use super::deck::{self, Cell, LOADS, SLEW_FACTORS};
+use super::deck::{self, Cell, LOAD_FACTORS, SLEW_FACTORS};
 use super::liberty;
 use super::limits::{self, Corner, Limits};
 use super::measure::{self, Expected};
@@ -15,12 +15,18 @@ use crate::cells;
 /// The only kit whose models the decks name
 pub const KIT: &str = "sky130A";
 
+/// The kit's model library, under the kit's folder; signoff loads the same
+/// file, and the kit's libs.tech/ngspice library gives other ss delays
+pub const MODEL_LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
+
 pub struct Options {
     pub limits: PathBuf,
     pub extracted: PathBuf,
     pub lef: PathBuf,
     pub out: PathBuf,
     pub jobs: usize,
+    /// Read a finished session of the same deck instead of simulating it
+    pub reuse: bool,
     /// Cells to simulate now; the others come from earlier runs
     pub cells: Vec<String>,
 }
@@ -61,7 +67,7 @@ pub fn pdk_root() -> Result<String, String> {
     if kit != KIT {
         return Err(format!("unknown kit {kit}; the decks use the models of {KIT}"));
     }
-    let models = Path::new(&root).join(KIT).join("libs.tech/combined/sky130.lib.spice");
+    let models = Path::new(&root).join(KIT).join(MODEL_LIBRARY);
     if !models.is_file() {
         return Err(format!("no model library at {}", models.display()));
     }
@@ -98,8 +104,8 @@ fn folder(out: &Path, cell: &str, corner: &Corner) -> PathBuf {
 fn expected(cell: &Cell) -> Expected<'static> {
     Expected {
         cases: cell.cases().iter().map(|case| (cell.inputs[case.pin].clone(), case.label.clone())).collect(),
-        factors: &SLEW_FACTORS,
-        loads: &LOADS,
+        slew_factors: &SLEW_FACTORS,
+        load_factors: &LOAD_FACTORS,
         inputs: cell.inputs.len(),
     }
 }
@@ -136,6 +142,13 @@ fn stale(ran: Option<&str>, current: &str) -> Option<&'static str> {
         Some(text) if text != current => Some("the last session ran another deck or netlist"),
         Some(_) => None,
     }
+}
+
+/// A session of this very deck that ran to its end
+fn finished(folder: &Path, deck: &str) -> bool {
+    let ran = std::fs::read_to_string(folder.join("deck.sp")).ok();
+    let log = std::fs::read_to_string(folder.join("run.log")).unwrap_or_default();
+    stale(ran.as_deref(), deck).is_none() && log.lines().any(|line| line.trim() == "done")
 }
 
 /// Read a session's log into the cell's model
@@ -178,9 +191,13 @@ pub fn characterise(options: &Options) -> Result<Summary, String> {
         let (cell, netlist, hash) = load_cell(name, &options.extracted)?;
         for corner in &limits.corners {
             let folder = folder(&options.out, name, corner);
+            let text = deck::write(&cell, corner, &limits, &pdk_root, &netlist.to_string_lossy(), hash);
+            if options.reuse && finished(&folder, &text) {
+                println!("osa char: {name} at {} reused from its last session", corner.name);
+                continue;
+            }
             let _ = std::fs::remove_dir_all(&folder);
             std::fs::create_dir_all(&folder).map_err(|error| format!("cannot create {}: {error}", folder.display()))?;
-            let text = deck::write(&cell, corner, &limits, &pdk_root, &netlist.to_string_lossy(), hash);
             write(&folder.join("deck.sp"), &text)?;
             let mut init = vec!["set ngbehavior=hsa".to_string(), "set ng_nomodcheck".to_string()];
             init.extend(limits.init.iter().cloned());
@@ -268,6 +285,20 @@ mod tests {
         assert_eq!(stale(None, "deck"), Some("there is no session"));
         assert_eq!(stale(Some("deck with fnv64 0001"), "deck with fnv64 0002"), Some("the last session ran another deck or netlist"));
         assert_eq!(stale(Some("deck"), "deck"), None);
+    }
+
+    #[test]
+    fn only_a_finished_session_of_the_same_deck_is_reused() {
+        let folder = std::env::temp_dir().join(format!("osa_reuse_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("deck.sp"), "deck fnv64 0001\n").unwrap();
+        std::fs::write(folder.join("run.log"), "values d1_s=1\ndone\n").unwrap();
+        assert!(finished(&folder, "deck fnv64 0001\n"));
+        assert!(!finished(&folder, "deck fnv64 0002\n"));
+        std::fs::write(folder.join("run.log"), "values d1_s=1\n").unwrap();
+        assert!(!finished(&folder, "deck fnv64 0001\n"));
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(!finished(&folder, "deck fnv64 0001\n"));
     }
 
     #[test]

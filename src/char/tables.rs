@@ -1,6 +1,6 @@
 //! Liberty tables from a session's runs
 
-use super::deck::{Case, Cell, GROUND_SUPPLIES, LOADS, MEASURED_SUPPLIES, SLEW_FACTORS};
+use super::deck::{Case, Cell, GROUND_SUPPLIES, LOAD_FACTORS, MEASURED_SUPPLIES, SLEW_FACTORS};
 use super::limits::Corner;
 use super::measure::{describe, Run, Session};
 
@@ -30,7 +30,7 @@ impl Sense {
     }
 }
 
-/// One timing group: the delays and slews of the slowest side states
+/// One timing group: the greatest delays and transitions over its side states
 #[derive(Clone, Debug, PartialEq)]
 pub struct TimingArc {
     pub pin: String,
@@ -79,51 +79,74 @@ pub struct Edge {
     pub slew: f64,
 }
 
-/// The slowest of the side states that an arc allows; on equal delays the
-/// first is kept
-pub fn slowest<'a>(candidates: impl IntoIterator<Item = (&'a str, Edge)>) -> Option<(&'a str, Edge)> {
-    let mut worst: Option<(&str, Edge)> = None;
+/// The greatest delay and the greatest transition over the side states that
+/// an arc allows, each with the state that gave it
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Worst<'a> {
+    pub delay: (&'a str, f64),
+    pub slew: (&'a str, f64),
+}
+
+/// Pick the greatest delay and, on its own, the greatest transition: the
+/// state with the longer delay can have the sharper edge. On equal values
+/// the first state is kept.
+pub fn worst<'a>(candidates: impl IntoIterator<Item = (&'a str, Edge)>) -> Option<Worst<'a>> {
+    let mut kept: Option<Worst> = None;
     for (label, edge) in candidates {
-        if worst.is_none_or(|(_, kept)| edge.delay > kept.delay) {
-            worst = Some((label, edge));
+        let Some(worst) = kept.as_mut() else {
+            kept = Some(Worst { delay: (label, edge.delay), slew: (label, edge.slew) });
+            continue;
+        };
+        if edge.delay > worst.delay.1 {
+            worst.delay = (label, edge.delay);
+        }
+        if edge.slew > worst.slew.1 {
+            worst.slew = (label, edge.slew);
         }
     }
-    worst
+    kept
 }
 
 /// Build a cell's tables from its session; `functions` are the outputs'
 /// Liberty strings
 pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, session: &Session, context: &str) -> Result<CellModel, String> {
     let vdd = corner.vdd;
-    let find = |case: &Case, factor: &str, load: &str| -> Result<&Run, String> {
+    let find = |case: &Case, slew_factor: &str, load_factor: &str| -> Result<&Run, String> {
         let pin = &cell.inputs[case.pin];
         session
             .runs
             .iter()
-            .find(|run| &run.pin == pin && run.label == case.label && run.factor == factor && run.load == load)
+            .find(|run| &run.pin == pin && run.label == case.label && run.slew_factor == slew_factor && run.load_factor == load_factor)
             .ok_or(format!("{context}: no run of {pin} with the other inputs at {}", case.label))
     };
 
-    // Indices: the slews that the session used, and the loads in pF
+    // Indices: the slews in ns and the loads in pF that the session used
     let cases = cell.cases();
     let mut slews = Vec::new();
     for factor in SLEW_FACTORS {
-        slews.push(find(&cases[0], factor, LOADS[0])?.slew * 1e9);
+        slews.push(find(&cases[0], factor, LOAD_FACTORS[0])?.slew * 1e9);
     }
-    let loads: Vec<f64> = LOADS.iter().map(|load| load.parse::<f64>().unwrap() * 1e12).collect();
+    let mut loads = Vec::new();
+    for factor in LOAD_FACTORS {
+        loads.push(find(&cases[0], SLEW_FACTORS[0], factor)?.load * 1e12);
+    }
     corner.check_indices(&slews, &loads).map_err(|error| format!("{context}: {error}"))?;
     for run in &session.runs {
-        let index = SLEW_FACTORS.iter().position(|factor| *factor == run.factor).ok_or(format!("{context}, {}: unknown slew factor", describe(run)))?;
-        if (run.slew * 1e9 - slews[index]).abs() > 1e-9 * slews[index] {
+        let slew_index = SLEW_FACTORS.iter().position(|factor| *factor == run.slew_factor).ok_or(format!("{context}, {}: unknown slew factor", describe(run)))?;
+        if (run.slew * 1e9 - slews[slew_index]).abs() > 1e-9 * slews[slew_index] {
             return Err(format!("{context}, {}: slew {} s differs from the index", describe(run), run.slew));
+        }
+        let load_index = LOAD_FACTORS.iter().position(|factor| *factor == run.load_factor).ok_or(format!("{context}, {}: unknown load factor", describe(run)))?;
+        if (run.load * 1e12 - loads[load_index]).abs() > 1e-9 * loads[load_index] {
+            return Err(format!("{context}, {}: load {} F differs from the index", describe(run), run.load));
         }
     }
 
     // Every output settles on its rail after every edge
     for case in &cases {
-        for factor in SLEW_FACTORS {
-            for load in LOADS {
-                let run = find(case, factor, load)?;
+        for slew_factor in SLEW_FACTORS {
+            for load_factor in LOAD_FACTORS {
+                let run = find(case, slew_factor, load_factor)?;
                 for (output, (port, _)) in cell.outputs.iter().enumerate() {
                     let (low, high) = cell.levels(case, output);
                     let key = port.to_lowercase();
@@ -148,8 +171,8 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
         Ok(Edge { delay: get(format!("d{edge}_{key}"))?, slew: get(format!("s{edge}_{key}"))? })
     };
 
-    // Timing: for each input, output and sense, the slowest side state at
-    // every point
+    // Timing: for each input, output and sense, the greatest delay and the
+    // greatest transition over the side states at every point
     let mut timing = Vec::new();
     for (pin_index, pin) in cell.inputs.iter().enumerate() {
         for (output_index, (output, _)) in cell.outputs.iter().enumerate() {
@@ -164,17 +187,17 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
                 }
                 // Edge 1 is the input's rise, edge 2 its fall
                 let (rise_edge, fall_edge) = if sense == Sense::Positive { (1, 2) } else { (2, 1) };
-                let mut tables = [(); 4].map(|_| vec![vec![0.0; LOADS.len()]; SLEW_FACTORS.len()]);
-                for (row, factor) in SLEW_FACTORS.iter().enumerate() {
-                    for (column, load) in LOADS.iter().enumerate() {
+                let mut tables = [(); 4].map(|_| vec![vec![0.0; LOAD_FACTORS.len()]; SLEW_FACTORS.len()]);
+                for (row, slew_factor) in SLEW_FACTORS.iter().enumerate() {
+                    for (column, load_factor) in LOAD_FACTORS.iter().enumerate() {
                         for (slot, edge) in [(0, rise_edge), (2, fall_edge)] {
                             let mut candidates = Vec::new();
                             for case in &members {
-                                candidates.push((case.label.as_str(), edge_of(find(case, factor, load)?, output, edge)?));
+                                candidates.push((case.label.as_str(), edge_of(find(case, slew_factor, load_factor)?, output, edge)?));
                             }
-                            let (_, worst) = slowest(candidates).expect("members are not empty");
-                            tables[slot][row][column] = worst.delay * 1e9;
-                            tables[slot + 1][row][column] = worst.slew * 1e9;
+                            let worst = worst(candidates).expect("members are not empty");
+                            tables[slot][row][column] = worst.delay.1 * 1e9;
+                            tables[slot + 1][row][column] = worst.slew.1 * 1e9;
                         }
                     }
                 }
@@ -235,7 +258,7 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
         for supply in MEASURED_SUPPLIES {
             total += -vdd * get(format!("q{edge}_{}", supply.to_lowercase()))?;
         }
-        let load: f64 = run.load.parse().map_err(|_| format!("{context}: garbled load {}", run.load))?;
+        let load = run.load;
         let mut moved = 0;
         for output in 0..cell.outputs.len() {
             if cell.switches(case, output) {
@@ -256,14 +279,14 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
             if members.is_empty() {
                 continue;
             }
-            let mut rise = vec![vec![0.0; LOADS.len()]; SLEW_FACTORS.len()];
+            let mut rise = vec![vec![0.0; LOAD_FACTORS.len()]; SLEW_FACTORS.len()];
             let mut fall = rise.clone();
-            for (row, factor) in SLEW_FACTORS.iter().enumerate() {
-                for (column, load) in LOADS.iter().enumerate() {
+            for (row, slew_factor) in SLEW_FACTORS.iter().enumerate() {
+                for (column, load_factor) in LOAD_FACTORS.iter().enumerate() {
                     let mut sums = [0.0, 0.0];
                     let mut counts = [0, 0];
                     for case in &members {
-                        let run = find(case, factor, load)?;
+                        let run = find(case, slew_factor, load_factor)?;
                         let (_, after_rise) = cell.levels(case, output_index);
                         for edge in [1, 2] {
                             let (total, moved) = energy(case, run, edge)?;
@@ -289,7 +312,7 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
 
     // Pin capacitance: charge over swing at the middle point, mean over the
     // side states
-    let middle = (SLEW_FACTORS[SLEW_FACTORS.len() / 2], LOADS[LOADS.len() / 2]);
+    let middle = (SLEW_FACTORS[SLEW_FACTORS.len() / 2], LOAD_FACTORS[LOAD_FACTORS.len() / 2]);
     let mut inputs = Vec::new();
     for (pin_index, pin) in cell.inputs.iter().enumerate() {
         let mut rise = 0.0;
@@ -325,7 +348,7 @@ mod tests {
 
     use super::*;
     use crate::cells::Logic;
-    use crate::char::limits::Corner;
+    use crate::char::limits::{Corner, MAX_LOAD_PF};
     use crate::char::measure::{Leak, Run, Session};
 
     const FUNCTION: &str = "A&(B|C)";
@@ -340,14 +363,17 @@ mod tests {
     }
 
     /// A session in which every delay is 100 ns plus 10 ns for each state
-    /// step, so that the side state 11 is the slowest
+    /// step, so that the side state 11 is the slowest, while the output
+    /// slew is 30 ns less 1 ns for each state step, so that the slowest
+    /// state has the sharpest edge; the largest load is 16 fF
     fn session(cell: &Cell) -> Session {
         let mut runs = Vec::new();
         for case in cell.cases() {
             let state = u32::from_str_radix(&case.label, 2).unwrap() as f64;
-            for factor in SLEW_FACTORS {
-                for load in LOADS {
-                    let slew = factor.parse::<f64>().unwrap() * 40e-9;
+            for slew_factor in SLEW_FACTORS {
+                for load_factor in LOAD_FACTORS {
+                    let slew = slew_factor.parse::<f64>().unwrap() * 40e-9;
+                    let load = load_factor.parse::<f64>().unwrap() * 16e-15;
                     let mut values = BTreeMap::new();
                     let (low, high) = cell.levels(&case, 0);
                     let level = |up: bool| if up { 0.5 } else { 0.0 };
@@ -356,7 +382,7 @@ mod tests {
                     if cell.switches(&case, 0) {
                         for edge in [1, 2] {
                             values.insert(format!("d{edge}_y"), (100.0 + 10.0 * state + edge as f64) * 1e-9);
-                            values.insert(format!("s{edge}_y"), (20.0 + state) * 1e-9);
+                            values.insert(format!("s{edge}_y"), (30.0 - state) * 1e-9);
                         }
                     }
                     // 3 fC from VPWR on each edge, none from VPB
@@ -370,9 +396,10 @@ mod tests {
                     runs.push(Run {
                         pin: cell.inputs[case.pin].clone(),
                         label: case.label.clone(),
-                        factor: factor.to_string(),
-                        load: load.to_string(),
+                        slew_factor: slew_factor.to_string(),
+                        load_factor: load_factor.to_string(),
                         slew,
+                        load,
                         span: 1e-6,
                         values,
                     });
@@ -391,7 +418,7 @@ mod tests {
             ]);
             leakage.push(Leak { label, currents });
         }
-        Session { own_slew: 40e-9, est_delay: 120e-9, runs, leakage }
+        Session { own_slew: 40e-9, est_delay: 120e-9, largest_load: 16e-15, runs, leakage }
     }
 
     fn build(session: &Session) -> Result<CellModel, String> {
@@ -400,7 +427,7 @@ mod tests {
     }
 
     #[test]
-    fn tables_take_the_slowest_state_and_the_shared_energy() {
+    fn tables_take_the_greatest_delay_and_transition_of_the_side_states() {
         let cell = cell();
         let built = build(&session(&cell)).unwrap();
         let arc = built.timing.iter().find(|arc| arc.pin == "A").unwrap();
@@ -408,7 +435,9 @@ mod tests {
         // Side state 11 (B = C = 1) is the slowest of 01, 10 and 11; edge 1 is the rise
         assert!((arc.cell_rise.values[0][0] - 131.0).abs() < 1e-9, "{:?}", arc.cell_rise.values);
         assert!((arc.cell_fall.values[4][4] - 132.0).abs() < 1e-9);
-        assert!((arc.rise_transition.values[2][2] - 23.0).abs() < 1e-9);
+        // State 01 has the slowest edge, 29 ns, against 27 ns in state 11
+        assert!((arc.rise_transition.values[2][2] - 29.0).abs() < 1e-9, "{:?}", arc.rise_transition.values);
+        assert!((arc.fall_transition.values[0][4] - 29.0).abs() < 1e-9);
         // B moves Y only with A = 1 and C = 0, the state 10 of its case
         let arc = built.timing.iter().find(|arc| arc.pin == "B").unwrap();
         assert!((arc.cell_rise.values[0][0] - 121.0).abs() < 1e-9);
@@ -466,26 +495,73 @@ mod tests {
         session.leakage.pop();
         assert!(build(&session).unwrap_err().contains("no leakage with the inputs at 111"));
         let mut session = self::session(&cell);
-        session.runs.iter_mut().for_each(|run| if run.factor == "4" { run.slew = 1e-3 });
+        session.runs.iter_mut().for_each(|run| if run.slew_factor == "4" { run.slew = 1e-3 });
         assert!(build(&session).unwrap_err().contains("slew index"));
     }
 
-    fn edge(delay: f64) -> Edge {
-        Edge { delay, slew: delay / 2.0 }
+    #[test]
+    fn a_side_state_without_a_transition_fails() {
+        let cell = cell();
+        let mut session = session(&cell);
+        let run = session.runs.iter_mut().find(|run| run.pin == "A" && run.label == "01").unwrap();
+        run.values.remove("s1_y");
+        let error = build(&session).unwrap_err();
+        assert!(error.contains("arc A with the other inputs at 01"), "{error}");
+        assert!(error.contains("no measure s1_y"), "{error}");
     }
 
     #[test]
-    fn slowest_side_state_in_either_order() {
-        let picked = slowest([("01", edge(2.0)), ("10", edge(3.0))]).unwrap();
-        assert_eq!(picked.0, "10");
-        let picked = slowest([("10", edge(3.0)), ("01", edge(2.0))]).unwrap();
-        assert_eq!(picked.0, "10");
-        assert_eq!(picked.1.slew, 1.5);
+    fn a_load_index_just_past_the_corner_is_refused() {
+        let cell = cell();
+        let largest = MAX_LOAD_PF * 1e-12;
+        let scaled = |largest: f64| {
+            let mut session = session(&cell);
+            for run in &mut session.runs {
+                run.load = run.load_factor.parse::<f64>().unwrap() * largest;
+            }
+            session
+        };
+        let built = build(&scaled(largest)).unwrap();
+        assert!((built.max_capacitance - MAX_LOAD_PF).abs() < 1e-12);
+        let error = build(&scaled(largest * 1.001)).unwrap_err();
+        assert!(error.contains("load index"), "{error}");
     }
 
     #[test]
-    fn slowest_keeps_the_first_of_equals_and_needs_a_candidate() {
-        assert_eq!(slowest([("00", edge(1.0)), ("11", edge(1.0))]).unwrap().0, "00");
-        assert!(slowest(Vec::<(&str, Edge)>::new()).is_none());
+    fn a_run_off_its_load_index_is_refused() {
+        let cell = cell();
+        let mut session = session(&cell);
+        let run = session.runs.iter_mut().find(|run| run.pin == "C" && run.load_factor == "0.5").unwrap();
+        run.load *= 1.01;
+        let error = build(&session).unwrap_err();
+        assert!(error.contains("arc C"), "{error}");
+        assert!(error.contains("differs from the index"), "{error}");
+    }
+
+    fn edge(delay: f64, slew: f64) -> Edge {
+        Edge { delay, slew }
+    }
+
+    #[test]
+    fn the_greatest_delay_and_transition_in_either_order() {
+        // The slower state has the sharper edge
+        for candidates in [[("01", edge(2.0, 5.0)), ("10", edge(3.0, 4.0))], [("10", edge(3.0, 4.0)), ("01", edge(2.0, 5.0))]] {
+            let picked = worst(candidates).unwrap();
+            assert_eq!(picked.delay, ("10", 3.0));
+            assert_eq!(picked.slew, ("01", 5.0));
+        }
+        // The slower state has the slower edge too
+        for candidates in [[("01", edge(2.0, 4.0)), ("10", edge(3.0, 5.0))], [("10", edge(3.0, 5.0)), ("01", edge(2.0, 4.0))]] {
+            let picked = worst(candidates).unwrap();
+            assert_eq!(picked.delay, ("10", 3.0));
+            assert_eq!(picked.slew, ("10", 5.0));
+        }
+    }
+
+    #[test]
+    fn the_first_of_equals_is_kept_and_a_candidate_is_needed() {
+        let picked = worst([("00", edge(1.0, 2.0)), ("11", edge(1.0, 2.0))]).unwrap();
+        assert_eq!((picked.delay.0, picked.slew.0), ("00", "00"));
+        assert!(worst(Vec::<(&str, Edge)>::new()).is_none());
     }
 }
