@@ -76,6 +76,7 @@ test: extract $(BLOCK)/6_final.odb
 	tests/compare_liberty.sh
 	tests/compare_energy.sh
 	tests/compare_leakage.sh
+	tests/kit_leakage.sh
 	tests/compare_slew.sh
 	tests/compare_miss.sh
 	tests/vmin_rule.sh

@@ -58,8 +58,8 @@ vscin scin 0 dc {vdd} pwl(0 {vdd}
 + {16*kit_h} 0 {16*kit_h+r} {vdd} {17*kit_h} {vdd} {17*kit_h+r} 0 {18*kit_h} 0 {18*kit_h+r} {vdd})
 
 * sky130_fd_sc_hd__fa_1
-* Zero-volt sources on the adder's ground pins and inputs give its leakage
-* from the currents that return to ground.
+* Zero-volt sources on the adder's supply pins and inputs give its leakage
+* from the currents that return to ground, and the supply side beside it.
 vkit vdd_kit 0 {vdd}
 vkit_ref vdd_kit_ref 0 {vdd}
 vkit_load vdd_kit_load 0 {vdd}
@@ -71,7 +71,9 @@ xkit_dc scin cin_kit vdd_kit 0 bench_inv
 vkit_pa a_kit a_kit_pin 0
 vkit_pb b_kit b_kit_pin 0
 vkit_pcin cin_kit cin_kit_pin 0
-xkit a_kit_pin b_kit_pin cin_kit_pin gnd_kit nb_kit vdd_kit vdd_kit cout_kit s_kit sky130_fd_sc_hd__fa_1
+vkit_vpb vdd_kit vpb_kit 0
+vkit_pwr vdd_kit pwr_kit 0
+xkit a_kit_pin b_kit_pin cin_kit_pin gnd_kit nb_kit vpb_kit pwr_kit cout_kit s_kit sky130_fd_sc_hd__fa_1
 xkit_lc cout_kit vdd_kit_load 0 bench_fo4
 xkit_ls s_kit vdd_kit_load 0 bench_fo4
 xkit_ra sa a_kit_ref vdd_kit_ref 0 bench_inv
@@ -159,51 +161,6 @@ meas tran kit_charge_ref integ i(vkit_ref) from=$&kit_h to=$&tstop
 if kit_charge > none & kit_charge_ref > none
   let energy_fj = (kit_charge_ref - kit_charge) * vdd / 20 * 1e15
   echo "energy_fj = $&energy_fj"
-end
-
-* Leakage in the eight input states
-* The leakage is taken from the currents that return to ground through the
-* adder's VGND and VNB and its low inputs. The difference of vT and vT_ref
-* is the same current in exact arithmetic, but at ss, -40 C it is 1 fA
-* between two 30 fA currents and came out negative in one state. Each op
-* opens a plot of its own, so the values are kept in variables.
-set kit_leak_ok = 1
-foreach state 0 1 2 3 4 5 6 7
-  let bits = floor($state / 4) + floor($state / 2) - 2 * floor($state / 4) + $state - 2 * floor($state / 2)
-  let want_cout = floor(bits / 2)
-  let want_s = bits - 2 * floor(bits / 2)
-  let low_a = 1 - floor($state / 4)
-  let low_b = 1 - floor($state / 2) + 2 * floor($state / 4)
-  let low_cin = 1 - $state + 2 * floor($state / 2)
-  let level_a = low_a * vdd
-  let level_b = low_b * vdd
-  let level_cin = low_cin * vdd
-  set want_cout = $&want_cout
-  set want_s = $&want_s
-  set low_a = $&low_a
-  set low_b = $&low_b
-  set low_cin = $&low_cin
-  alter vsa dc = $&level_a
-  alter vsb dc = $&level_b
-  alter vscin dc = $&level_cin
-  op
-
-  * sky130_fd_sc_hd__fa_1, only from an operating point with settled outputs
-  let leak = (i(vkit_gnd) + i(vkit_nb) - $low_a * i(vkit_pa) - $low_b * i(vkit_pb) - $low_cin * i(vkit_pcin)) * vdd
-  set kit_leak_$state = $&leak
-  if abs(v(cout_kit) - $want_cout * vdd) > 0.1 * vdd
-    set kit_leak_ok = 0
-  end
-  if abs(v(s_kit) - $want_s * vdd) > 0.1 * vdd
-    set kit_leak_ok = 0
-  end
-end
-
-if $kit_leak_ok > 0
-  let leak_pw = ($kit_leak_0 + $kit_leak_1 + $kit_leak_2 + $kit_leak_3 + $kit_leak_4 + $kit_leak_5 + $kit_leak_6 + $kit_leak_7) / 8 * 1e12
-  echo "leak_pw = $&leak_pw"
-else
-  echo "sky130_fd_sc_hd__fa_1 leakage not printed: an operating point left S or COUT off its rail"
 end
 
 * Supply sweeps of the 4-bit chain
@@ -305,5 +262,93 @@ end
 
 if $chain_top > 0
   echo "fails_at_top = 1"
+end
+* Leakage in the eight input states
+* Each state is reached by a transient of 1000 settle windows from state 000,
+* and its leakage is read at the last point, once the ground return has moved
+* by under 3% over the last tenth of the run (a settled state at ss, -40 C
+* still wanders by about 1% there, at the solver's own tolerance). A plain op cannot be trusted at
+* ss, -40 C: where Newton, gmin and source stepping fail, ngspice falls back
+* to a short transient that can leave S and COUT on their rails while inner
+* nodes still move, and an op seeded with .nodeset from the last point did
+* not converge in state 011. The leakage is taken from the currents that
+* return to ground through the adder's VGND and VNB and its low inputs,
+* because at ss, -40 C the supply side (VPWR, VPB and the high inputs), which
+* is printed beside it, differs from it by several times. The chain is
+* switched off first.
+alter vchain dc = 0
+alter vchain_load dc = 0
+alter @vchain_scin[pulse] = [ 0 0 1 1 1 1 4 ]
+let seed_step = settle / 10
+let seed_stop = 1000 * settle
+let seed_max = seed_stop / 1000
+let seed_edge = seed_step + h / 100
+let seed_late = 0.9 * seed_stop
+set seed_step = $&seed_step
+set seed_stop = $&seed_stop
+set seed_max = $&seed_max
+set seed_edge = $&seed_edge
+set seed_late = $&seed_late
+set kit_leak_ok = 1
+foreach state 0 1 2 3 4 5 6 7
+  * The drivers invert, so each source is the complement of its input
+  let low_a = 1 - floor($state / 4)
+  let low_b = 1 - floor($state / 2) + 2 * floor($state / 4)
+  let low_cin = 1 - $state + 2 * floor($state / 2)
+  let bits = 3 - low_a - low_b - low_cin
+  let want_cout = floor(bits / 2)
+  let want_s = bits - 2 * floor(bits / 2)
+  let level_a = low_a * vdd
+  let level_b = low_b * vdd
+  let level_cin = low_cin * vdd
+  set low_a = $&low_a
+  set low_b = $&low_b
+  set low_cin = $&low_cin
+  set want_cout = $&want_cout
+  set want_s = $&want_s
+  set level_a = $&level_a
+  set level_b = $&level_b
+  set level_cin = $&level_cin
+  alter @vsa[pwl] = [ 0 $&vdd $seed_step $&vdd $seed_edge $level_a ]
+  alter @vsb[pwl] = [ 0 $&vdd $seed_step $&vdd $seed_edge $level_b ]
+  alter @vscin[pwl] = [ 0 $&vdd $seed_step $&vdd $seed_edge $level_cin ]
+  tran $seed_max $seed_stop 0 $seed_max
+
+  * Ground return and supply side at the last point, in pW
+  let ground = (i(vkit_gnd) + i(vkit_nb) - $low_a * i(vkit_pa) - $low_b * i(vkit_pb) - $low_cin * i(vkit_pcin)) * vdd * 1e12
+  let supply = (i(vkit_pwr) + i(vkit_vpb) + (1 - $low_a) * i(vkit_pa) + (1 - $low_b) * i(vkit_pb) + (1 - $low_cin) * i(vkit_pcin)) * vdd * 1e12
+  let last = length(time) - 1
+  let leak = ground[last]
+  let drawn = supply[last]
+  let late = -1e30
+  meas tran late find ground at=$seed_late
+  echo "kit_leak_$state = $&leak"
+  echo "kit_supply_$state = $&drawn"
+  set kit_leak_$state = $&leak
+  set kit_supply_$state = $&drawn
+
+  * The state counts only with settled outputs and a settled ground return
+  if abs(v(cout_kit)[last] - $want_cout * vdd) > 0.1 * vdd
+    set kit_leak_ok = 0
+    echo "sky130_fd_sc_hd__fa_1 in state $state: COUT is off its rail"
+  end
+  if abs(v(s_kit)[last] - $want_s * vdd) > 0.1 * vdd
+    set kit_leak_ok = 0
+    echo "sky130_fd_sc_hd__fa_1 in state $state: S is off its rail"
+  end
+  if abs(leak - late) > 0.03 * abs(leak)
+    set kit_leak_ok = 0
+    echo "sky130_fd_sc_hd__fa_1 in state $state: the ground return still moves"
+  end
+  destroy all
+end
+
+if $kit_leak_ok > 0
+  let leak_pw = ($kit_leak_0 + $kit_leak_1 + $kit_leak_2 + $kit_leak_3 + $kit_leak_4 + $kit_leak_5 + $kit_leak_6 + $kit_leak_7) / 8
+  let leak_supply_pw = ($kit_supply_0 + $kit_supply_1 + $kit_supply_2 + $kit_supply_3 + $kit_supply_4 + $kit_supply_5 + $kit_supply_6 + $kit_supply_7) / 8
+  echo "leak_pw = $&leak_pw"
+  echo "leak_supply_pw = $&leak_supply_pw"
+else
+  echo "sky130_fd_sc_hd__fa_1 leakage not printed: a state did not settle"
 end
 .endc

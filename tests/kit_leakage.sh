@@ -1,0 +1,111 @@
+#!/usr/bin/env bash
+# Second simulation of one kit leakage state at ss, and a state off its rail
+set -uo pipefail
+
+here=$(dirname "$(realpath -e "$0")")
+root=$(dirname "$here")
+work="$root/build/tests/kit_leakage"
+rm -rf "$work" && mkdir -p "$work" || { echo "FAIL: cannot make $work"; echo "0 passed, 1 failed"; exit 1; }
+cd "$root" || exit 1
+source "$here/common.sh"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+
+bench=benches/kit.sp
+corner=ss_n40C_0v50
+cells=build/signoff/osa.sim.kit/spec/kit/$corner/cells.spice
+
+# Print the counts and stop
+finish() {
+    echo "$passed passed, $failed failed"
+    [ "$failed" -eq 0 ]
+    exit $?
+}
+
+# Print the ratio of the bench to the second simulation; succeed within 5%
+agree() {
+    awk -v bench="$1" -v second="$2" 'BEGIN { ratio = bench / second; printf "%.4f", ratio; exit !(ratio >= 0.95 && ratio <= 1.05) }'
+}
+
+# Write the kit bench's netlist and leakage section at tt around the stand-in
+# of tests/cases/kit_stuck_fa.sp
+standin_deck() {
+    python3 - "$bench" "$here/cases/kit_stuck_fa.sp" "$PDK_ROOT" <<'PY'
+import sys
+
+bench, standin, pdk = sys.argv[1:]
+lines = open(bench).read().splitlines()
+control = lines.index(".control")
+leakage = next(i for i, line in enumerate(lines) if line.startswith("* Leakage in the eight input states"))
+end = lines.index(".endc")
+print("* kit bench leakage around a stand-in with COUT between the rails")
+print(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt")
+print(".option gmin=1e-18")
+print(".temp 25")
+print(".param vdd=0.5 half_period_ns=2000 settle_window_ns=1000000")
+print(f".include {standin}")
+print("\n".join(lines[1:control + 1] + lines[leakage:end + 1]))
+print(".end")
+PY
+}
+
+# The bench at ss, with its own netlist of the kit's fa_1
+echo "kit_leakage: signoff sim kit at $corner"
+signoff sim signoff/osa.toml kit --corner "$corner" >"$work/sim.log" 2>&1
+line=$(grep -m 1 "^kit $corner:" "$work/sim.log")
+bench_leak=$(signoff_value kit_leak_2 "$line")
+mean=$(signoff_value leak_pw "$line")
+supply=$(signoff_value leak_supply_pw "$line")
+echo "kit_leakage: bench state 010 $bench_leak pW, mean $mean pW, supply side $supply pW"
+case $bench_leak in none|unparsed*) result 1 "the bench printed kit_leak_2: $bench_leak"; finish ;; esac
+case $mean in none|unparsed*) result 1 "the bench printed leak_pw at $corner: $mean"; finish ;; esac
+result 0 "the bench printed leak_pw = $mean pW at $corner"
+
+# Second simulation: a transient into state 010, then an op seeded by its last point
+echo "kit_leakage: seeded op of state 010 in decks of its own"
+if [ ! -f "$cells" ]; then
+    result 1 "no netlist of the kit's fa_1 at $cells"
+    finish
+fi
+mkdir -p "$work/seed"
+ln -sf "$root/$cells" "$work/seed/cell.spice"
+spice "$here/cases/kit_leak_seed_ss.sp" "$work/seed" || { result 1 "the seed transient failed: $(ngspice_error "$work/seed/run.log")"; finish; }
+sed 's/^\.ic /.nodeset /' "$work/seed/seed.ic" >"$work/seed/seed.ns"
+mkdir -p "$work/op"
+cp "$work/seed/cell.spice" "$work/seed/seed.ns" "$work/op/"
+spice "$here/cases/kit_leak_op_ss.sp" "$work/op" || { result 1 "the seeded op failed: $(ngspice_error "$work/op/run.log")"; finish; }
+if grep -q "Transient op started" "$work/op/run.log"; then
+    result 1 "the seeded op fell back to ngspice's own transient"
+    finish
+fi
+second=$(log_figure seeded_leak_pw "$work/op/run.log")
+cout=$(log_figure seeded_cout "$work/op/run.log")
+sum=$(log_figure seeded_sum "$work/op/run.log")
+echo "kit_leakage: seeded op: $second pW, COUT $cout V, S $sum V"
+awk -v cout="$cout" -v sum="$sum" 'BEGIN { exit !(cout < 0.05 && sum > 0.45) }'
+result $? "the seeded op has COUT low and S high in state 010"
+ratio=$(agree "$bench_leak" "$second")
+result $? "bench against the seeded op, state 010: ratio $ratio, within 5%"
+for factor in 2 0.5; do
+    wrong=$(awk -v x="$bench_leak" -v f="$factor" 'BEGIN { print x * f }')
+    ratio=$(agree "$wrong" "$second")
+    [ $? -ne 0 ]
+    result $? "the bench value times $factor against the seeded op: ratio $ratio, outside 5%"
+done
+
+# A state whose transient leaves COUT off its rail prints no leakage
+echo "kit_leakage: the leakage section around a stand-in with COUT between the rails"
+mkdir -p "$work/stuck"
+standin_deck >"$work/stuck.sp" || { result 1 "write the stand-in deck"; finish; }
+spice "$work/stuck.sp" "$work/stuck"
+stuck_mean=$(log_figure leak_pw "$work/stuck/run.log")
+[ "$stuck_mean" = none ] && grep -q "COUT is off its rail" "$work/stuck/run.log"
+result $? "a state with COUT off its rail prints no leak_pw (printed: $stuck_mean)"
+
+# Refuse a missing or garbled figure
+[ "$(signoff_value kit_leak_2 "kit $corner: kit_leak_2=fast")" = "unparsed: kit_leak_2=fast" ]
+result $? "a garbled bench figure is refused"
+log_figure seeded_leak_pw "$work/no_such.log" >/dev/null
+[ $? -ne 0 ]
+result $? "a missing seeded log is refused"
+
+finish
