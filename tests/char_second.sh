@@ -1,17 +1,15 @@
 #!/usr/bin/env bash
-# Second characterisation of one tt grid point
+# Second characterisation of one grid point at each corner
 set -uo pipefail
 
 here=$(dirname "$(realpath -e "$0")")
 root=$(dirname "$here")
-liberty="$root/lib/osa__tt_025C_0v50.lib"
 netlist="$root/build/extracted/osa_fa_mirror_1.spice"
-deck="$here/cases/mirror_cin_cout_tt.sp"
+deck="$here/cases/mirror_cin_cout.sp"
+fault="$root/tests/faults/char_transition_by_delay.patch"
 work=$(mktemp -d /tmp/osa_char_second.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 source "$here/common.sh"
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-
 # Print the counts and stop
 finish() {
     echo "$passed passed, $failed failed"
@@ -20,13 +18,14 @@ finish() {
 }
 
 # Print slew, load, cell_rise, rise_transition and cell_fall of the CIN to COUT
-# arc of osa_fa_mirror_1 at grid point (2, 2) of a Liberty
+# arc of osa_fa_mirror_1 at grid point (ROW, COLUMN) of a Liberty
 read_point() {
-    python3 - "$1" <<'EOF'
+    python3 - "$1" "$2" "$3" <<'EOF'
 import re
 import sys
 
 path = sys.argv[1]
+row, column = int(sys.argv[2]), int(sys.argv[3])
 
 
 def fail(reason):
@@ -86,22 +85,29 @@ for table in ("cell_rise", "rise_transition", "cell_fall"):
     grid = [numbers(row, name + " values") for row in re.findall(r'"([^"]*)"', rows.group(1))]
     if len(slews) != 5 or len(loads) != 5 or len(grid) != 5 or any(len(row) != 5 for row in grid):
         fail(f"{name} is not 5 by 5")
-    if point not in (None, (slews[2], loads[2])):
+    if point not in (None, (slews[row], loads[column])):
         fail(f"{name} has other indices than cell_rise")
-    point = (slews[2], loads[2])
-    values.append(grid[2][2])
+    point = (slews[row], loads[column])
+    values.append(grid[row][column])
 
 print(*point, *values)
 EOF
 }
 
-# Run the deck in FOLDER with the netlist, slew (ns) and load (pF)
+# Run the deck in FOLDER with the netlist, corner section, temperature, slew
+# (ns), load (pF) and the table's delay (ns), which sets the run's length
 simulate() {
-    local folder=$1 cell=$2 slew=$3 load=$4
+    local folder=$1 cell=$2 section=$3 temp=$4 slew=$5 load=$6 delay=$7
     [ -f "$cell" ] || { echo "no netlist at $cell (make extract writes it)" >&2; return 1; }
     mkdir -p "$folder"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' >"$folder/.spiceinit"
-    printf '.param slew_ns=%s load_pf=%s\n' "$slew" "$load" >"$folder/params.sp"
+    awk -v root="$PDK_ROOT" -v section="$section" -v temp="$temp" -v slew="$slew" -v load="$load" -v delay="$delay" 'BEGIN {
+        edge = 4 * slew
+        stop = edge + slew / 0.6 + 10 * delay
+        printf ".lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n", root, section
+        printf ".temp %s\n", temp
+        printf ".param slew_ns=%s load_pf=%s edge_ns=%g stop_ns=%g step_ns=%g\n", slew, load, edge, stop, stop / 4000
+    }' >"$folder/corner.sp"
     ln -sf "$cell" "$folder/cell.spice"
     cp "$deck" "$folder/deck.sp"
     (cd "$folder" && HOME="$folder" ngspice -b deck.sp >ngspice.log 2>&1) || { echo "ngspice stopped: $(grep -i -m 1 error "$folder/ngspice.log")" >&2; return 1; }
@@ -134,67 +140,98 @@ compare() {
     fi
 }
 
-# Liberty at the middle grid point
-echo "char_second: reading CIN to COUT of osa_fa_mirror_1 from $(basename "$liberty")"
-point=$(read_point "$liberty" 2>"$work/read.err") || { result 1 "read the tt Liberty: $(cat "$work/read.err")"; finish; }
-read -r slew load rise transition fall <<<"$point"
-echo "char_second: slew $slew ns, load $load pF, cell_rise $rise ns, rise_transition $transition ns, cell_fall $fall ns"
+# Print the greater of two values and the side state that gave it
+greater() {
+    awk -v a="$1" -v b="$2" 'BEGIN { if (a >= b) print a, "A high, B low"; else print b, "A low, B high" }'
+}
 
-# Both side states in ngspice
-echo "char_second: running ngspice on $(basename "$deck") with $(basename "$netlist")"
-simulate "$work/run" "$netlist" "$slew" "$load" 2>"$work/run.err" || { result 1 "run ngspice on the deck: $(cat "$work/run.err")"; finish; }
-log="$work/run/ngspice.log"
-for name in delay_a_high delay_b_high slew_a_high slew_b_high; do
-    value=$(measure "$name" "$log" 2>"$work/measure.err") || { result 1 "read the ngspice measures: $(cat "$work/measure.err")"; finish; }
-    declare "$name=$value"
-done
-echo "char_second: A high, B low: delay $delay_a_high ns, slew $slew_a_high ns"
-echo "char_second: A low, B high: delay $delay_b_high ns, slew $slew_b_high ns"
+# Simulate both side states at one grid point of a corner and compare the
+# greatest delay and, on its own, the greatest transition with a Liberty;
+# sets delay, edge and the Liberty's rise, transition and fall
+check_corner() {
+    local corner=$1 section=$2 temp=$3 row=$4 column=$5 liberty=$6 expected=${7:-agree}
+    local point slew load
+    echo "char_second: $corner, CIN to COUT of osa_fa_mirror_1 at grid point ($row, $column) of $(basename "$liberty")"
+    point=$(read_point "$liberty" "$row" "$column" 2>"$work/read.err") || { result 1 "read the $corner Liberty: $(cat "$work/read.err")"; return 1; }
+    read -r slew load rise transition fall <<<"$point"
+    echo "char_second: slew $slew ns, load $load pF, cell_rise $rise ns, rise_transition $transition ns, cell_fall $fall ns"
+    if [ ! -f "$work/$corner/ngspice.log" ]; then
+        simulate "$work/$corner" "$netlist" "$section" "$temp" "$slew" "$load" "$rise" 2>"$work/run.err" || { result 1 "run ngspice on the deck at $corner: $(cat "$work/run.err")"; return 1; }
+    fi
+    local log="$work/$corner/ngspice.log" name value
+    for name in delay_a_high delay_b_high slew_a_high slew_b_high; do
+        value=$(measure "$name" "$log" 2>"$work/measure.err") || { result 1 "read the ngspice measures at $corner: $(cat "$work/measure.err")"; return 1; }
+        declare -g "$name=$value"
+    done
+    echo "char_second: A high, B low: delay $delay_a_high ns, slew $slew_a_high ns"
+    echo "char_second: A low, B high: delay $delay_b_high ns, slew $slew_b_high ns"
+    local delay_state edge_state
+    read -r delay delay_state <<<"$(greater "$delay_a_high" "$delay_b_high")"
+    read -r edge edge_state <<<"$(greater "$slew_a_high" "$slew_b_high")"
+    echo "char_second: greatest delay with $delay_state, greatest transition with $edge_state"
+    compare "$corner cell_rise against the greatest delay" "$rise" "$delay" agree
+    compare "$corner rise_transition against the greatest transition" "$transition" "$edge" "$expected"
+}
 
-# Keep the slower side state
-if awk -v a="$delay_a_high" -v b="$delay_b_high" 'BEGIN { exit !(a >= b) }'; then
-    slower="A high, B low" delay=$delay_a_high edge=$slew_a_high
-else
-    slower="A low, B high" delay=$delay_b_high edge=$slew_b_high
-fi
-echo "char_second: the slower side state is $slower"
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
-# Compare with the Liberty
-compare "cell_rise" "$rise" "$delay" agree
-compare "rise_transition" "$transition" "$edge" agree
+# Both corners at a point where the state with the longer delay has the
+# sharper edge (the tt middle point and the ss point one load lower)
+check_corner tt_025C_0v50 tt 25 2 2 "$root/lib/osa__tt_025C_0v50.lib"
+tt_rise=$rise tt_transition=$transition tt_fall=$fall tt_delay=$delay tt_edge=$edge
+check_corner ss_n40C_0v50 ss -40 2 1 "$root/lib/osa__ss_n40C_0v50.lib"
 
 # Check the comparison on wrong values
 for table in cell_rise rise_transition; do
-    if [ $table = cell_rise ]; then value=$rise measured=$delay; else value=$transition measured=$edge; fi
-    compare "$table doubled" "$(awk -v x="$value" 'BEGIN { print 2 * x }')" "$measured" differ
-    compare "$table halved" "$(awk -v x="$value" 'BEGIN { print x / 2 }')" "$measured" differ
+    if [ $table = cell_rise ]; then value=$tt_rise measured=$tt_delay; else value=$tt_transition measured=$tt_edge; fi
+    compare "tt $table doubled" "$(awk -v x="$value" 'BEGIN { print 2 * x }')" "$measured" differ
+    compare "tt $table halved" "$(awk -v x="$value" 'BEGIN { print x / 2 }')" "$measured" differ
 done
 
 # Check the swapped edge
-# At this point cell_fall is about 7.5% above cell_rise, so a fall delay taken
-# for the rise delay must fall outside 5%.
-if agree "$rise" "$fall" >/dev/null; then
-    result 1 "cell_fall $fall ns lies within 5% of cell_rise $rise ns, so the swapped edge cannot be told at this point"
+# At this point cell_fall must lie more than 5% from cell_rise, so that a fall
+# delay taken for the rise delay falls outside 5%.
+if agree "$tt_rise" "$tt_fall" >/dev/null; then
+    result 1 "cell_fall $tt_fall ns lies within 5% of cell_rise $tt_rise ns, so the swapped edge cannot be told at this point"
 else
-    compare "cell_fall taken as cell_rise" "$fall" "$delay" differ
+    compare "tt cell_fall taken as cell_rise" "$tt_fall" "$tt_delay" differ
+fi
+
+# Plant the old rule, the transition of the state with the greatest delay,
+# in a copy and build its Liberty from the same sessions
+echo "char_second: planting $(basename "$fault") in a copy"
+copy="$work/copy"
+if git -C "$root" ls-files -z | rsync -a --from0 --files-from=- "$root/" "$copy/" \
+    && (cd "$copy" && patch -p1 --batch --forward -i "$fault" >/dev/null) \
+    && (cd "$copy" && CARGO_TARGET_DIR="$root/target/fault" cargo build --release --locked --quiet) \
+    && mkdir -p "$work/planted/char" && cp -r "$root/build/char/osa_fa_mirror_1" "$work/planted/char/" \
+    && "$root/target/fault/release/osa" char --reuse --limits "$root/signoff/osa.limits.toml" \
+        --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$work/planted" >"$work/planted.log" 2>&1; then
+    failed_before=$failed
+    check_corner tt_025C_0v50 tt 25 2 2 "$work/planted/lib/osa__tt_025C_0v50.lib" differ
+    check_corner ss_n40C_0v50 ss -40 2 1 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
+    [ "$failed" -eq "$failed_before" ]
+    result $? "the planted old rule is caught by the transition comparison at both corners"
+else
+    result 1 "build the planted copy's Liberty: $(tail -n 3 "$work/planted.log" 2>/dev/null)"
 fi
 
 # Refuse missing and garbled inputs
-read_point "$work/nosuch.lib" 2>"$work/read.err" >/dev/null
+read_point "$work/nosuch.lib" 2 2 2>"$work/read.err" >/dev/null
 [ $? -ne 0 ] && grep -q "no Liberty" "$work/read.err"
 result $? "a missing Liberty is refused: $(cat "$work/read.err")"
-sed 's/cell_rise (/cell_rose (/' "$liberty" >"$work/renamed.lib"
-read_point "$work/renamed.lib" 2>"$work/read.err" >/dev/null
+sed 's/cell_rise (/cell_rose (/' "$root/lib/osa__tt_025C_0v50.lib" >"$work/renamed.lib"
+read_point "$work/renamed.lib" 2 2 2>"$work/read.err" >/dev/null
 [ $? -ne 0 ] && grep -q "no cell_rise of CIN to COUT table" "$work/read.err"
 result $? "a Liberty without cell_rise tables is refused: $(cat "$work/read.err")"
-head -n $(($(wc -l <"$liberty") / 2)) "$liberty" >"$work/cut.lib"
-read_point "$work/cut.lib" 2>"$work/read.err" >/dev/null
+head -n $(($(wc -l <"$root/lib/osa__tt_025C_0v50.lib") / 2)) "$root/lib/osa__tt_025C_0v50.lib" >"$work/cut.lib"
+read_point "$work/cut.lib" 2 2 2>"$work/read.err" >/dev/null
 [ $? -ne 0 ] && grep -q "is not closed" "$work/read.err"
 result $? "a Liberty cut short is refused: $(cat "$work/read.err")"
-simulate "$work/nosuch" "$work/nosuch.spice" "$slew" "$load" 2>"$work/run.err"
+simulate "$work/nosuch" "$work/nosuch.spice" tt 25 "$tt_rise" 0.01 "$tt_rise" 2>"$work/run.err"
 [ $? -ne 0 ] && grep -q "no netlist at" "$work/run.err"
 result $? "a missing netlist is refused: $(cat "$work/run.err")"
-sed 's/^delay_a_high .*/Error: measure  delay_a_high  trig(TARG) : out of interval/' "$log" >"$work/failed.log"
+sed 's/^delay_a_high .*/Error: measure  delay_a_high  trig(TARG) : out of interval/' "$work/tt_025C_0v50/ngspice.log" >"$work/failed.log"
 measure delay_a_high "$work/failed.log" 2>"$work/measure.err" >/dev/null
 [ $? -ne 0 ] && grep -q "ngspice printed no measure delay_a_high" "$work/measure.err"
 result $? "a failed measure is refused: $(head -n 1 "$work/measure.err")"

@@ -1,20 +1,16 @@
-* osa_fa_mirror_1 CIN to COUT rising at tt, both side states
-* Run from a folder that holds params.sp (slew_ns, load_pf) and cell.spice,
-* the extracted netlist of osa_fa_mirror_1.
+* osa_fa_mirror_1 CIN to COUT rising, both side states
+* Run from a folder that holds corner.sp (the model section, temperature,
+* slew_ns, load_pf, edge_ns, stop_ns and step_ns) and cell.spice, the
+* extracted netlist of osa_fa_mirror_1.
 
-* Models and conditions
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models, conditions, slew and load
+.include corner.sp
 .option gmin=1e-18
-.temp 25
-
-* Slew, load and cell
-.include params.sp
 .include cell.spice
 
 * Edge timing
 * The ramp is linear from 0 to vdd, so its 20% to 80% time is 0.6 of it.
 .param vdd=0.5
-.param edge_ns=200
 .param ramp_ns={slew_ns/0.6}
 
 * Supplies
@@ -40,7 +36,7 @@ ccout_b_high cout_b_high 0 {load_pf*1e-12}
 cs_b_high s_b_high 0 {load_pf*1e-12}
 
 * Run
-.tran 0.5n 3u 0 0.5n
+.tran {step_ns*1e-9} {stop_ns*1e-9} 0 {step_ns*1e-9}
 
 * Delay, 50% to 50%
 .meas tran delay_a_high trig v(cin_a_high) val=0.25 rise=1 targ v(cout_a_high) val=0.25 rise=1
