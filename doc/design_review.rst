@@ -312,9 +312,9 @@ Found while building
        fresh reviewer found that the cell converges at gmin = 1e-16 and
        proposed extrapolating from 1e-16 and 1e-15 to 1e-18. That was not
        done, because gmin is locked for every simulation and an extrapolated
-       figure would be another measure; signoff then records the row at
-       neither corner.
-     - ``plan:spec:leak_kit`` in the pending list
+       figure would be another measure. Fixed since by re-check row 19: each
+       state is reached by a long transient.
+     - ``tests/kit_leakage.sh``
    * - 11
      - Trapezoidal steps of a two-hundredth of the window rang by up to 43 mV
        on settled outputs in the functional vmin sweep.
@@ -363,6 +363,75 @@ Found while building
      - ``osa tables`` replaces only a plain file or a path that does not exist
        yet, and refuses a device, a link or a folder by name.
      - ``study::tables::tests::only_plain_files_are_replaced``
+
+Re-check of the published figures
+---------------------------------
+
+An independent deck re-simulated the extracted osa_fa_mirror_1 at points off
+the table grid of each corner, and the kit's fa_1 was run at ss, -40 C with
+operating points seeded by long transients. Delays, internal energies and pin
+capacitance agreed with the Liberty within 3%. These rows continue the
+numbering of the found-while-building rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - A transition table held the slew of the side state with the longest
+       delay, and that state can have the sharper edge: CIN to COUT rising at
+       tt, 36.8 ns and 2.83 fF, gave 40.7 ns in the Liberty against 47.1 ns
+       for A = 0 and B = 1 (1.157 times; 1.254 at ss). At ss the two states'
+       delays cross between 6 and 7 fF, so the table mixed the states.
+     - medium
+     - Each delay entry is the greatest delay over the side states that its
+       arc allows, and each transition entry the greatest transition over the
+       same states, chosen on its own. The Liberty header says so.
+     - ``char::tables::tests::the_greatest_delay_and_transition_in_either_order``;
+       ``tests/char_second.sh`` at one point of each corner, which finds the
+       old rule 18% (tt) and 26% (ss) low when
+       ``tests/faults/char_transition_by_delay.patch`` is planted in a copy
+   * - 18
+     - Neither the Liberty nor the guide named the model file. The kit's
+       libs.tech/ngspice file gives ss, -40 C delays at 0.5 V 2.5 to 26 times
+       those of libs.tech/combined, which ``osa char`` and signoff load.
+     - low
+     - The Liberty header and the guide's Characterisation section name
+       ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` and the
+       corner's section.
+     - ``char::liberty::tests::the_header_names_the_model_file_and_section``
+   * - 19
+     - The kit's fa_1 had no leakage figure at ss, -40 C: ngspice found no
+       operating point in three input states, and its own transient fallback
+       left S and COUT near 0.33 V. With the chain switched off a plain op
+       reached the rails in more states, but ngspice's fallback can leave the
+       outputs on their rails while inner nodes still move, and an op seeded
+       with .nodeset from a 10 s transient did not converge in state 011.
+     - medium
+     - Every state is reached by a Gear transient of 1000 settle windows
+       from state 000 (100 s at ss), and its leakage is read at the last
+       point when S and COUT are within 10% of their rails and the ground
+       return moved by under 3% over the last tenth. The bench prints the
+       supply-side figure beside it.
+     - ``tests/kit_leakage.sh``: state 010 against an op seeded by a
+       transient in decks of its own, and a stand-in with COUT between the
+       rails, which prints no figure
+   * - 20
+     - The load axis was 1 to 16 fF at both corners, below the mirror
+       adder's own CIN capacitance (10.7 fF), so a COUT driving the next
+       CIN in a ripple chain fell outside the table.
+     - medium
+     - Loads are 1/16 to 1 times a largest load chosen per corner from a
+       second estimate at 16 fF: the load at which the output slew reaches
+       the largest slew index, at most 100 fF.
+     - ``char::tables::tests::a_load_index_just_past_the_corner_is_refused``
+       and ``a_run_off_its_load_index_is_refused``; the arcs check of the
+       sign-off
 
 Review of the amendments
 ------------------------
@@ -450,8 +519,8 @@ scripts.
      - fa_1 at ss, -40 C has no operating point at gmin = 1e-18 in four
        states, so its leakage is never printed although the cell works.
      - high
-     - Open: found-while-building row 10.
-     - ``plan:spec:leak_kit`` in the pending list
+     - Fixed: re-check row 19.
+     - ``tests/kit_leakage.sh``
    * - 2
      - Eight slow inverters whose delay exceeds the edge spacing: each edge's
        measure found the late response to the edge before, 1.36 us against a

@@ -173,32 +173,53 @@ start-up lines, and runs one ngspice session on it. The models are therefore
 loaded once for each cell and corner. Sessions run side by side, ``-j N`` at
 a time (default: the number of cores). ``osa char CELL`` simulates only that
 cell and takes the others from their last sessions, and it refuses a session
-whose deck or netlist has changed since.
+whose deck or netlist has changed since. ``osa char --reuse`` reads a finished
+session of the same deck and netlist instead of simulating it again, so that
+you can rebuild the Liberty after a change to the table or Liberty code.
+
+Every deck loads ``libs.tech/combined/sky130.lib.spice`` under
+``$PDK_ROOT/sky130A``, at the section of the corner's process (tt or ss), and
+each Liberty file names that file and section in its header. This is the file
+that signoff loads. The kit's other model file, ``libs.tech/ngspice``, gives
+ss, -40 C delays at 0.5 V that are 2.5 to 26 times longer, so Liberty made
+with it would not match the sign-off.
 
 The session starts with a first estimate. The input case that moves the
 most outputs (CIN with A = 1 and B = 0 in a full adder) is run with a short
-ramp (a thousandth of the corner's half period), 4 fF on every output and a
-half period between the edges. The mean of its output slews is the cell's
-own slew, and its largest delay sets the length of every later run.
+ramp (a thousandth of the corner's half period) and a half period between the
+edges, once with 4 fF and once with 16 fF on every output. The mean of the
+output slews at 4 fF is the cell's own slew, and the largest delay at 4 fF
+sets the length of every later run. A straight line through the mean slews at
+the two loads gives the largest load of the tables: the load at which the
+output slew reaches the largest slew index, four times the own slew, but at
+most 100 fF. A cell driving its largest load therefore makes an edge that the
+slew axis of the next cell still covers. For osa_fa_mirror_1 the largest load
+is 30.8 fF at tt and 28.8 fF at ss (``osa char`` at commit 1440ce1).
 
 =====================  ====================================================
 Table item             Value
 =====================  ====================================================
 Input slews            0.25, 0.5, 1, 2 and 4 times the cell's own slew,
                        20% to 80% of a straight ramp
-Loads                  1, 2, 4, 8 and 16 fF at both corners, on every
-                       output at once
+Loads                  1/16, 1/8, 1/4, 1/2 and 1 times the cell's largest
+                       load at the corner, on every output at once
 Delay, slew            50% to 50%, and 20% to 80% of the output
-Run length             the ramp plus 4 estimated delays for each edge, times
-                       (1 + load / 4 fF)
+Run length             the ramp plus 4 estimated delays for each edge, the
+                       delay taken on the line through the two estimates at
+                       the run's load, and never shorter than at 4 fF
 Time step              at most a thousandth of the run's stop time
 Refused indices        a slew that is not positive or exceeds 0.3 of the
                        corner's half period, a load outside (0, 100] fF
 =====================  ====================================================
 
 Each input is toggled, rise then fall in one run, with every state of the
-other inputs, at every slew and load. A delay or slew table holds the slowest
-side state that its arc allows. S has a positive-unate and a negative-unate
+other inputs, at every slew and load. Each entry of a delay table holds the
+greatest delay over the side states that its arc allows, and each entry of a
+transition table the greatest transition over the same states, chosen on its
+own. The state with the longer delay can have the sharper edge: for CIN to
+COUT rising at tt, A = 1 and B = 0 is the slower state and A = 0 and B = 1
+makes the slower edge, by 13 to 18%, and at ss the two states' delays cross
+between the loads. S has a positive-unate and a negative-unate
 timing group for each input, as in the kit's fa cells. Every output must end
 within 10% of its rail after each edge, and a missing or failed measure, an
 ngspice error or a log cut short stops ``osa char`` with the cell, corner and
@@ -227,9 +248,14 @@ larger of the two is used. The block sits between a marked comment line and
 
 ``make test`` holds the committed Liberty against simulations that do not use
 the characteriser. ``tests/char_second.sh`` runs a hand-written deck
-(``tests/cases/mirror_cin_cout_tt.sp``) on the extracted mirror adder at the
-middle point of the tt CIN to COUT table and wants the rise delay and slew
-within 5%. ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
+(``tests/cases/mirror_cin_cout.sp``) on the extracted mirror adder in both
+side states of the CIN to COUT arc, at the tt middle point and at the ss point
+one load lower, where the state with the longer delay has the sharper edge. It
+wants cell_rise within 5% of the greater delay and rise_transition within 5%
+of the greater slew. The same test plants the old rule, the slew of the state
+with the longer delay (``tests/faults/char_transition_by_delay.patch``), in a
+copy, rebuilds its Liberty from the same sessions with ``osa char --reuse`` and
+must find rise_transition 18% (tt) and 26% (ss) low. ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
 states with a sum of single-device off currents, and the tt internal energy of
 CIN rising with C V^2 from the extracted capacitances, each within a factor of
 1.4. ``bench/char_per_point.sh`` times ``osa char`` against one ngspice
@@ -436,7 +462,8 @@ Figure                          Definition
 ``T_leak_pw``                   mean over the eight input states of vdd
                                 times the current that returns to ground
                                 through the adder's VGND and VNB and its low
-                                input pins, at an operating point
+                                input pins, at an operating point (the kit's
+                                fa_1: at the end of a long transient)
 ``T_clk_mv``                    the last supply step above the first one at
                                 which the chain does not settle within
                                 ``half_period_ns``
@@ -480,11 +507,29 @@ The kit's fa_1 is far slower than the osa adders at 0.5 V: its CIN to S delay
 is about 7 us at tt, and one S edge took 54 ms at ss, -40 C. Its compare
 fixture therefore spaces its edges ``settle_window_ns`` apart (1 ms at tt,
 100 ms at ss), with the same input ramps as the osa adders (a hundredth of
-``half_period_ns``). At ss, -40 C, ngspice finds no operating point of fa_1
-in the states 011, 101 and 110 by gmin or source stepping, and its transient
-fallback leaves S and COUT near 0.33 V. The kit's leakage is therefore not
-printed at that corner, and ``plan:spec:leak_kit`` in ``signoff/pending``
-says so.
+``half_period_ns``).
+
+The kit's leakage is not taken from a plain op. At ss, -40 C ngspice finds no
+operating point of fa_1 in several input states by Newton, gmin or source
+stepping, and its own fallback, a short transient, can leave S and COUT on
+their rails while inner nodes are still moving. An op seeded with .nodeset
+from the last point of a 10 s transient converged in state 010 but not in
+state 011. The bench therefore switches the chain off and reaches each state
+by a Gear transient of 1,000 settle windows (1 s at tt, 100 s at ss) from
+state 000, and reads the currents at its last point. A state counts when S
+and COUT are within 10% of their rails there and the ground return moved by
+under 3% over the last tenth of the run; otherwise ``leak_pw`` is not printed.
+
+The bench prints each state's figure (``kit_leak_N``) and, beside it, the
+supply-side figure, vdd times the current into VPWR, VPB and the high inputs
+(``kit_supply_N``, mean ``leak_supply_pw``). In exact arithmetic the two are
+equal, and at tt they agree within 0.05% (0.02054 and 0.02053 pW). At ss,
+-40 C they do not: the ground return gave 6.59e-6 pW and the supply side
+7.28e-5 pW, 11 times more, because the supply-side currents of about 0.1 fA
+lie at the solver's own tolerance. Both corners' figures are from ``signoff
+sim signoff/osa.toml kit`` on the working tree of commit f71451e. ``leak_pw`` is the ground
+return, which ``tests/kit_leakage.sh`` holds within 5% of an op seeded from a
+transient for state 010 in decks of its own.
 
 The figures of both corners are in ``doc/results.md``, which ``osa tables``
 writes from the report of a sign-off run and the schematics. Each figure

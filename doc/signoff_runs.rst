@@ -46,6 +46,12 @@ The other steps of that CI run took 16 s (cargo build), 1 s (``signoff
 extract``), under 1 s (``osa cells`` and ``osa verilog``), 78 s (``make
 test``) and 21 s (``signoff run``).
 
+With the second estimate at 16 fF and the loads chosen per corner, ``osa
+char`` took 151.9 s on the 8-core development machine for the working tree of
+commit 1440ce1 (both sessions side by side), against 145.4 s for the same
+cell with the fixed loads of commit 95389eb, measured on the same machine
+the same morning.
+
 ``bench/char_per_point.sh -j 2`` characterises the same cell twice in one
 run: with ``osa char``, and with the same decks split into one ngspice process
 for each table point (``bench/split_deck.py``). The leakage points stay in the
