@@ -257,27 +257,32 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
     // index; the run length follows the delay on the same kind of line
     let largest_factor = SLEW_FACTORS[SLEW_FACTORS.len() - 1];
     let max_load = spice(MAX_LOAD_PF * 1e-12);
-    line(&mut deck, "* Largest load and run length from the two estimates");
-    writeln!(deck, "let grown = {SECOND_LOAD} - {REFERENCE_LOAD}").unwrap();
-    line(&mut deck, "let slope = ($est2_slew - $est_slew) / grown");
-    line(&mut deck, "if slope <= 0");
-    line(&mut deck, "  echo \"Error: the output slew of the first estimate does not grow with its load\"");
-    line(&mut deck, "  quit");
-    line(&mut deck, "end");
-    writeln!(deck, "let largest = {REFERENCE_LOAD} + ({largest_factor} - 1) * $est_slew / slope").unwrap();
-    writeln!(deck, "if largest > {max_load}").unwrap();
-    writeln!(deck, "  let largest = {max_load}").unwrap();
-    line(&mut deck, "end");
-    line(&mut deck, "let delay_slope = ($est2_delay - $est_delay) / grown");
-    line(&mut deck, "if delay_slope < 0");
-    line(&mut deck, "  let delay_slope = 0");
-    line(&mut deck, "end");
-    line(&mut deck, "set own_slew = \"$est_slew\"");
-    line(&mut deck, "set est_delay = \"$est_delay\"");
-    line(&mut deck, "set largest_load = \"$&largest\"");
-    line(&mut deck, "set delay_slope = \"$&delay_slope\"");
-    line(&mut deck, "echo \"scale own_slew=$own_slew est_delay=$est_delay largest_load=$largest_load delay_slope=$delay_slope\"");
-    line(&mut deck, "");
+    write!(
+        deck,
+        "* Largest load and run length from the two estimates
+let grown = {SECOND_LOAD} - {REFERENCE_LOAD}
+let slope = ($est2_slew - $est_slew) / grown
+if slope <= 0
+  echo \"Error: the output slew of the first estimate does not grow with its load\"
+  quit
+end
+let largest = {REFERENCE_LOAD} + ({largest_factor} - 1) * $est_slew / slope
+if largest > {max_load}
+  let largest = {max_load}
+end
+let delay_slope = ($est2_delay - $est_delay) / grown
+if delay_slope < 0
+  let delay_slope = 0
+end
+set own_slew = \"$est_slew\"
+set est_delay = \"$est_delay\"
+set largest_load = \"$&largest\"
+set delay_slope = \"$&delay_slope\"
+echo \"scale own_slew=$own_slew est_delay=$est_delay largest_load=$largest_load delay_slope=$delay_slope\"
+
+"
+    )
+    .unwrap();
 
     // Every case over every slew and load
     for case in &cases {
@@ -432,6 +437,22 @@ mod tests {
         assert!(cell.switches(both, 0) && cell.switches(both, 1));
         let sum_only = cases.iter().find(|case| case.pin == 2 && case.label == "11").unwrap();
         assert!(!cell.switches(sum_only, 0) && cell.switches(sum_only, 1));
+    }
+
+    #[test]
+    fn the_estimate_runs_at_two_loads_and_scales_the_load_axis() {
+        let corner = Corner { name: "ss_n40C_0v50".into(), process: "ss".into(), vdd: 0.5, temp: -40.0, half_period_ns: 200000.0 };
+        let limits = Limits { corners: vec![corner.clone()], options: "gmin=1e-18".into(), init: Vec::new() };
+        let deck = write(&cell(), &corner, &limits, "/opt/pdk", "cell.spice", 1);
+        assert!(deck.contains(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss"), "{deck}");
+        for load in [REFERENCE_LOAD, SECOND_LOAD] {
+            assert_eq!(deck.matches(&format!("alter cload_cout = {load}\n")).count(), 1, "{load}");
+        }
+        assert!(deck.contains("let largest = 4e-15 + (4 - 1) * $est_slew / slope"));
+        assert!(deck.contains("if largest > 1e-13"));
+        assert!(deck.contains("if slope <= 0"));
+        assert_eq!(deck.matches("foreach load_factor 0.0625 0.125 0.25 0.5 1\n").count(), cell().cases().len());
+        assert!(deck.contains("let cap = $load_factor * $largest_load"));
     }
 
     #[test]
