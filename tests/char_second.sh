@@ -175,11 +175,11 @@ check_corner() {
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
-# Both corners at a point where the state with the longer delay has the
-# sharper edge (the tt middle point and the ss point one load lower)
+# Both corners at the middle point, where the state with the longer delay has
+# the sharper edge
 check_corner tt_025C_0v50 tt 25 2 2 "$root/lib/osa__tt_025C_0v50.lib"
 tt_rise=$rise tt_transition=$transition tt_fall=$fall tt_delay=$delay tt_edge=$edge
-check_corner ss_n40C_0v50 ss -40 2 1 "$root/lib/osa__ss_n40C_0v50.lib"
+check_corner ss_n40C_0v50 ss -40 2 2 "$root/lib/osa__ss_n40C_0v50.lib"
 
 # Check the comparison on wrong values
 for table in cell_rise rise_transition; do
@@ -209,7 +209,7 @@ if git -C "$root" ls-files -z | rsync -a --from0 --files-from=- "$root/" "$copy/
         --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$work/planted" >"$work/planted.log" 2>&1; then
     failed_before=$failed
     check_corner tt_025C_0v50 tt 25 2 2 "$work/planted/lib/osa__tt_025C_0v50.lib" differ
-    check_corner ss_n40C_0v50 ss -40 2 1 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
+    check_corner ss_n40C_0v50 ss -40 2 2 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
     [ "$failed" -eq "$failed_before" ]
     result $? "the planted old rule is caught by the transition comparison at both corners"
 else

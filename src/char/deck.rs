@@ -220,6 +220,10 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
     let half_period = corner.half_period_ns * 1e-9;
     let listed = |names: &[String]| names.iter().map(|name| format!("{name}=$&{name}")).collect::<Vec<_>>().join(" ");
     let values = |names: &[String]| names.iter().map(|name| format!("$&{name}")).collect::<Vec<_>>().join(" ");
+    let moved: Vec<String> = (0..cell.outputs.len())
+        .filter(|&output| cell.switches(&estimate, output))
+        .map(|output| cell.outputs[output].0.to_lowercase())
+        .collect();
     for (word, prefix, cap) in [("estimate", "est_", REFERENCE_LOAD), ("estimate2", "est2_", SECOND_LOAD)] {
         writeln!(deck, "* First estimate at {cap} F").unwrap();
         hold_side_inputs(&mut deck, cell, &estimate, vdd);
@@ -248,27 +252,43 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
         line(&mut deck, "let longest = vecmax(est_delays)");
         writeln!(deck, "set {prefix}slew = \"$&own\"").unwrap();
         writeln!(deck, "set {prefix}delay = \"$&longest\"").unwrap();
+        for key in &moved {
+            writeln!(deck, "let own_{key} = ({prefix}s1_{key} + {prefix}s2_{key}) / 2").unwrap();
+            writeln!(deck, "set {prefix}slew_{key} = \"$&own_{key}\"").unwrap();
+        }
         line(&mut deck, "destroy all");
         line(&mut deck, "");
     }
 
-    // Scale of the runs: the largest load is the one at which the output
-    // slew, on the line through the two estimates, reaches the largest slew
+    // Scale of the runs: the largest load is the least at which an output's
+    // slew, on the line through its two estimates, reaches the largest slew
     // index; the run length follows the delay on the same kind of line
     let largest_factor = SLEW_FACTORS[SLEW_FACTORS.len() - 1];
     let max_load = spice(MAX_LOAD_PF * 1e-12);
-    write!(
-        deck,
-        "* Largest load and run length from the two estimates
-let grown = {SECOND_LOAD} - {REFERENCE_LOAD}
-let slope = ($est2_slew - $est_slew) / grown
+    writeln!(deck, "* Largest load and run length from the two estimates").unwrap();
+    writeln!(deck, "let grown = {SECOND_LOAD} - {REFERENCE_LOAD}").unwrap();
+    writeln!(deck, "let largest = {max_load}").unwrap();
+    for key in &moved {
+        write!(
+            deck,
+            "let slope = ($est2_slew_{key} - $est_slew_{key}) / grown
 if slope <= 0
-  echo \"Error: the output slew of the first estimate does not grow with its load\"
+  echo \"Error: the slew of {key} in the first estimate does not grow with its load\"
   quit
 end
-let largest = {REFERENCE_LOAD} + ({largest_factor} - 1) * $est_slew / slope
-if largest > {max_load}
-  let largest = {max_load}
+let reach = {REFERENCE_LOAD} + ({largest_factor} * $est_slew - $est_slew_{key}) / slope
+if reach < largest
+  let largest = reach
+end
+"
+        )
+        .unwrap();
+    }
+    write!(
+        deck,
+        "if largest <= 0
+  echo \"Error: an output of the first estimate is slower than the largest slew index\"
+  quit
 end
 let delay_slope = ($est2_delay - $est_delay) / grown
 if delay_slope < 0
@@ -448,9 +468,15 @@ mod tests {
         for load in [REFERENCE_LOAD, SECOND_LOAD] {
             assert_eq!(deck.matches(&format!("alter cload_cout = {load}\n")).count(), 1, "{load}");
         }
-        assert!(deck.contains("let largest = 4e-15 + (4 - 1) * $est_slew / slope"));
-        assert!(deck.contains("if largest > 1e-13"));
-        assert!(deck.contains("if slope <= 0"));
+        // Each output's own line, the least of their reaches, at most 100 fF
+        assert!(deck.contains("let largest = 1e-13\n"), "{deck}");
+        for key in ["cout", "s"] {
+            assert!(deck.contains(&format!("let own_{key} = (est_s1_{key} + est_s2_{key}) / 2")));
+            assert!(deck.contains(&format!("let slope = ($est2_slew_{key} - $est_slew_{key}) / grown")));
+            assert!(deck.contains(&format!("let reach = 4e-15 + (4 * $est_slew - $est_slew_{key}) / slope")));
+        }
+        assert_eq!(deck.matches("if slope <= 0").count(), 2);
+        assert!(deck.contains("if largest <= 0"));
         assert_eq!(deck.matches("foreach load_factor 0.0625 0.125 0.25 0.5 1\n").count(), cell().cases().len());
         assert!(deck.contains("let cap = $load_factor * $largest_load"));
     }

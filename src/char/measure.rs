@@ -249,9 +249,9 @@ done
         assert!(parse(&log, "cell", &expected()).unwrap_err().contains("failed!"));
         let log = LOG.replace("No. of Data Rows : 1125", "doAnalyses: TRAN:  Timestep too small; time = 1e-07");
         assert!(parse(&log, "cell", &expected()).unwrap_err().contains("Timestep too small"));
-        let log = LOG.replace("scale own_slew", "Error: the output slew of the first estimate does not grow with its load\nscale own_slew");
+        let log = LOG.replace("scale own_slew", "Error: the slew of cout in the first estimate does not grow with its load\nscale own_slew");
         let error = parse(&log, "cell", &expected()).unwrap_err();
-        assert!(error.contains("the first estimate: ngspice says 'Error: the output slew"), "{error}");
+        assert!(error.contains("the first estimate: ngspice says 'Error: the slew of cout"), "{error}");
     }
 
     #[test]
