@@ -265,17 +265,18 @@ if $chain_top > 0
 end
 * Leakage in the eight input states
 * Each state is reached by a transient of 1000 settle windows from state 000,
-* and its leakage is read at the last point, once the ground return has moved
-* by under 3% over the last tenth of the run (a settled state at ss, -40 C
-* still wanders by about 1% there, at the solver's own tolerance). A plain op cannot be trusted at
-* ss, -40 C: where Newton, gmin and source stepping fail, ngspice falls back
-* to a short transient that can leave S and COUT on their rails while inner
-* nodes still move, and an op seeded with .nodeset from the last point did
-* not converge in state 011. The leakage is taken from the currents that
-* return to ground through the adder's VGND and VNB and its low inputs,
-* because at ss, -40 C the supply side (VPWR, VPB and the high inputs), which
-* is printed beside it, differs from it by several times. The chain is
-* switched off first.
+* and its leakage is the mean over the last tenth of the run, once it differs
+* by under 3% from the mean over the tenth before. A single point is not
+* used, because at ss, -40 C the ground return of a settled state jitters by
+* up to 40% from point to point, while the means of two tenths agree within
+* 1%. A plain op cannot be trusted there either: where Newton, gmin and source
+* stepping fail, ngspice falls back to a short transient that can leave S and
+* COUT on their rails while inner nodes still move, and an op seeded with
+* .nodeset from the last point of a long transient did not converge in states
+* 011 and 101. The leakage is taken from the currents that return to ground
+* through the adder's VGND and VNB and its low inputs. The supply side (VPWR,
+* VPB and the high inputs) is printed beside it. The chain is switched off
+* first.
 alter vchain dc = 0
 alter vchain_load dc = 0
 alter @vchain_scin[pulse] = [ 0 0 1 1 1 1 4 ]
@@ -283,11 +284,13 @@ let seed_step = settle / 10
 let seed_stop = 1000 * settle
 let seed_max = seed_stop / 1000
 let seed_edge = seed_step + h / 100
+let seed_early = 0.8 * seed_stop
 let seed_late = 0.9 * seed_stop
 set seed_step = $&seed_step
 set seed_stop = $&seed_stop
 set seed_max = $&seed_max
 set seed_edge = $&seed_edge
+set seed_early = $&seed_early
 set seed_late = $&seed_late
 set kit_leak_ok = 1
 foreach state 0 1 2 3 4 5 6 7
@@ -314,18 +317,20 @@ foreach state 0 1 2 3 4 5 6 7
   alter @vscin[pwl] = [ 0 $&vdd $seed_step $&vdd $seed_edge $level_cin ]
   tran $seed_max $seed_stop 0 $seed_max
 
-  * Ground return and supply side at the last point, in pW
+  * Ground return and supply side over the last two tenths, in pW
   let ground = (i(vkit_gnd) + i(vkit_nb) - $low_a * i(vkit_pa) - $low_b * i(vkit_pb) - $low_cin * i(vkit_pcin)) * vdd * 1e12
   let supply = (i(vkit_pwr) + i(vkit_vpb) + (1 - $low_a) * i(vkit_pa) + (1 - $low_b) * i(vkit_pb) + (1 - $low_cin) * i(vkit_pcin)) * vdd * 1e12
+  let leak_early = -1e30
+  let leak_late = -1e30
+  let supply_late = -1e30
+  meas tran leak_early avg ground from=$seed_early to=$seed_late
+  meas tran leak_late avg ground from=$seed_late to=$seed_stop
+  meas tran supply_late avg supply from=$seed_late to=$seed_stop
   let last = length(time) - 1
-  let leak = ground[last]
-  let drawn = supply[last]
-  let late = -1e30
-  meas tran late find ground at=$seed_late
-  echo "kit_leak_$state = $&leak"
-  echo "kit_supply_$state = $&drawn"
-  set kit_leak_$state = $&leak
-  set kit_supply_$state = $&drawn
+  echo "kit_leak_$state = $&leak_late"
+  echo "kit_supply_$state = $&supply_late"
+  set kit_leak_$state = $&leak_late
+  set kit_supply_$state = $&supply_late
 
   * The state counts only with settled outputs and a settled ground return
   if abs(v(cout_kit)[last] - $want_cout * vdd) > 0.1 * vdd
@@ -336,7 +341,7 @@ foreach state 0 1 2 3 4 5 6 7
     set kit_leak_ok = 0
     echo "sky130_fd_sc_hd__fa_1 in state $state: S is off its rail"
   end
-  if abs(leak - late) > 0.03 * abs(leak)
+  if abs(leak_late - leak_early) > 0.03 * abs(leak_late)
     set kit_leak_ok = 0
     echo "sky130_fd_sc_hd__fa_1 in state $state: the ground return still moves"
   end

@@ -364,75 +364,6 @@ Found while building
        yet, and refuses a device, a link or a folder by name.
      - ``study::tables::tests::only_plain_files_are_replaced``
 
-Re-check of the published figures
----------------------------------
-
-An independent deck re-simulated the extracted osa_fa_mirror_1 at points off
-the table grid of each corner, and the kit's fa_1 was run at ss, -40 C with
-operating points seeded by long transients. Delays, internal energies and pin
-capacitance agreed with the Liberty within 3%. These rows continue the
-numbering of the found-while-building rows.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run
-   * - 17
-     - A transition table held the slew of the side state with the longest
-       delay, and that state can have the sharper edge: CIN to COUT rising at
-       tt, 36.8 ns and 2.83 fF, gave 40.7 ns in the Liberty against 47.1 ns
-       for A = 0 and B = 1 (1.157 times; 1.254 at ss). At ss the two states'
-       delays cross between 6 and 7 fF, so the table mixed the states.
-     - medium
-     - Each delay entry is the greatest delay over the side states that its
-       arc allows, and each transition entry the greatest transition over the
-       same states, chosen on its own. The Liberty header says so.
-     - ``char::tables::tests::the_greatest_delay_and_transition_in_either_order``;
-       ``tests/char_second.sh`` at one point of each corner, which finds the
-       old rule 18% (tt) and 26% (ss) low when
-       ``tests/faults/char_transition_by_delay.patch`` is planted in a copy
-   * - 18
-     - Neither the Liberty nor the guide named the model file. The kit's
-       libs.tech/ngspice file gives ss, -40 C delays at 0.5 V 2.5 to 26 times
-       those of libs.tech/combined, which ``osa char`` and signoff load.
-     - low
-     - The Liberty header and the guide's Characterisation section name
-       ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` and the
-       corner's section.
-     - ``char::liberty::tests::the_header_names_the_model_file_and_section``
-   * - 19
-     - The kit's fa_1 had no leakage figure at ss, -40 C: ngspice found no
-       operating point in three input states, and its own transient fallback
-       left S and COUT near 0.33 V. With the chain switched off a plain op
-       reached the rails in more states, but ngspice's fallback can leave the
-       outputs on their rails while inner nodes still move, and an op seeded
-       with .nodeset from a 10 s transient did not converge in state 011.
-     - medium
-     - Every state is reached by a Gear transient of 1000 settle windows
-       from state 000 (100 s at ss), and its leakage is read at the last
-       point when S and COUT are within 10% of their rails and the ground
-       return moved by under 3% over the last tenth. The bench prints the
-       supply-side figure beside it.
-     - ``tests/kit_leakage.sh``: state 010 against an op seeded by a
-       transient in decks of its own, and a stand-in with COUT between the
-       rails, which prints no figure
-   * - 20
-     - The load axis was 1 to 16 fF at both corners, below the mirror
-       adder's own CIN capacitance (10.7 fF), so a COUT driving the next
-       CIN in a ripple chain fell outside the table.
-     - medium
-     - Loads are 1/16 to 1 times a largest load chosen per corner from a
-       second estimate at 16 fF: the load at which the output slew reaches
-       the largest slew index, at most 100 fF.
-     - ``char::tables::tests::a_load_index_just_past_the_corner_is_refused``
-       and ``a_run_off_its_load_index_is_refused``; the arcs check of the
-       sign-off
-
 Review of the amendments
 ------------------------
 
@@ -542,3 +473,130 @@ scripts.
      - Already held: signoff runs the kit bench on the fa_1 netlist that it
        extracts from the kit's layout.
      - the kit runs of the sign-off
+
+Re-check of the published figures
+---------------------------------
+
+An independent deck re-simulated the extracted osa_fa_mirror_1 at points off
+the table grid of each corner, and the kit's fa_1 was run at ss, -40 C with
+operating points seeded by long transients. Delays, internal energies and pin
+capacitance agreed with the Liberty within 3%. These rows continue the
+numbering of the found-while-building rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - A transition table held the slew of the side state with the longest
+       delay, and that state can have the sharper edge: CIN to COUT rising at
+       tt, 36.8 ns and 2.83 fF, gave 40.7 ns in the Liberty against 47.1 ns
+       for A = 0 and B = 1 (1.157 times; 1.254 at ss). At ss the two states'
+       delays cross between 6 and 7 fF, so the table mixed the states.
+     - medium
+     - Each delay entry is the greatest delay over the side states that its
+       arc allows, and each transition entry the greatest transition over the
+       same states, chosen on its own. The Liberty header says so.
+     - ``char::tables::tests::the_greatest_delay_and_transition_in_either_order``;
+       ``tests/char_second.sh`` at the middle point of each corner, which
+       finds the old rule 19% (tt) and 26% (ss) low when
+       ``tests/faults/char_transition_by_delay.patch`` is planted in a copy
+   * - 18
+     - Neither the Liberty nor the guide named the model file. The kit's
+       libs.tech/ngspice file gives ss, -40 C delays at 0.5 V 2.5 to 26 times
+       those of libs.tech/combined, which ``osa char`` and signoff load.
+     - low
+     - The Liberty header and the guide's Characterisation section name
+       ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` and the
+       corner's section.
+     - ``char::liberty::tests::the_header_names_the_model_file_and_section``
+   * - 19
+     - The kit's fa_1 had no leakage figure at ss, -40 C: ngspice found no
+       operating point in three input states, and its own transient fallback
+       left S and COUT near 0.33 V. With the chain switched off a plain op
+       reached the rails in more states, but ngspice's fallback can leave the
+       outputs on their rails while inner nodes still move, and an op seeded
+       with .nodeset from a long transient did not converge in states 011
+       and 101.
+     - medium
+     - Every state is reached by a Gear transient of 1000 settle windows
+       from state 000 (100 s at ss). Its figure is the mean over the last
+       tenth, and it counts when S and COUT are within 10% of their rails and
+       that mean differs by under 3% from the tenth before. The bench prints
+       the supply-side figure beside it.
+     - ``tests/kit_leakage.sh``: state 010 against an op seeded by a
+       transient and state 011 against a transient, in decks of their own,
+       and a stand-in with COUT between the rails, which prints no figure
+   * - 20
+     - The load axis was 1 to 16 fF at both corners, below the mirror
+       adder's own CIN capacitance (10.7 fF), so a COUT driving the next
+       CIN in a ripple chain fell outside the table.
+     - medium
+     - Loads are 1/16 to 1 times a largest load chosen per corner from a
+       second estimate at 16 fF: the least load at which an output's slew,
+       on its own line through the two estimates, reaches the largest slew
+       index, at most 100 fF (19.9 fF at tt and 18.7 fF at ss for the mirror
+       adder, set by S). A fresh reviewer showed that one line through the
+       mean of both outputs let S pass 6.6 times the own slew at the largest
+       load.
+     - ``char::tables::tests::a_load_index_just_past_the_corner_is_refused``
+       and ``a_run_off_its_load_index_is_refused``; the arcs check of the
+       sign-off
+
+Review of the characterisation amendments
+-----------------------------------------
+
+The load axis from a second estimate, the transition rule and the kit's
+leakage from long transients were given to a fresh reviewer with the
+requirements and the plan. It rebuilt all 36 tables of each corner from the
+session logs and found every entry equal to the greatest value over its side
+states. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - At ss the kit's supply-side figure read 11 times the ground return.
+       A source at 0.5 V reads about 1e-16 A of rounding (5.55e-17 A at the
+       start of a run); with every source lowered by 0.5 V the supply side
+       agreed with the ground return within 2%.
+     - medium
+     - The guide states the balance that was seen and why. ``leak_pw`` stays
+       the ground return.
+     - ``tests/kit_leakage.sh``: the supply side of state 011 with its
+       sources at 0 V against the ground return, within 10%
+   * - 2
+     - The 3% settle check compared two single points, and a settled state
+       jitters by up to 39% from point to point at ss (state 000).
+     - medium
+     - The figure and the check use the means over the last two tenths of
+       the run, which agree within 1% in every state.
+     - the kit runs of the sign-off
+   * - 3
+     - The 5% comparison of state 010 sat inside the spread of the bench's
+       figures (0.97 to 1.06 of a converged op across deck variants), and
+       state 010 is one where a plain op converges.
+     - low
+     - The comparison allows 10%, because the bench's figures depend on the
+       session's earlier analyses by up to 6.4% against a 10,000 s
+       transient; state 011, where a seeded op fails, is compared with a
+       transient of its own.
+     - ``tests/kit_leakage.sh``
+   * - 4
+     - One line through the mean slew of both outputs set the largest load,
+       so S reached 342 ns at tt at the largest load, 6.6 times the own slew.
+     - low
+     - Each output has its own line, and the least of their loads is the
+       largest load (re-check row 20).
+     - ``char::deck::tests::the_estimate_runs_at_two_loads_and_scales_the_load_axis``

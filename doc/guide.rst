@@ -189,12 +189,16 @@ most outputs (CIN with A = 1 and B = 0 in a full adder) is run with a short
 ramp (a thousandth of the corner's half period) and a half period between the
 edges, once with 4 fF and once with 16 fF on every output. The mean of the
 output slews at 4 fF is the cell's own slew, and the largest delay at 4 fF
-sets the length of every later run. A straight line through the mean slews at
-the two loads gives the largest load of the tables: the load at which the
-output slew reaches the largest slew index, four times the own slew, but at
-most 100 fF. A cell driving its largest load therefore makes an edge that the
-slew axis of the next cell still covers. For osa_fa_mirror_1 the largest load
-is 30.8 fF at tt and 28.8 fF at ss (``osa char`` at commit 1440ce1).
+sets the length of every later run. For each output, a straight line through
+its mean slews at the two loads gives the load at which its slew reaches the
+largest slew index, four times the own slew. The least of these, but at most
+100 fF, is the largest load of the tables, so that the weakest output sets
+it. For osa_fa_mirror_1 S sets it: 19.9 fF at tt and 18.7 fF at ss, against
+a CIN capacitance of about 10.7 fF. At the largest input slew and load the
+slowest output edge in the tables is 231 ns at tt and 25.1 us at ss, 11% and
+18% above the largest slew index, because a slow input ramp slows the output
+edge as well. These figures are from ``osa char`` on the working tree of
+commit 1a6c95c.
 
 =====================  ====================================================
 Table item             Value
@@ -217,10 +221,10 @@ other inputs, at every slew and load. Each entry of a delay table holds the
 greatest delay over the side states that its arc allows, and each entry of a
 transition table the greatest transition over the same states, chosen on its
 own. The state with the longer delay can have the sharper edge: for CIN to
-COUT rising at tt, A = 1 and B = 0 is the slower state and A = 0 and B = 1
-makes the slower edge, by 13 to 18%, and at ss the two states' delays cross
-between the loads. S has a positive-unate and a negative-unate
-timing group for each input, as in the kit's fa cells. Every output must end
+COUT rising at tt, A = 1 and B = 0 is the slower state at every point, while
+A = 0 and B = 1 makes the slower edge, by 7 to 19%. At ss the two states'
+delays cross between the third and the fourth load. S has a positive-unate
+and a negative-unate timing group for each input, as in the kit's fa cells. Every output must end
 within 10% of its rail after each edge, and a missing or failed measure, an
 ngspice error or a log cut short stops ``osa char`` with the cell, corner and
 arc named. No Liberty file is written then.
@@ -249,13 +253,13 @@ larger of the two is used. The block sits between a marked comment line and
 ``make test`` holds the committed Liberty against simulations that do not use
 the characteriser. ``tests/char_second.sh`` runs a hand-written deck
 (``tests/cases/mirror_cin_cout.sp``) on the extracted mirror adder in both
-side states of the CIN to COUT arc, at the tt middle point and at the ss point
-one load lower, where the state with the longer delay has the sharper edge. It
-wants cell_rise within 5% of the greater delay and rise_transition within 5%
-of the greater slew. The same test plants the old rule, the slew of the state
-with the longer delay (``tests/faults/char_transition_by_delay.patch``), in a
-copy, rebuilds its Liberty from the same sessions with ``osa char --reuse`` and
-must find rise_transition 18% (tt) and 26% (ss) low. ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
+side states of the CIN to COUT arc, at the middle point of each corner, where
+the state with the longer delay has the sharper edge. It wants cell_rise
+within 5% of the greater delay and rise_transition within 5% of the greater
+slew. The same test plants the old rule, the slew of the state with the longer
+delay (``tests/faults/char_transition_by_delay.patch``), in a copy, rebuilds
+its Liberty from the same sessions with ``osa char --reuse`` and must find
+rise_transition outside 5% (it is 19% low at tt and 26% low at ss). ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
 states with a sum of single-device off currents, and the tt internal energy of
 CIN rising with C V^2 from the extracted capacitances, each within a factor of
 1.4. ``bench/char_per_point.sh`` times ``osa char`` against one ngspice
@@ -513,23 +517,35 @@ The kit's leakage is not taken from a plain op. At ss, -40 C ngspice finds no
 operating point of fa_1 in several input states by Newton, gmin or source
 stepping, and its own fallback, a short transient, can leave S and COUT on
 their rails while inner nodes are still moving. An op seeded with .nodeset
-from the last point of a 10 s transient converged in state 010 but not in
-state 011. The bench therefore switches the chain off and reaches each state
-by a Gear transient of 1,000 settle windows (1 s at tt, 100 s at ss) from
-state 000, and reads the currents at its last point. A state counts when S
-and COUT are within 10% of their rails there and the ground return moved by
-under 3% over the last tenth of the run; otherwise ``leak_pw`` is not printed.
+from the last point of a long transient converged in state 010 but not in
+states 011 and 101. The bench therefore switches the chain off and reaches
+each state by a Gear transient of 1,000 settle windows (1 s at tt, 100 s at
+ss) from state 000. A state's figure is the mean over the last tenth of the
+run, because at ss single points jitter by up to 40%. A state counts when S
+and COUT are within 10% of their rails at the last point and the mean of the
+last tenth differs by under 3% from that of the tenth before; otherwise
+``leak_pw`` is not printed.
+
+At ss the figures depend on the session's earlier analyses by a few percent.
+In the ``signoff sim`` run of ``tests/kit_leakage.sh`` at commit 1a6c95c with
+this deck, the eight states lay 0.5 to 6.4% below those of a 10,000 s
+transient of the same leakage section run on its own (mean 6.62e-6 against
+6.86e-6 pW). For state 010 the long transient and an op seeded from it agree
+within 0.1%.
 
 The bench prints each state's figure (``kit_leak_N``) and, beside it, the
 supply-side figure, vdd times the current into VPWR, VPB and the high inputs
 (``kit_supply_N``, mean ``leak_supply_pw``). In exact arithmetic the two are
-equal, and at tt they agree within 0.05% (0.02054 and 0.02053 pW). At ss,
--40 C they do not: the ground return gave 6.59e-6 pW and the supply side
-7.28e-5 pW, 11 times more, because the supply-side currents of about 0.1 fA
-lie at the solver's own tolerance. Both corners' figures are from ``signoff
-sim signoff/osa.toml kit`` on the working tree of commit f71451e. ``leak_pw`` is the ground
-return, which ``tests/kit_leakage.sh`` holds within 5% of an op seeded from a
-transient for state 010 in decks of its own.
+equal, and at tt they agree within 0.05% (0.02054 and 0.02053 pW). At ss they
+do not: the supply side read 3.8e-5 pW against 6.6e-6 pW for the ground
+return, about 6 times more. The difference is in the reading, not in the
+cell. A source at 0.5 V reads about 1e-16 A of rounding, which is of the
+order of the cell's currents. With every source lowered by vdd, so that VPWR
+and VPB sit at 0 V, the supply side of state 011 agrees with the ground
+return within 4% (6.70e-6 against 6.94e-6 pW), and the ground return then
+reads too high instead. ``leak_pw`` is therefore the ground return, and
+``tests/kit_leakage.sh`` holds that balance and compares states 010 and 011
+with simulations of their own.
 
 The figures of both corners are in ``doc/results.md``, which ``osa tables``
 writes from the report of a sign-off run and the schematics. Each figure

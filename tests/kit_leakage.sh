@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Second simulation of one kit leakage state at ss, and a state off its rail
+# Second simulations of two kit leakage states at ss, and a state off its rail
 set -uo pipefail
 
 here=$(dirname "$(realpath -e "$0")")
@@ -21,9 +21,11 @@ finish() {
     exit $?
 }
 
-# Print the ratio of the bench to the second simulation; succeed within 5%
+# Print the ratio of the bench to the second simulation; succeed within 10%,
+# because a state's figure in the bench depends on the session's earlier
+# analyses by up to 6.4% against a 10,000 s transient of the same deck
 agree() {
-    awk -v bench="$1" -v second="$2" 'BEGIN { ratio = bench / second; printf "%.4f", ratio; exit !(ratio >= 0.95 && ratio <= 1.05) }'
+    awk -v bench="$1" -v second="$2" 'BEGIN { ratio = bench / second; printf "%.4f", ratio; exit !(ratio >= 0.9 && ratio <= 1.1) }'
 }
 
 # Write the kit bench's netlist and leakage section at tt around the stand-in
@@ -51,10 +53,10 @@ PY
 # The bench at ss, with its own netlist of the kit's fa_1
 echo "kit_leakage: signoff sim kit at $corner"
 signoff sim signoff/osa.toml kit --corner "$corner" >"$work/sim.log" 2>&1
-line=$(grep -m 1 "^kit $corner:" "$work/sim.log")
-bench_leak=$(signoff_value kit_leak_2 "$line")
-mean=$(signoff_value leak_pw "$line")
-supply=$(signoff_value leak_supply_pw "$line")
+log=build/signoff/osa.sim.kit/spec/kit/$corner/run.log
+bench_leak=$(log_figure kit_leak_2 "$log")
+mean=$(log_figure leak_pw "$log")
+supply=$(log_figure leak_supply_pw "$log")
 echo "kit_leakage: bench state 010 $bench_leak pW, mean $mean pW, supply side $supply pW"
 case $bench_leak in none|unparsed*) result 1 "the bench printed kit_leak_2: $bench_leak"; finish ;; esac
 case $mean in none|unparsed*) result 1 "the bench printed leak_pw at $corner: $mean"; finish ;; esac
@@ -84,13 +86,39 @@ echo "kit_leakage: seeded op: $second pW, COUT $cout V, S $sum V"
 awk -v cout="$cout" -v sum="$sum" 'BEGIN { exit !(cout < 0.05 && sum > 0.45) }'
 result $? "the seeded op has COUT low and S high in state 010"
 ratio=$(agree "$bench_leak" "$second")
-result $? "bench against the seeded op, state 010: ratio $ratio, within 5%"
+result $? "bench against the seeded op, state 010: ratio $ratio, within 10%"
 for factor in 2 0.5; do
     wrong=$(awk -v x="$bench_leak" -v f="$factor" 'BEGIN { print x * f }')
     ratio=$(agree "$wrong" "$second")
     [ $? -ne 0 ]
-    result $? "the bench value times $factor against the seeded op: ratio $ratio, outside 5%"
+    result $? "the bench value times $factor against the seeded op: ratio $ratio, outside 10%"
 done
+
+# Second simulation of state 011, where a seeded op does not converge: the
+# same long transient in a deck of its own, and again with every source
+# lowered by vdd, so that the supply-side sources sit at 0 V
+for shift in 0 0.5; do
+    folder="$work/tran_$shift"
+    mkdir -p "$folder"
+    ln -sf "$root/$cells" "$folder/cell.spice"
+    echo ".param shift=$shift" >"$folder/shift.sp"
+    spice "$here/cases/kit_leak_tran_ss.sp" "$folder" || { result 1 "the transient of state 011 with shift $shift failed: $(ngspice_error "$folder/run.log")"; finish; }
+done
+bench_011=$(log_figure kit_leak_3 "$log")
+ground=$(log_figure ground_pw "$work/tran_0/run.log")
+shifted=$(log_figure supply_pw "$work/tran_0.5/run.log")
+unshifted=$(log_figure supply_pw "$work/tran_0/run.log")
+echo "kit_leakage: state 011: bench $bench_011 pW, own transient $ground pW, supply side $unshifted pW, supply side at 0 V $shifted pW"
+for value in "$bench_011" "$ground" "$shifted" "$unshifted"; do
+    case $value in none|unparsed*) result 1 "a figure of state 011 is missing: $value"; finish ;; esac
+done
+ratio=$(agree "$bench_011" "$ground")
+result $? "bench against its own transient, state 011: ratio $ratio, within 10%"
+ratio=$(agree "$shifted" "$ground")
+result $? "supply side with its sources at 0 V against the ground return, state 011: ratio $ratio, within 10%"
+ratio=$(agree "$(awk -v x="$bench_011" 'BEGIN { print 2 * x }')" "$ground")
+[ $? -ne 0 ]
+result $? "the bench value of state 011 doubled: ratio $ratio, outside 10%"
 
 # A state whose transient leaves COUT off its rail prints no leakage
 echo "kit_leakage: the leakage section around a stand-in with COUT between the rails"
@@ -102,7 +130,9 @@ stuck_mean=$(log_figure leak_pw "$work/stuck/run.log")
 result $? "a state with COUT off its rail prints no leak_pw (printed: $stuck_mean)"
 
 # Refuse a missing or garbled figure
-[ "$(signoff_value kit_leak_2 "kit $corner: kit_leak_2=fast")" = "unparsed: kit_leak_2=fast" ]
+sed 's/^kit_leak_2 = .*/kit_leak_2 = fast/' "$log" >"$work/garbled.log"
+log_figure kit_leak_2 "$work/garbled.log" >/dev/null
+[ $? -ne 0 ]
 result $? "a garbled bench figure is refused"
 log_figure seeded_leak_pw "$work/no_such.log" >/dev/null
 [ $? -ne 0 ]
