@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 USAGE = "usage: split_deck.py DECK FOLDER"
-FACTOR = "foreach factor "
-LOAD = "foreach load "
+FACTOR = "foreach slew_factor "
+LOAD = "foreach load_factor "
 LEAKAGE_TITLE = "* Leakage in every input state"
 LEAKAGE = 'echo "leakage"'
 DONE = 'echo "done"'
