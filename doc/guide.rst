@@ -536,9 +536,10 @@ within 0.1%.
 The bench prints each state's figure (``kit_leak_N``) and, beside it, the
 supply-side figure, vdd times the current into VPWR, VPB and the high inputs
 (``kit_supply_N``, mean ``leak_supply_pw``). In exact arithmetic the two are
-equal, and at tt they agree within 0.05% (0.02054 and 0.02053 pW). At ss they
-do not: the supply side read 3.8e-5 pW against 6.6e-6 pW for the ground
-return, about 6 times more. The difference is in the reading, not in the
+equal, and at tt they agree within 0.1% (0.02054 and 0.02056 pW in the
+clean-clone run of ``.ci/run`` at commit 27cf668). At ss they do not: the
+supply side read 3.8e-5 pW against 6.6e-6 pW for the ground return in the
+same run, about 6 times more. The difference is in the reading, not in the
 cell. A source at 0.5 V reads about 1e-16 A of rounding, which is of the
 order of the cell's currents. With every source lowered by vdd, so that VPWR
 and VPB sit at 0 V, the supply side of state 011 agrees with the ground

@@ -90,3 +90,13 @@ took 8 s. The run held 18 ngspice sessions in all.
 runs its own benches one session at a time: ``vmin_rule.sh`` and
 ``vmin_second.sh`` about a minute each, ``compare_miss.sh`` about 25 s and
 the other compare checks 5 to 15 s each.
+
+The clean-clone run of ``.ci/run`` at commit 27cf668, with the new load
+axis, the kit's leakage from long transients and ``tests/kit_leakage.sh``,
+took 21 min 42 s on the 8-core development machine and 38.5 CPU-minutes
+(user and system time of the whole run). Its steps took 25 s (cargo build),
+2 s (``signoff extract``), 175 s (``osa char``), 68 s (``make block``), 805 s
+(``make test``), 216 s (``signoff run``) and 10 s (``make lvtn9``).
+``tests/kit_leakage.sh`` runs the kit bench at ss once more through ``signoff
+sim`` (about 3.5 min), and ``tests/char_second.sh`` builds a planted copy of
+the crate, so both add to ``make test``.

@@ -12,7 +12,7 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 | osa_fa_gdi_1 | missing (6) | missing (6) | missing (6) | missing (6) | missing (2) | missing (2) | missing (7) | missing (7) |
 | osa_fa_tg_2 | missing (8) | missing (8) | missing (8) | missing (8) | missing (2) | missing (2) | missing (9) | missing (9) |
 | osa_fa_gdi_2 | missing (10) | missing (10) | missing (10) | missing (10) | missing (2) | missing (2) | missing (11) | missing (11) |
-| sky130_fd_sc_hd__fa_1 | 4270 [a] | 7030 [a] | 3.43 [a] | missing (12) | 20.0 [c] | 28 [d] | 650 [a] | 350 [a] |
+| sky130_fd_sc_hd__fa_1 | 4270 [a] | 7030 [a] | 3.43 [a] | 0.0205 [a] | 20.0 [c] | 28 [d] | 650 [a] | 350 [a] |
 
 ## ss_n40C_0v50 (ss, -40 C, 0.5 V)
 
@@ -24,7 +24,7 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 | osa_fa_gdi_1 | missing (6) | missing (6) | missing (6) | missing (6) | missing (2) | missing (2) | missing (7) | missing (7) |
 | osa_fa_tg_2 | missing (8) | missing (8) | missing (8) | missing (8) | missing (2) | missing (2) | missing (9) | missing (9) |
 | osa_fa_gdi_2 | missing (10) | missing (10) | missing (10) | missing (10) | missing (2) | missing (2) | missing (11) | missing (11) |
-| sky130_fd_sc_hd__fa_1 | 10500000 [a] | 20000000 [a] | 3.23 [a] | missing (12) | 20.0 [c] | 28 [d] | 700 [a] | 500 [a] |
+| sky130_fd_sc_hd__fa_1 | 10500000 [a] | 20000000 [a] | 3.23 [a] | 0.00000662 [a] | 20.0 [c] | 28 [d] | 700 [a] | 500 [a] |
 
 ## Notes
 
@@ -39,13 +39,12 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 9. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_tg_2 when the cell exists
 10. not drawn yet; benches/compare.sp gets the fixture of osa_fa_gdi_2 when the cell exists
 11. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_gdi_2 when the cell exists
-12. not met at ss_n40C_0v50; at ss, -40 C with gmin = 1e-18 S ngspice finds no operating point of sky130_fd_sc_hd__fa_1 in three input states (011, 101, 110) by gmin or source stepping, and its transient fallback leaves S and COUT near 0.33 V, so benches/kit.sp prints no leakage there; signoff then records the row at neither corner, although the tt run prints one (0.0205 pW in its run.log)
 
 ## Runs
 
 | mark | run or view |
 |---|---|
-| a | signoff 1.6c, `signoff run signoff/osa.toml` in .ci/run on a clean clone at commit 805d7fc, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
+| a | signoff 1.6c, the clean-clone run of .ci/run at commit 27cf668, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
 | b | the schematic cdl/CELL.cdl, its SKY130 fets counted by `osa tables` |
 | c | the SIZE of the cell's MACRO in the kit's LEF, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef |
 | d | the cell's subcircuit in the kit's CDL, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl, its SKY130 fets counted by `osa tables` |
