@@ -52,6 +52,7 @@ PY
 
 # The bench at ss, with its own netlist of the kit's fa_1
 echo "kit_leakage: signoff sim kit at $corner"
+rm -rf build/signoff/osa.sim.kit
 signoff sim signoff/osa.toml kit --corner "$corner" >"$work/sim.log" 2>&1
 log=build/signoff/osa.sim.kit/spec/kit/$corner/run.log
 bench_leak=$(log_figure kit_leak_2 "$log")
