@@ -263,6 +263,7 @@ end
 if $chain_top > 0
   echo "fails_at_top = 1"
 end
+
 * Leakage in the eight input states
 * Each state is reached by a transient of 1000 settle windows from state 000,
 * and its leakage is the mean over the last tenth of the run, once it differs
@@ -332,7 +333,17 @@ foreach state 0 1 2 3 4 5 6 7
   set kit_leak_$state = $&leak_late
   set kit_supply_$state = $&supply_late
 
-  * The state counts only with settled outputs and a settled ground return
+  * The state counts only with settled outputs and a settled ground return.
+  * A run cut short, and a mean window past the end of the run, which meas
+  * reports as 0 without an error, stop the figure.
+  if time[last] < 0.999 * $seed_stop
+    set kit_leak_ok = 0
+    echo "sky130_fd_sc_hd__fa_1 in state $state: the run stopped early"
+  end
+  if leak_early <= 0 | leak_late <= 0 | supply_late < -1e29
+    set kit_leak_ok = 0
+    echo "sky130_fd_sc_hd__fa_1 in state $state: a mean of the ground return is not positive"
+  end
   if abs(v(cout_kit)[last] - $want_cout * vdd) > 0.1 * vdd
     set kit_leak_ok = 0
     echo "sky130_fd_sc_hd__fa_1 in state $state: COUT is off its rail"

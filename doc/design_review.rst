@@ -526,12 +526,15 @@ numbering of the found-while-building rows.
      - medium
      - Every state is reached by a Gear transient of 1000 settle windows
        from state 000 (100 s at ss). Its figure is the mean over the last
-       tenth, and it counts when S and COUT are within 10% of their rails and
-       that mean differs by under 3% from the tenth before. The bench prints
-       the supply-side figure beside it.
+       tenth, and it counts when S and COUT are within 10% of their rails,
+       that mean differs by under 3% from the tenth before, the run reached
+       its end and both means are positive. meas reports a window past the
+       end of the run as 0 without an error, which the last two conditions
+       catch. The bench prints the supply-side figure beside it.
      - ``tests/kit_leakage.sh``: state 010 against an op seeded by a
-       transient and state 011 against a transient, in decks of their own,
-       and a stand-in with COUT between the rails, which prints no figure
+       transient and state 011 against a transient, in decks of their own, a
+       stand-in with COUT between the rails, and mean windows past the end of
+       the run, neither of which prints a figure
    * - 20
      - The load axis was 1 to 16 fF at both corners, below the mirror
        adder's own CIN capacitance (10.7 fF), so a COUT driving the next

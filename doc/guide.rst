@@ -522,9 +522,10 @@ states 011 and 101. The bench therefore switches the chain off and reaches
 each state by a Gear transient of 1,000 settle windows (1 s at tt, 100 s at
 ss) from state 000. A state's figure is the mean over the last tenth of the
 run, because at ss single points jitter by up to 40%. A state counts when S
-and COUT are within 10% of their rails at the last point and the mean of the
-last tenth differs by under 3% from that of the tenth before; otherwise
-``leak_pw`` is not printed.
+and COUT are within 10% of their rails at the last point, the mean of the
+last tenth differs by under 3% from that of the tenth before, the run reached
+its end and both means are positive; otherwise ``leak_pw`` is not printed.
+Note that meas reports a window past the end of a run as 0 without an error.
 
 At ss the figures depend on the session's earlier analyses by a few percent.
 In the ``signoff sim`` run of ``tests/kit_leakage.sh`` at commit 1a6c95c with

@@ -28,24 +28,31 @@ agree() {
     awk -v bench="$1" -v second="$2" 'BEGIN { ratio = bench / second; printf "%.4f", ratio; exit !(ratio >= 0.9 && ratio <= 1.1) }'
 }
 
-# Write the kit bench's netlist and leakage section at tt around the stand-in
-# of tests/cases/kit_stuck_fa.sp
+# Write the kit bench's netlist and leakage section at tt around the cells of
+# NETLIST, with each line of the section that starts with FROM replaced by TO
+# for every pair FROM TO that follows
 standin_deck() {
-    python3 - "$bench" "$here/cases/kit_stuck_fa.sp" "$PDK_ROOT" <<'PY'
+    python3 - "$bench" "$PDK_ROOT" "$@" <<'PY'
 import sys
 
-bench, standin, pdk = sys.argv[1:]
+bench, pdk, netlist, *pairs = sys.argv[1:]
 lines = open(bench).read().splitlines()
 control = lines.index(".control")
 leakage = next(i for i, line in enumerate(lines) if line.startswith("* Leakage in the eight input states"))
 end = lines.index(".endc")
-print("* kit bench leakage around a stand-in with COUT between the rails")
+section = lines[leakage:end + 1]
+for old, new in zip(pairs[::2], pairs[1::2]):
+    changed = [new if line.startswith(old) else line for line in section]
+    if changed == section:
+        sys.exit(f"no line of the leakage section starts with '{old}'")
+    section = changed
+print("* kit bench leakage at tt around the cells of a netlist of its own")
 print(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt")
 print(".option gmin=1e-18")
 print(".temp 25")
 print(".param vdd=0.5 half_period_ns=2000 settle_window_ns=1000000")
-print(f".include {standin}")
-print("\n".join(lines[1:control + 1] + lines[leakage:end + 1]))
+print(f".include {netlist}")
+print("\n".join(lines[1:control + 1] + section))
 print(".end")
 PY
 }
@@ -124,11 +131,22 @@ result $? "the bench value of state 011 doubled: ratio $ratio, outside 10%"
 # A state whose transient leaves COUT off its rail prints no leakage
 echo "kit_leakage: the leakage section around a stand-in with COUT between the rails"
 mkdir -p "$work/stuck"
-standin_deck >"$work/stuck.sp" || { result 1 "write the stand-in deck"; finish; }
+standin_deck "$here/cases/kit_stuck_fa.sp" >"$work/stuck.sp" || { result 1 "write the stand-in deck"; finish; }
 spice "$work/stuck.sp" "$work/stuck"
 stuck_mean=$(log_figure leak_pw "$work/stuck/run.log")
 [ "$stuck_mean" = none ] && grep -q "COUT is off its rail" "$work/stuck/run.log"
 result $? "a state with COUT off its rail prints no leak_pw (printed: $stuck_mean)"
+
+# Mean windows past the end of the run, which meas reports as 0 without an
+# error, print no leakage although the kit's fa_1 settles
+echo "kit_leakage: the leakage section with its means past the end of the run"
+mkdir -p "$work/unmeasured"
+standin_deck "$root/$cells" "let seed_early" "let seed_early = 2 * seed_stop" \
+    "let seed_late" "let seed_late = 3 * seed_stop" >"$work/unmeasured.sp" || { result 1 "write the deck with unmeasured means"; finish; }
+spice "$work/unmeasured.sp" "$work/unmeasured"
+unmeasured=$(log_figure leak_pw "$work/unmeasured/run.log")
+[ "$unmeasured" = none ] && grep -q "a mean of the ground return is not positive" "$work/unmeasured/run.log" && ! grep -q "off its rail" "$work/unmeasured/run.log"
+result $? "mean windows past the end of the run print no leak_pw, with every output on its rail (printed: $unmeasured)"
 
 # Refuse a missing or garbled figure
 sed 's/^kit_leak_2 = .*/kit_leak_2 = fast/' "$log" >"$work/garbled.log"
