@@ -23,8 +23,18 @@ plant() {
     echo "fault: copying the project and planting $(basename "$patch")"
     git -C "$root" ls-files -z | rsync -a --from0 --files-from=- "$root/" "$copy/" || { echo "cannot copy the project"; return 1; }
     (cd "$copy" && patch -p1 --batch --forward -i "$root/$patch" >/dev/null) || { echo "$patch does not apply"; return 1; }
-    (cd "$copy" && CARGO_TARGET_DIR="$root/target/fault" cargo build --release --locked --quiet) || { echo "the faulted crate does not build"; return 1; }
-    "$root/target/fault/release/osa" cells --out "$out" >/dev/null || { echo "the faulted cells do not build"; return 1; }
+    build_copy "$copy" "$copy/osa" || { echo "the faulted crate does not build"; return 1; }
+    "$copy/osa" cells --out "$out" >/dev/null || { echo "the faulted cells do not build"; return 1; }
+}
+
+# Build the crate of the copy COPY and put its osa at BINARY. The copies share
+# target/fault for the dependencies, so a lock keeps another test's build
+# from replacing the binary before it is taken.
+build_copy() {
+    local copy=$1 binary=$2
+    mkdir -p "$root/target"
+    flock "$root/target/fault.lock" bash -c 'cd "$1" && CARGO_TARGET_DIR="$2/target/fault" cargo build --release --locked --quiet && cp "$2/target/fault/release/osa" "$3"' \
+        build_copy "$copy" "$root" "$binary"
 }
 
 # Print the first ngspice error of LOG; succeeds when there is one
@@ -74,4 +84,67 @@ log_figure() {
             if (count > 1) { print "printed " count " times"; exit 1 }
             print count ? value : "none"
         }' "$2"
+}
+
+# Find the sign-off run of BENCH at CORNER that make study kept, in run_folder
+# and run_log. Fails with the reason in run_error when the log is missing or
+# garbled, when the run did not finish, or when the log is older than the
+# extracted netlists, the bench's own files or the sign-off configuration.
+signoff_run() {
+    local bench=$1 corner=$2 report="$root/build/signoff/osa/report.json" input newest="" line
+    run_folder="$root/build/signoff/osa/spec/$bench/$corner"
+    run_log="$run_folder/run.log"
+    [ -f "$run_folder/command.log.cmd" ] && run_log="$run_folder/command.log"
+    run_error=""
+
+    # Files of the run
+    if [ ! -f "$run_log" ]; then
+        run_error="there is no sign-off run of $bench at $corner ($run_log is missing); make study runs it"
+        return 1
+    fi
+    if [ "$run_log" = "$run_folder/run.log" ] && [ ! -f "$run_folder/run.sp" ]; then
+        run_error="the sign-off run of $bench at $corner has a log but no deck ($run_folder/run.sp)"
+        return 1
+    fi
+
+    # Finished: signoff writes report.json last
+    if [ ! -f "$report" ] || [ "$report" -ot "$run_log" ]; then
+        run_error="the sign-off run that wrote $run_log did not finish ($report is missing or older)"
+        return 1
+    fi
+
+    # Not older than what the run read
+    for input in "$root"/build/extracted/*.spice "$root"/benches/"$bench".* "$root"/benches/"$bench"_* \
+        "$root/signoff/osa.toml" "$root/signoff/osa.limits.toml"; do
+        [ -e "$input" ] || continue
+        [ "$input" -nt "$run_log" ] && newest=${input#"$root"/}
+    done
+    if [ -n "$newest" ]; then
+        run_error="the sign-off run of $bench at $corner is stale: $newest is newer than $run_log; run make study again"
+        return 1
+    fi
+    for input in "$root"/build/extracted/*.spice; do
+        [ -f "$input" ] || continue
+        line="$root/build/signoff/osa/netlists/$(basename "$input")"
+        if [ -f "$line" ] && ! cmp -s "$input" "$line"; then
+            run_error="the sign-off run of $bench at $corner is stale: it extracted another netlist than ${input#"$root"/}; run make study again"
+            return 1
+        fi
+    done
+
+    # Garbled: an ngspice error, or a figure line whose value is not a number
+    if line=$(ngspice_error "$run_log"); then
+        run_error="the sign-off run of $bench at $corner stopped on an error: $line"
+        return 1
+    fi
+    line=$(grep -a -E '^[A-Za-z][A-Za-z0-9_]* = ' "$run_log" | grep -a -v -E '^[A-Za-z][A-Za-z0-9_]* = +[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' | head -n 1)
+    if [ -z "$(grep -a -m 1 -E '^[A-Za-z][A-Za-z0-9_]* = +[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' "$run_log")" ]; then
+        run_error="the sign-off run of $bench at $corner printed no figure in $run_log"
+        return 1
+    fi
+    if [ -n "$line" ]; then
+        run_error="the sign-off run of $bench at $corner has a garbled figure line in $run_log: $line"
+        return 1
+    fi
+    echo "reading the sign-off run of $bench at $corner: ${run_log#"$root"/}, written $(date -u -r "$run_log" '+%Y-%m-%d %H:%M:%S UTC')"
 }

@@ -13,8 +13,6 @@ mkdir -p "$work"
 corner=tt_025C_0v50
 netlist=build/extracted/osa_fa_mirror_1.spice
 schematic=cdl/osa_fa_mirror_1.cdl
-bench=$work/bench
-run=$bench/spec/compare/$corner
 
 check() {
     PYTHONDONTWRITEBYTECODE=1 python3 "$here/compare_bench.py" "$@"
@@ -27,7 +25,7 @@ finish() {
 }
 
 # Check tools and inputs
-for tool in signoff ngspice python3; do
+for tool in python3; do
     command -v "$tool" >/dev/null
     result $? "$tool is on the PATH"
 done
@@ -38,15 +36,12 @@ done
 [ -f "$netlist" ] || echo "compare_energy: make extract writes $netlist"
 [ "$failed" -eq 0 ] || finish
 
-# Run the compare bench at tt
-echo "compare_energy: compare bench at $corner"
-signoff sim signoff/osa.toml compare --corner "$corner" --out "$bench" -j 1 >"$work/signoff.log" 2>&1
-status=$?
-grep -E '^mirror_(charge|energy|leak)' "$run/run.log" 2>/dev/null | sed 's/^/  /'
-[ "$status" -eq 0 ] && grep -q '^mirror_energy_fj = ' "$run/run.log" && grep -q '^mirror_leak_pw = ' "$run/run.log"
-result $? "the bench prints mirror_energy_fj and mirror_leak_pw"
-cmp -s "$bench/netlists/osa_fa_mirror_1.spice" "$netlist"
-result $? "the bench ran on $netlist"
+# Compare bench at tt from the sign-off run
+signoff_run compare "$corner" || { result 1 "$run_error"; finish; }
+run=$run_folder
+grep -E '^mirror_(charge|energy|leak)' "$run/run.log" | sed 's/^/  /'
+grep -q '^mirror_energy_fj = ' "$run/run.log" && grep -q '^mirror_leak_pw = ' "$run/run.log"
+result $? "the bench printed mirror_energy_fj and mirror_leak_pw"
 
 # Sum C V^2 over the bench's vectors
 echo "compare_energy: hand sum over the vectors of the bench's deck"

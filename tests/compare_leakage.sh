@@ -15,7 +15,7 @@ check() {
 }
 
 # Check tools and inputs
-for tool in signoff ngspice python3; do
+for tool in python3; do
     command -v "$tool" >/dev/null
     result $? "$tool is on the PATH"
 done
@@ -23,11 +23,9 @@ done
 # Hold the bench's mean to the Liberty's at each corner
 for corner in tt_025C_0v50 ss_n40C_0v50; do
     liberty=lib/osa__$corner.lib
-    bench=$work/bench_$corner
-    log=$bench/spec/compare/$corner/run.log
-    echo "compare_leakage: compare bench at $corner"
-    signoff sim signoff/osa.toml compare --corner "$corner" --out "$bench" -j 1 >"$work/signoff_$corner.log" 2>&1
-    result $? "the compare bench runs at $corner"
+    signoff_run compare "$corner"
+    result $? "the sign-off run of compare at $corner is there and current${run_error:+: $run_error}"
+    log=$run_log
 
     check "$liberty" "$log"
     result $? "mirror_leak_pw at $corner is within 5% of the mean of $liberty"
@@ -42,7 +40,7 @@ done
 
 # Bad inputs
 echo "compare_leakage: bad inputs"
-log=$work/bench_tt_025C_0v50/spec/compare/tt_025C_0v50/run.log
+log=$root/build/signoff/osa/spec/compare/tt_025C_0v50/run.log
 check "$work/no.lib" "$log" >/dev/null
 [ $? -eq 2 ]
 result $? "a missing Liberty is reported"

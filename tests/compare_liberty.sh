@@ -12,8 +12,6 @@ mkdir -p "$work"
 
 corner=tt_025C_0v50
 liberty=lib/osa__tt_025C_0v50.lib
-bench=$work/bench
-run=$bench/spec/compare/$corner
 missed=0
 
 # Count a check that runs and lands outside its band as a listed miss
@@ -40,7 +38,7 @@ finish() {
 
 
 # Check tools and inputs
-for tool in signoff ngspice python3; do
+for tool in ngspice python3; do
     command -v "$tool" >/dev/null
     result $? "$tool is on the PATH"
 done
@@ -50,13 +48,12 @@ for file in "$liberty" build/gds/osa_fa_mirror_1.gds; do
 done
 [ "$failed" -eq 0 ] || finish
 
-# Run the compare bench at tt
-echo "compare_liberty: compare bench at $corner"
-signoff sim signoff/osa.toml compare --corner "$corner" --out "$bench" -j 1 >"$work/signoff.log" 2>&1
-status=$?
-grep -E '^(mirror_cin|mirror_cout)' "$run/run.log" 2>/dev/null | sed 's/^/  /'
-[ "$status" -eq 0 ] && grep -q '^mirror_cin_cout_ns = ' "$run/run.log" && grep -q '^mirror_cin_slew_ns = ' "$run/run.log"
-result $? "the bench prints mirror_cin_cout_ns and mirror_cin_slew_ns"
+# Compare bench at tt from the sign-off run
+signoff_run compare "$corner" || { result 1 "$run_error"; finish; }
+run=$run_folder
+grep -E '^(mirror_cin|mirror_cout)' "$run/run.log" | sed 's/^/  /'
+grep -q '^mirror_cin_cout_ns = ' "$run/run.log" && grep -q '^mirror_cin_slew_ns = ' "$run/run.log"
+result $? "the bench printed mirror_cin_cout_ns and mirror_cin_slew_ns"
 check thresholds "$liberty" "$run/run.sp"
 result $? "the Liberty's delay and slew thresholds are the bench's"
 

@@ -103,13 +103,11 @@ for file in "$liberty" "$deck" "$here/char_hand.py" "$here/cases/corner.py"; do
 done
 vdd=$(python3 "$here/cases/corner.py" value "$corner" vdd) || { result 1 "no vdd of $corner"; finish; }
 
-# Slew from the bench
-echo "compare_slew: signoff sim compare at $corner"
-signoff sim signoff/osa.toml compare --corner "$corner" --out "$work/signoff" >"$work/signoff.log" 2>&1
-line=$(grep -m 1 "^compare $corner: " "$work/signoff.log")
-slew=$(signoff_value mirror_cin_slew_ns "$line")
+# Slew from the sign-off run
+signoff_run compare "$corner" || { result 1 "$run_error"; finish; }
+slew=$(log_figure mirror_cin_slew_ns "$run_log")
 if [ $? -ne 0 ] || [ "$slew" = none ]; then
-    result 1 "signoff sim compare printed no mirror_cin_slew_ns: ${line:-$(tail -n 2 "$work/signoff.log" | tr '\n' ' ')}"
+    result 1 "the sign-off run of compare printed no mirror_cin_slew_ns: $slew"
     finish
 fi
 echo "  mirror_cin_slew_ns = $slew"

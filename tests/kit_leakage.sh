@@ -12,7 +12,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
 bench=benches/kit.sp
 corner=ss_n40C_0v50
-cells=build/signoff/osa.sim.kit/spec/kit/$corner/cells.spice
+cells=build/signoff/osa/spec/kit/$corner/cells.spice
 
 # Print the counts and stop
 finish() {
@@ -57,11 +57,9 @@ print(".end")
 PY
 }
 
-# The bench at ss, with its own netlist of the kit's fa_1
-echo "kit_leakage: signoff sim kit at $corner"
-rm -rf build/signoff/osa.sim.kit
-signoff sim signoff/osa.toml kit --corner "$corner" >"$work/sim.log" 2>&1
-log=build/signoff/osa.sim.kit/spec/kit/$corner/run.log
+# The bench at ss from the sign-off run
+signoff_run kit "$corner" || { result 1 "$run_error"; finish; }
+log=$run_log
 bench_leak=$(log_figure kit_leak_2 "$log")
 mean=$(log_figure leak_pw "$log")
 supply=$(log_figure leak_supply_pw "$log")

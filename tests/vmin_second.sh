@@ -63,16 +63,14 @@ for file in "$netlist" "$deck" "$here/cases/corner.py"; do
     [ -f "$file" ] || { result 1 "$file is missing (make extract writes the netlist)"; finish; }
 done
 
-# Figure from the bench
-echo "vmin_second: signoff sim vmin at $corner"
-signoff sim signoff/osa.toml vmin --corner "$corner" --out "$work/signoff" >"$work/signoff.log" 2>&1
-line=$(grep -m 1 "^vmin $corner: " "$work/signoff.log")
-echo "  ${line:-no output line}"
-mirror_mv=$(signoff_value mirror_mv "$line")
+# Figure from the sign-off run
+signoff_run vmin "$corner" || { result 1 "$run_error"; finish; }
+mirror_mv=$(log_figure mirror_mv "$run_log")
 if [ $? -ne 0 ] || [ "$mirror_mv" = none ]; then
-    result 1 "signoff sim vmin printed no mirror_mv: ${line:-$(tail -n 2 "$work/signoff.log" | tr '\n' ' ')}"
+    result 1 "the sign-off run of vmin printed no mirror_mv: $mirror_mv"
     finish
 fi
+echo "  mirror_mv = $mirror_mv"
 if [ "$mirror_mv" -le 150 ]; then
     result 1 "mirror_mv is $mirror_mv mV, the end of the sweep, so there is no failing step to check"
     finish
