@@ -17,30 +17,21 @@ The first cell, `osa_fa_mirror_1`, is the mirror adder of "Design and Evaluation
 
 ## Set-up
 
-Build the library, characterise it at both corners of the specification and run the whole sign-off:
+Build and judge the library, and write the study's tables:
 
-    make char
-    make signoff
+    make study
 
-`make char` extracts the drawn cells with `signoff extract`, simulates them with `osa char` (one ngspice session a cell and corner) into `build/lib`, and writes the Verilog delays into `build/verilog` with `osa verilog`. `make lib` copies both into `lib/` and `verilog/`.
+`make study` builds the cell views, extracts them with `signoff extract`, characterises them with `osa char` into `build/lib` (and the Verilog delays into `build/verilog` with `osa verilog`) while OpenROAD-flow-scripts routes the 4-bit block, then runs the whole sign-off, `signoff run signoff/osa.toml`, and writes the study's tables to `doc/results.md` with `osa tables` (`make study TABLES=FILE` writes them elsewhere). It ends with the path of the tables and the sign-off's verdict, and fails when the sign-off fails.
 
-Route the 4-bit block that signoff's routed check reads:
-
-    make block
-
-signoff's drc does not check lvtn.9 (lvtn to the hvtp of a kit neighbour), so check it on the placements of that sign-off run and on the routed block with:
-
-    make lvtn9
-
-Run the tests:
+Then run the tests:
 
     make test
 
-Write the study's tables, `doc/results.md`, from the report of the last sign-off run:
-
-    target/release/osa tables
+The tests read the bench runs of that sign-off in `build/signoff/osa/spec/` instead of simulating the benches again, and refuse a run that is missing, garbled, cut short or older than the extracted netlists, the benches or the sign-off configuration. They run four scripts at a time (`make test TEST_JOBS=N`), and each script's output is kept in `build/tests/logs/`. Among them, `drc/lvtn9.sh` checks lvtn.9 (lvtn to the hvtp of a kit neighbour) on the placements of the sign-off run and on the routed block, because signoff's drc does not check that rule.
 
 Only a sign-off whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+The steps can be run alone: `make cells`, `make extract`, `make char`, `make block` and `make signoff` each build what they need first and stop when it is up to date. `make lib` and `make lef` copy the fresh Liberty, Verilog and LEF into `lib/`, `verilog/` and `lef/`.
 
 ## Layout
 
@@ -60,9 +51,9 @@ Only a sign-off whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 | `signoff/` | `osa.toml`, the locked `osa.limits.toml` and the pending list |
 | `drc/` | the project's own KLayout check of lvtn.9, which signoff's drc does not make |
 | `tests/` | integration tests, view checks, the characteriser's checks against a second simulation and hand calculations, and the planted faults (`tests/faults/`) |
-| `benches/` | the study's ngspice decks, which signoff runs at both corners: `compare.sp`, `vmin.sp` and `kit.sp` |
+| `benches/` | the study's benches, which signoff runs at both corners: the decks `compare.sp` and `kit.sp`, and the vmin bench, `vmin.py`, which runs the deck `vmin_chain.sp` once for each adder's chain, side by side |
 | `block/` | the 4-bit block: its netlist, the OpenROAD-flow-scripts config and platform overlay, the SDC and the flow's Tcl hooks |
-| `bench/` | `char_per_point.sh`, which times the characterisation against one ngspice process per table point |
+| `bench/` | `char_per_point.sh`, which times the characterisation against one ngspice process per table point, and `vmin_chains.sh`, which times the vmin bench with one chain and with six |
 | `doc/` | the user guide, the review table, measured run times and the study's result tables (`results.md`, written by `osa tables`) |
 
 `make cells` writes `build/gds`, `build/mag` and `build/lef`. Nothing under `build/` is committed.
