@@ -18,7 +18,7 @@ finish() {
 
 # Print the last line of LOG that make itself did not write
 last_line() {
-    grep -v '^make: \*\*\* ' "$1" | tail -n 1
+    grep -v -E '^make(\[[0-9]+\])?: \*\*\* ' "$1" | tail -n 1
 }
 
 # Run make study with the stand-in sign-off STUB; prints its output to LOG
