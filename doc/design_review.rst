@@ -603,3 +603,175 @@ states. Its findings, with what was done:
      - Each output has its own line, and the least of their loads is the
        largest load (re-check row 20).
      - ``char::deck::tests::the_estimate_runs_at_two_loads_and_scales_the_load_axis``
+
+Set-up and bench runs
+---------------------
+
+These rows continue the numbering of the re-check rows. They were found by
+following the README on a fresh clone with an empty HOME at commit 95389eb,
+and in the clean-clone run of ``.ci/run`` at that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 21
+     - The README's set-up, ``make char`` then ``make signoff``, ended in
+       SIGNOFF FAIL on a fresh clone (``routed: there is no file
+       build/block/6_final.odb``), because the ``signoff`` target depended on
+       the cells alone, and the tables needed a third command.
+     - high
+     - ``make study`` builds the cells, extracts, runs ``osa char`` beside
+       the block flow, the whole sign-off and ``osa tables``, and ends with
+       the tables' path and the verdict. ``signoff`` depends on the views,
+       the fresh Liberty and Verilog and the routed block, and every step is
+       a file target. The README's set-up is ``make study`` and ``make
+       test``, which ``.ci/run`` calls.
+     - ``tests/makefile_order.sh`` (the dry runs of ``make signoff`` and
+       ``make study`` on a copy of the tracked files, and the planted
+       ``tests/faults/signoff_cells_only.patch``); ``tests/study_fail.sh``;
+       the clean-clone run of ``.ci/run``
+   * - 22
+     - Each bench was simulated two to six times in one CI: five compare
+       tests, ``vmin_second.sh`` and ``kit_leakage.sh`` ran ``signoff sim``
+       on their own before the sign-off ran every bench again, and every
+       adder that joins the compare bench multiplies that time.
+     - medium
+     - The tests read the bench runs that the sign-off of ``make study``
+       kept, name the run they read, and refuse one that is missing,
+       garbled, unfinished or older than the netlists, the bench's files or
+       the configuration. Only ``compare_miss.sh`` and ``vmin_rule.sh``,
+       which change the deck or the cell, run their own. ``make test`` runs
+       its scripts four at a time.
+     - ``tests/signoff_runs.sh``; ``make test`` before and after in
+       ``doc/signoff_runs.rst``
+   * - 23
+     - The vmin bench ran one transient of the whole deck for every supply
+       step of every chain, so its time grew with the square of the number
+       of chains (4.9 min at tt for one chain at 95389eb), and the six
+       chains of the specification would have run far past the 60 minutes
+       of CI.
+     - high
+     - The vmin bench is a command bench: ``benches/vmin.py`` runs
+       ``benches/vmin_chain.sp`` once for each chain, one ngspice process a
+       chain, all at once, and fails naming the chain when a process stops
+       on an error or prints no figure. The figure names are unchanged.
+     - ``tests/vmin_rule.sh`` (a broken chain beside a working one, the
+       planted ``tests/faults/vmin_no_figure.patch``);
+       ``bench/vmin_chains.sh``, one chain against six, in
+       ``doc/signoff_runs.rst``
+
+Review of the study command and the vmin bench
+----------------------------------------------
+
+``make study``, the tests that read the sign-off's bench runs and the vmin
+command bench were given to a fresh reviewer with the requirements and the
+plan, and without the code. It worked the cases from the help of signoff and
+ran nothing. Its findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A test that simulates its own bench through ``signoff sim`` would
+       overwrite the sign-off's runs that the other tests read.
+     - high
+     - None needed: ``signoff sim`` writes to
+       ``build/signoff/NAME.sim.BENCH`` (``osa.sim.vmin`` was seen), never
+       to ``build/signoff/osa``. ``compare_miss.sh`` runs a configuration of
+       its own, and ``vmin_rule.sh`` calls the bench script itself.
+     - ``make test``
+   * - 2
+     - A run older than an edited deck, script or configuration, or one
+       that was cut short, would be read because it is newer than the
+       netlist.
+     - high
+     - The reader also refuses a run older than the bench's files,
+       ``signoff/osa.toml`` or ``signoff/osa.limits.toml``, one whose
+       ``report.json`` is missing or older than its log, and one that ran on
+       another netlist than ``build/extracted``.
+     - ``tests/signoff_runs.sh``
+   * - 3
+     - Six chains at 4.9 and 2.9 min each take about 47 CPU-minutes on top
+       of the characteriser, near the plan's 110 CPU-minutes.
+     - high
+     - Measured with ``bench/vmin_chains.sh`` (``doc/signoff_runs.rst``);
+       ``.ci/run`` prints each step's CPU time. The budget is judged when
+       the other adders are drawn.
+     - ``bench/vmin_chains.sh``; the clean-clone run of ``.ci/run``
+   * - 4
+     - A ``cell`` list that names an adder not drawn yet voids the whole
+       bench, the mirror's figures with it.
+     - high
+     - Seen with ``signoff sim``: a list with osa_fa_tg_1 voided every row.
+       The list names the drawn adders only, and each pending vmin row says
+       that its chain and cell join when the cell exists.
+     - the vmin runs of the sign-off
+   * - 5
+     - Six processes writing to one output interleave their lines and share
+       one raw file.
+     - medium
+     - Each chain has its own folder, deck, log and start-up file, and the
+       figures are printed in the order of the chains after every process
+       has ended.
+     - ``tests/vmin_rule.sh`` (two chains, one broken)
+   * - 6
+     - A chain that misses the clock at 800 mV but settles in the long
+       window, or one that works down to 150 mV, must still print its
+       figures.
+     - medium
+     - Already held: each sweep stops on its own failure, and a sweep with
+       no failure reports 150 mV.
+     - ``tests/vmin_rule.sh`` (``slow`` and ``whole``)
+   * - 7
+     - One recipe for many files, without grouped targets, runs once per
+       file under ``-j``, and a prerequisite that is always remade would
+       re-extract during ``make test`` and void every run.
+     - medium
+     - The views, netlists, Liberty, Verilog and routed block are grouped
+       targets (``&:``), and no file target depends on a phony one. A
+       re-extraction would make the runs stale, and the reader refuses them.
+     - ``tests/signoff_runs.sh``; ``make test`` after ``make study``
+       rebuilt nothing in the clean-clone run
+   * - 8
+     - Under ``make -n``, a recipe line that holds ``$(MAKE)`` runs, so a
+       flow called through it would start.
+     - medium
+     - The block flow is called as ``$(FLOW_MAKE)``, not ``$(MAKE)``, and
+       ``make study``'s only recursive line builds nothing under ``-n``.
+     - ``tests/makefile_order.sh`` (no build or target folder after the dry
+       runs)
+   * - 9
+     - ``osa char`` rewriting the Liberty while the block flow reads it.
+     - medium
+     - None needed: ``osa char`` writes ``build/lib``, and the block reads
+       the committed ``lib/``. ``make signoff`` depends on the fresh
+       Liberty for the rebuilt check.
+     - ``tests/makefile_order.sh``
+   * - 10
+     - A failed sign-off would stop ``make study`` before the tables and
+       the verdict.
+     - low
+     - The tables are written after a failed sign-off, its verdict is the
+       last line, and its status is kept. Tables that cannot be written fail
+       ``make study``.
+     - ``tests/study_fail.sh``
+   * - 11
+     - ``make test`` on a fresh clone reaches files that only ``make study``
+       writes.
+     - low
+     - ``make test`` builds the netlists and the routed block it needs, and
+       every reader of a sign-off run names ``make study`` when the run is
+       missing.
+     - ``tests/signoff_runs.sh``

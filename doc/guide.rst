@@ -53,17 +53,14 @@ draws hvtp to its side edges from y = 1.25 um (from 4.19 um down in a flipped
 row). At the shared edge the lvtn corner then lies 0.29 um across and 0.25 um
 below the neighbour's hvtp, 0.383 um apart, which keeps the 0.38 um of lvtn.9.
 Two osa cells side by side keep 0.58 um between their bands. signoff's drc does
-not check lvtn.9, so the project checks it itself::
-
-    make signoff
-    make lvtn9
-
-``make lvtn9`` runs ``drc/lvtn9.drc`` in KLayout on the drc and abutment
-placements of the last sign-off run and on the routed block
+not check lvtn.9, so the project checks it itself. ``make test`` runs
+``drc/lvtn9.drc`` in KLayout on the drc and abutment placements of the last
+sign-off run and on the routed block
 (``build/block/6_final.gds``, see Block), and writes one report each into
 ``build/lvtn9/``. It fails on any lvtn.9 error, and on an input that is
 missing, unreadable, has more than one top cell or holds no lvtn or no hvtp.
-You can run it on any other placement with ``drc/lvtn9.sh PLACED.gds``.
+``make lvtn9`` runs the same check alone, and you can run it on any other
+placement with ``drc/lvtn9.sh PLACED.gds``.
 
 Stick diagrams
 --------------
@@ -157,7 +154,8 @@ upper half.
 Characterisation
 ----------------
 
-``make char`` extracts every drawn cell with ``signoff extract``, runs
+``make char`` extracts every drawn cell with ``signoff extract`` (``make
+study`` runs it beside the block flow), runs
 ``osa char`` on the netlists in ``build/extracted`` and writes
 ``build/lib/osa__tt_025C_0v50.lib`` and ``build/lib/osa__ss_n40C_0v50.lib``.
 It then runs ``osa verilog``, which writes each model with its generated
@@ -302,13 +300,15 @@ other full adders join the block as four more instances each (for example
 and ports of their own, and osa_mux2_gdi_1, osa_xor2_gdi_1, osa_xnor2_tg_1
 and osa_maj3_gdi_1 join in the same way in a small section.
 
-Run the flow and the own lvtn.9 check with::
+Run the flow with::
 
     make block
-    make lvtn9
 
-``make test`` runs the block's tests below, and routes the block first when
-``build/block/6_final.odb`` does not exist.
+``make study`` runs it beside ``osa char``, because the block reads the
+committed Liberty and LEF. ``make block`` routes again only when
+``build/block/6_final.odb`` is missing or older than a file of ``block/``,
+``lef/`` or ``lib/`` or a cell's GDS, and ``make test`` routes it first in
+the same way before it runs the block's tests below.
 
 ``make block`` builds the cells, links the files of the flow's sky130hd
 platform into ``build/block/platform`` beside the overlay's own
@@ -413,14 +413,29 @@ fail.
 Benches
 -------
 
-Three benches run inside signoff at both corners on the extracted netlists,
-one ngspice session a bench and corner. Each deck is a plain ngspice deck in
-``benches/``: signoff puts the models, the corner's parameters (``vdd``,
-``half_period_ns``, ``settle_window_ns``) and the cells in front of it and
-reads every ``name = number`` line that it prints. You can run one bench at
-one corner with::
+Three benches run inside signoff at both corners on the extracted netlists.
+The compare and kit benches are plain ngspice decks in ``benches/``, one
+session a bench and corner: signoff puts the models, the corner's parameters
+(``vdd``, ``half_period_ns``, ``settle_window_ns``) and the cells in front of
+each and reads every ``name = number`` line that it prints. You can run one
+bench at one corner with::
 
     signoff sim signoff/osa.toml compare --corner tt_025C_0v50
+
+The vmin bench is a command bench. signoff writes the corner's header and the
+netlists of the cells in its ``cell`` list and runs ``benches/vmin.py`` with
+one ``NAME=CELL`` argument a chain (``mirror=osa_fa_mirror_1``). The script
+writes one folder a chain with ``benches/vmin_chain.sp``, the header, the
+netlists and ``vmin_adder``, which is the chain's cell with its ports taken
+by name, and runs one ngspice process a chain, all at once. It prints the
+chains' figures under their names (``mirror_clk_mv``) after every process
+has ended, and fails, naming the chain, when a process stops on an error or
+prints neither figure of a sweep nor ``fails_at_top``. A chain's time does
+not grow with the number of chains, because each process steps its own
+supply. In the single deck that this replaced, every supply step of every
+chain was a transient of the whole deck, so its time grew with the square of
+the number of chains. Only drawn adders may stand in the ``cell`` list,
+because signoff voids the whole bench when a listed cell has no layout.
 
 Drivers and loads are the deck's own minimum inverters (nfet_01v8_lvt
 0.42 um, pfet_01v8 1.26 um), because the kit's inverters take microseconds at
@@ -566,7 +581,16 @@ down to 175 mV at tt and 275 mV at ss, -40 C, and met its clock down to
 475 and 500 mV.
 
 These tests in ``make test`` hold the benches to their rules and their
-figures to a second simulation or a hand calculation at one point:
+figures to a second simulation or a hand calculation at one point. They read
+the bench runs that the sign-off of ``make study`` kept in
+``build/signoff/osa/spec/BENCH/CORNER/`` and name the run they read. A run is
+refused when its log is missing or garbled (an ngspice error, no figure, a
+figure that is not a number), when the sign-off that wrote it did not finish
+(its ``report.json`` is missing or older than the log), or when it is older
+than an extracted netlist in ``build/extracted``, the bench's files or
+``signoff/osa.toml`` and ``signoff/osa.limits.toml``, or ran on another
+netlist. ``compare_miss.sh`` and ``vmin_rule.sh`` change the deck or the
+cell, so they run their own.
 
 ========================  ====================================================
 Test                      What it checks
@@ -583,7 +607,10 @@ Test                      What it checks
                           pfet's mean current, within 1/1.4 to 1.4 (1.03)
 ``compare_miss.sh``       a compare run at ss beside an adder whose COUT never
                           moves keeps the mirror's figures
-``vmin_rule.sh``          the stop rule and the 10% band on stand-in chains
+``vmin_rule.sh``          the stop rule and the 10% band on stand-in chains,
+                          and the bench script's failures: a chain whose
+                          ngspice stops beside one that works, a planted
+                          deck that prints no figure, a cell without S
 ``vmin_second.sh``        the extracted chain settles at ``mirror_mv`` and
                           fails 25 mV below it, in a deck of its own
 ========================  ====================================================

@@ -100,3 +100,53 @@ took 21 min 42 s on the 8-core development machine and 38.5 CPU-minutes
 ``tests/kit_leakage.sh`` runs the kit bench at ss once more through ``signoff
 sim`` (about 3.5 min), and ``tests/char_second.sh`` builds a planted copy of
 the crate, so both add to ``make test``.
+
+Study command and bench runs
+----------------------------
+
+``make test`` used to simulate the benches again: five compare tests,
+``vmin_second.sh`` and ``kit_leakage.sh`` each ran ``signoff sim``, and its
+scripts ran one at a time. It now reads the bench runs of the sign-off of
+``make study`` and runs four scripts at a time. Both were run one after the
+other on the 8-core development machine on 20 December 2026, each on the
+views, netlists, sessions of ``osa char`` and routed block of the same
+``make study``:
+
+==========================  ==========  ==========  ================
+``make test``               Wall        CPU         Longest script
+==========================  ==========  ==========  ================
+commit 1726281 (before)     1,326 s     1,702 s     run one at a time
+commit d8ec417 (after)      200 s       702 s       ``vmin_rule.sh``, 199 s
+==========================  ==========  ==========  ================
+
+CPU is the user and system time of ``make test`` and everything it started.
+The first run of the new ``make test``, at commit 4ed1d9a, took 198 s and
+718 s of CPU but failed in ``tests/study_fail.sh``, which took a sub-make's
+error line for the verdict; commit d8ec417 mends that test, and the row above
+is the run after it. ``vmin_rule.sh`` now sets the time of ``make test``. It
+runs eleven stand-in chains one after the other.
+
+The vmin bench runs one ngspice process a chain. ``bench/vmin_chains.sh``
+times ``signoff sim`` of the bench with the chain of osa_fa_mirror_1 alone
+(``signoff/osa.toml``) and with the same chain in each of the six places of
+the specification's adders (``tests/cases/vmin_six.toml``), one run after the
+other, at commit 4ed1d9a on the 8-core development machine:
+
+==============  ============  =========  =========
+Corner          Chains        Wall       CPU
+==============  ============  =========  =========
+tt_025C_0v50    1             197 s      197 s
+tt_025C_0v50    6             210 s      1,219 s
+ss_n40C_0v50    1             121 s      122 s
+ss_n40C_0v50    6             196 s      1,134 s
+==============  ============  =========  =========
+
+Every chain printed the same figures as the one chain (475 and 175 mV at tt,
+500 and 275 mV at ss). The wall time of six chains is close to that of one,
+but each chain costs its own CPU time, and at ss each of the six took about
+1.5 times the CPU time of a chain alone. With the six adders of the
+specification drawn, the vmin bench will therefore cost about 39
+CPU-minutes of a CI run. The one chain at tt took 118 s in an earlier
+``signoff sim`` run of the same bench files, before they were committed, while
+less else ran on the machine, so these times vary by up to two thirds between
+runs.
