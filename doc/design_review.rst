@@ -666,6 +666,19 @@ and in the clean-clone run of ``.ci/run`` at that commit.
        ``bench/vmin_chains.sh``, one chain against six, in
        ``doc/signoff_runs.rst``
 
+   * - 24
+     - With the test scripts side by side, the three planted builds
+       (``char_second.sh``, ``met1_spacing.sh`` and ``lvtn9.sh``) shared
+       ``target/fault``. cargo took a copy that was patched before another
+       copy's build ended as already built, so in the clean-clone run at
+       commit d453279 the met1 spacing and lvtn faults ran on another copy's
+       binary and were not seen.
+     - high
+     - Each planted build holds a lock on ``target/fault``, cleans the
+       crate's own output, builds and takes its binary before it lets go.
+     - the three scripts side by side in ``make test``, from an empty
+       ``target/fault`` and in the clean-clone run of ``.ci/run``
+
 Review of the study command and the vmin bench
 ----------------------------------------------
 

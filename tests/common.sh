@@ -29,12 +29,15 @@ plant() {
 
 # Build the crate of the copy COPY and put its osa at BINARY. The copies share
 # target/fault for the dependencies, so a lock keeps another test's build
-# from replacing the binary before it is taken.
+# from replacing the binary before it is taken. cargo takes a copy that was
+# patched before another copy's build ended as already built, so the crate's
+# own output is cleaned first.
 build_copy() {
     local copy=$1 binary=$2
     mkdir -p "$root/target"
-    flock "$root/target/fault.lock" bash -c 'cd "$1" && CARGO_TARGET_DIR="$2/target/fault" cargo build --release --locked --quiet && cp "$2/target/fault/release/osa" "$3"' \
-        build_copy "$copy" "$root" "$binary"
+    flock "$root/target/fault.lock" bash -c 'cd "$1" && export CARGO_TARGET_DIR="$2/target/fault" \
+        && cargo clean --release --quiet -p osadderstudy && cargo build --release --locked --quiet \
+        && cp "$2/target/fault/release/osa" "$3"' build_copy "$copy" "$root" "$binary"
 }
 
 # Print the first ngspice error of LOG; succeeds when there is one
