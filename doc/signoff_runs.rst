@@ -150,3 +150,25 @@ CPU-minutes of a CI run. The one chain at tt took 118 s in an earlier
 ``signoff sim`` run of the same bench files, before they were committed, while
 less else ran on the machine, so these times vary by up to two thirds between
 runs.
+
+The clean-clone run of ``.ci/run`` at commit 305c644, which calls ``make
+study`` and ``make test`` with an empty HOME, took 12 min 4 s on the 8-core
+development machine and 38.0 CPU-minutes:
+
+==============  =========  ============
+Step            Wall       CPU
+==============  =========  ============
+``make study``  465 s      1,502 s
+``make test``   257 s      777 s
+Whole run       724 s      2,282 s
+==============  =========  ============
+
+In ``make study``, ``signoff extract`` ended 33 s after the start, the block
+flow 82 s later and ``osa char`` 172 s later, side by side. ``signoff run``
+then took 257 s, of which the spec check took 227 s for the compare, kit and
+vmin benches at both corners. In ``make test`` the three planted builds
+(``char_second.sh``, ``met1_spacing.sh`` and ``lvtn9.sh``) take turns on
+``target/fault``, so each of those scripts ran for 181 to 188 s, and
+``vmin_rule.sh`` for 168 s. The run before it, at commit d453279, passed
+``make study`` in 479 s but failed ``make test``, because two planted builds
+ran on another copy's binary (design review, row 24).

@@ -30,21 +30,21 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 
 1. not drawn yet; benches/compare.sp gets the fixture of osa_fa_tg_1 when the cell exists
 2. not drawn yet; its stick, schematic and views come with a later issue
-3. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_tg_1 when the cell exists
+3. not drawn yet; the vmin bench in signoff/osa.toml gets the chain tg=osa_fa_tg_1, and its cell list the cell, when the cell exists
 4. not drawn yet; benches/compare.sp gets the fixture of osa_fa_cpl_1 when the cell exists
-5. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_cpl_1 when the cell exists
+5. not drawn yet; the vmin bench in signoff/osa.toml gets the chain cpl=osa_fa_cpl_1, and its cell list the cell, when the cell exists
 6. not drawn yet; benches/compare.sp gets the fixture of osa_fa_gdi_1 when the cell exists
-7. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_gdi_1 when the cell exists
+7. not drawn yet; the vmin bench in signoff/osa.toml gets the chain gdi=osa_fa_gdi_1, and its cell list the cell, when the cell exists
 8. not drawn yet; benches/compare.sp gets the fixture of osa_fa_tg_2 when the cell exists
-9. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_tg_2 when the cell exists
+9. not drawn yet; the vmin bench in signoff/osa.toml gets the chain tg2=osa_fa_tg_2, and its cell list the cell, when the cell exists
 10. not drawn yet; benches/compare.sp gets the fixture of osa_fa_gdi_2 when the cell exists
-11. not drawn yet; benches/vmin.sp gets the 4-bit chain of osa_fa_gdi_2 when the cell exists
+11. not drawn yet; the vmin bench in signoff/osa.toml gets the chain gdi2=osa_fa_gdi_2, and its cell list the cell, when the cell exists
 
 ## Runs
 
 | mark | run or view |
 |---|---|
-| a | signoff 1.6c, the clean-clone run of .ci/run at commit 27cf668, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
+| a | signoff 1.6c, the clean-clone run of .ci/run at commit 305c644, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
 | b | the schematic cdl/CELL.cdl, its SKY130 fets counted by `osa tables` |
 | c | the SIZE of the cell's MACRO in the kit's LEF, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef |
 | d | the cell's subcircuit in the kit's CDL, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl, its SKY130 fets counted by `osa tables` |
