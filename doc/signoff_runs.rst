@@ -164,7 +164,7 @@ Whole run       724 s      2,282 s
 ==============  =========  ============
 
 In ``make study``, ``signoff extract`` ended 33 s after the start, the block
-flow 82 s later and ``osa char`` 172 s later, side by side. ``signoff run``
+flow 82 s later and ``osa char`` 174 s later, side by side. ``signoff run``
 then took 257 s, of which the spec check took 227 s for the compare, kit and
 vmin benches at both corners. In ``make test`` the three planted builds
 (``char_second.sh``, ``met1_spacing.sh`` and ``lvtn9.sh``) take turns on
