@@ -94,7 +94,7 @@ log_figure() {
 # garbled, when the run did not finish, or when the log is older than the
 # extracted netlists, the bench's own files or the sign-off configuration.
 signoff_run() {
-    local bench=$1 corner=$2 report="$root/build/signoff/osa/report.json" input newest="" line
+    local bench=$1 corner=$2 report="$root/build/signoff/osa/report.json" input used newest="" line
     run_folder="$root/build/signoff/osa/spec/$bench/$corner"
     run_log="$run_folder/run.log"
     [ -f "$run_folder/command.log.cmd" ] && run_log="$run_folder/command.log"
@@ -128,8 +128,8 @@ signoff_run() {
     fi
     for input in "$root"/build/extracted/*.spice; do
         [ -f "$input" ] || continue
-        line="$root/build/signoff/osa/netlists/$(basename "$input")"
-        if [ -f "$line" ] && ! cmp -s "$input" "$line"; then
+        used="$root/build/signoff/osa/netlists/$(basename "$input")"
+        if [ -f "$used" ] && ! cmp -s "$input" "$used"; then
             run_error="the sign-off run of $bench at $corner is stale: it extracted another netlist than ${input#"$root"/}; run make study again"
             return 1
         fi
