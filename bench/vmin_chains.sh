@@ -32,20 +32,25 @@ command -v signoff >/dev/null || { echo "vmin_chains: no signoff on the PATH" >&
 rm -rf "$out"
 mkdir -p "$out"
 
-# Time one signoff sim of the vmin bench; CPU time is that of its processes
+# CPU seconds of every child that has ended; times must run in this shell
 cpu_file="$out/times"
+child_cpu() {
+    awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); print u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$cpu_file"
+}
+
+# Time one signoff sim of the vmin bench; CPU time is that of its processes
 declare -a rows=()
 measure() {
     local label=$1 config=$2 corner=$3 folder="$out/$1_$3" start cpu_start cpu_end status=0
     echo "vmin_chains: $label at $corner"
     times >"$cpu_file"
-    cpu_start=$(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); print u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$cpu_file")
+    cpu_start=$(child_cpu)
     start=$(date +%s.%N)
     signoff sim "$config" vmin --corner "$corner" --out "$folder" >"$folder.log" 2>&1 || status=$?
     local wall
     wall=$(awk -v a="$start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.0f", b - a }')
     times >"$cpu_file"
-    cpu_end=$(awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); print u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$cpu_file")
+    cpu_end=$(child_cpu)
     local log="$folder/spec/vmin/$corner/command.log"
     if [ ! -f "$log" ] || ! grep -q '^mirror_mv = ' "$log"; then
         echo "vmin_chains: $label at $corner printed no mirror_mv (signoff sim status $status); see $folder.log" >&2

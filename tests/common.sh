@@ -45,24 +45,6 @@ ngspice_error() {
     grep -m 1 -E '^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit|unknown subckt|^Warning from checkvalid|^Warning: (upper|lower) limit' "$1"
 }
 
-# Print the value of NAME on a signoff output line, or none; fails on an unparsed value
-signoff_value() {
-    local name=$1 line=$2
-    awk -v name="$name" '{
-        sub(/^[^:]*: /, "")
-        count = split($0, items, ", ")
-        for (i = 1; i <= count; i++) {
-            split(items[i], pair, "=")
-            if (pair[1] == name) {
-                if (pair[2] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "unparsed: " items[i]; exit 1 }
-                print pair[2]; found = 1
-            }
-        }
-        if (!found && $0 ~ / and [0-9]+ more$/) { print "unparsed: the line shows only some values"; exit 1 }
-        if (!found) print "none"
-    }' <<<"$line"
-}
-
 # Run a deck in a folder of its own with the project's start-up file
 spice() {
     local deck=$1 folder=$2

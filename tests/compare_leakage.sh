@@ -23,8 +23,10 @@ done
 # Hold the bench's mean to the Liberty's at each corner
 for corner in tt_025C_0v50 ss_n40C_0v50; do
     liberty=lib/osa__$corner.lib
-    signoff_run compare "$corner"
-    result $? "the sign-off run of compare at $corner is there and current${run_error:+: $run_error}"
+    if ! signoff_run compare "$corner"; then
+        result 1 "$run_error"
+        continue
+    fi
     log=$run_log
 
     check "$liberty" "$log"
