@@ -663,7 +663,7 @@ and in the clean-clone run of ``.ci/run`` at that commit.
        on an error or prints no figure. The figure names are unchanged.
      - ``tests/vmin_rule.sh`` (a broken chain beside a working one, the
        planted ``tests/faults/vmin_no_figure.patch``);
-       ``bench/vmin_chains.sh``, one chain against six, in
+       ``runtime/vmin_chains.sh``, one chain against six, in
        ``doc/signoff_runs.rst``
 
    * - 24
@@ -719,10 +719,10 @@ ran nothing. Its findings, with what was done:
      - Six chains at 4.9 and 2.9 min each take about 47 CPU-minutes on top
        of the characteriser, near the plan's 110 CPU-minutes.
      - high
-     - Measured with ``bench/vmin_chains.sh`` (``doc/signoff_runs.rst``);
+     - Measured with ``runtime/vmin_chains.sh`` (``doc/signoff_runs.rst``);
        ``.ci/run`` prints each step's CPU time. The budget is judged when
        the other adders are drawn.
-     - ``bench/vmin_chains.sh``; the clean-clone run of ``.ci/run``
+     - ``runtime/vmin_chains.sh``; the clean-clone run of ``.ci/run``
    * - 4
      - A ``cell`` list that names an adder not drawn yet voids the whole
        bench, the mirror's figures with it.
@@ -788,3 +788,43 @@ ran nothing. Its findings, with what was done:
        every reader of a sign-off run names ``make study`` when the run is
        missing.
      - ``tests/signoff_runs.sh``
+
+Study code and the router's final check
+---------------------------------------
+
+These rows continue the numbering of the set-up rows. They come from a seeded
+draw of ten single-operator mutations in ``src/layout/router.rs`` and
+``src/layout/grid.rs`` at commit 95389eb, each run through ``make test`` and
+the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 25
+     - The router's final spacing check with no case in its first position:
+       with ``skip(first + 1)`` made ``skip(first - 1)`` in a release build,
+       the first shape of each layer's list is never compared with the
+       third or a later one, and ``make test`` and the sign-off both passed.
+     - medium
+     - A unit test gives the check two nets' li1 0.10 um apart, one first in
+       the list and the other third, in both orders, and the same pairs at
+       the li.3 and m1.2 rules and 5 nm under them on li1 and met1.
+     - ``router::tests::the_final_check_compares_the_first_shape_with_the_third``;
+       ``tests/router_first_shape.sh``, which plants
+       ``tests/faults/router_first_shape.patch`` in a copy and wants that
+       test, and no other router test, to fail
+   * - 26
+     - With the via cost ``self.costs.via + penalty`` made ``-``, ``osa
+       cells`` ran past 300 s instead of stopping with an error, because the
+       Lee search has no bound by count.
+     - medium
+     - Open: the bounded router of the dense cells work stops it. Until then
+       no test can run the case within CI's time, so it stands in
+       ``signoff/pending`` as ``plan:test:router_search_bound``.
+     - none yet

@@ -99,6 +99,14 @@ rounds, or that cannot reach a terminal at all, stops the build with the cell
 and the net named, and nothing is written for that cell. The same source gives
 the same bytes in every view.
 
+After the last round the router fills same-net notches and checks every pair
+of shapes on li1 and met1, and every pair of mcons, once more. The unit test
+``the_final_check_compares_the_first_shape_with_the_third`` gives that check
+two nets' shapes 0.10 um apart, the first and the third of the layer's list,
+in both orders; ``tests/router_first_shape.sh`` plants a check that skips the
+first shape (``tests/faults/router_first_shape.patch``) in a copy and wants
+that test, and no other router test, to fail there.
+
 Views
 -----
 
@@ -260,7 +268,7 @@ its Liberty from the same sessions with ``osa char --reuse`` and must find
 rise_transition outside 5% (it is 19% low at tt and 26% low at ss). ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
 states with a sum of single-device off currents, and the tt internal energy of
 CIN rising with C V^2 from the extracted capacitances, each within a factor of
-1.4. ``bench/char_per_point.sh`` times ``osa char`` against one ngspice
+1.4. ``runtime/char_per_point.sh`` times ``osa char`` against one ngspice
 process for each table point (see the sign-off run times).
 
 Block
@@ -568,7 +576,11 @@ The figures of both corners are in ``doc/results.md``, which ``osa tables``
 writes from the report of a sign-off run and the schematics. Each figure
 names the run or view that gave it, and a figure that was not measured reads
 ``missing`` with its reason, taken from ``signoff/pending`` or from the
-report.
+report. The command's code is in ``src/study/``: ``signoff.rs`` reads the
+sign-off's files, ``views.rs`` counts the fets of a CDL subcircuit and reads a
+macro's SIZE from LEF through lef21 (the characteriser takes a cell's area
+from the same reader), ``results.rs`` gathers the figures and ``markdown.rs``
+writes the document.
 
 In the sign-off run of ``.ci/run`` at commit 805d7fc, osa_fa_mirror_1 at tt
 switched CIN to COUT in 259 ns against 4,270 ns for the kit's fa_1, 16 times

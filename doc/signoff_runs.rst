@@ -52,9 +52,9 @@ commit 1440ce1 (both sessions side by side), against 145.4 s for the same
 cell with the fixed loads of commit 95389eb, measured on the same machine
 the same morning.
 
-``bench/char_per_point.sh -j 2`` characterises the same cell twice in one
+``runtime/char_per_point.sh -j 2`` characterises the same cell twice in one
 run: with ``osa char``, and with the same decks split into one ngspice process
-for each table point (``bench/split_deck.py``). The leakage points stay in the
+for each table point (``runtime/split_deck.py``). The leakage points stay in the
 first point's deck of each corner, and every point deck repeats the first
 estimate. Every ``run``, ``values`` and ``leak`` line of the split decks
 equalled those of the single sessions.
@@ -126,7 +126,7 @@ error line for the verdict; commit d8ec417 mends that test, and the row above
 is the run after it. ``vmin_rule.sh`` now sets the time of ``make test``. It
 runs eleven stand-in chains one after the other.
 
-The vmin bench runs one ngspice process a chain. ``bench/vmin_chains.sh``
+The vmin bench runs one ngspice process a chain. ``runtime/vmin_chains.sh``
 times ``signoff sim`` of the bench with the chain of osa_fa_mirror_1 alone
 (``signoff/osa.toml``) and with the same chain in each of the six places of
 the specification's adders (``tests/cases/vmin_six.toml``), one run after the

@@ -16,13 +16,19 @@ result() {
     fi
 }
 
+# Copy the tracked files to COPY and apply a fault PATCH there
+copy_patched() {
+    local patch=$1 copy=$2
+    echo "fault: copying the project and planting $(basename "$patch")"
+    git -C "$root" ls-files -z | rsync -a --from0 --files-from=- "$root/" "$copy/" || { echo "cannot copy the project"; return 1; }
+    (cd "$copy" && patch -p1 --batch --forward -i "$root/$patch" >/dev/null) || { echo "$patch does not apply"; return 1; }
+}
+
 # Copy the tracked files, apply a fault PATCH and build the copy's cells into OUT
 plant() {
     local patch=$1 out=$2
     local copy="$work/copy_$(basename "$patch" .patch)"
-    echo "fault: copying the project and planting $(basename "$patch")"
-    git -C "$root" ls-files -z | rsync -a --from0 --files-from=- "$root/" "$copy/" || { echo "cannot copy the project"; return 1; }
-    (cd "$copy" && patch -p1 --batch --forward -i "$root/$patch" >/dev/null) || { echo "$patch does not apply"; return 1; }
+    copy_patched "$patch" "$copy" || return 1
     build_copy "$copy" "$copy/osa" || { echo "the faulted crate does not build"; return 1; }
     "$copy/osa" cells --out "$out" >/dev/null || { echo "the faulted cells do not build"; return 1; }
 }
@@ -38,6 +44,15 @@ build_copy() {
     flock "$root/target/fault.lock" bash -c 'cd "$1" && export CARGO_TARGET_DIR="$2/target/fault" \
         && cargo clean --release --quiet -p osadderstudy && cargo build --release --locked --quiet \
         && cp "$2/target/fault/release/osa" "$3"' build_copy "$copy" "$root" "$binary"
+}
+
+# Run the unit tests named by FILTER in the copy COPY, release build as in
+# make test, under the lock of target/fault, with their output in LOG
+test_copy() {
+    local copy=$1 filter=$2 log=$3
+    mkdir -p "$root/target"
+    flock "$root/target/fault.lock" bash -c 'cd "$1" && export CARGO_TARGET_DIR="$2/target/fault" \
+        && cargo clean --release --quiet -p osadderstudy && cargo test --release --locked --lib -- "$3"' test_copy "$copy" "$root" "$filter" >"$log" 2>&1
 }
 
 # Print the first ngspice error of LOG; succeeds when there is one

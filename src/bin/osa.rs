@@ -7,7 +7,7 @@ use std::time::Instant;
 use osadderstudy::cells::{self, CELLS};
 use osadderstudy::char::{liberty, limits, run, verilog};
 use osadderstudy::layout::cell::build;
-use osadderstudy::study::tables;
+use osadderstudy::study::results;
 use osadderstudy::tech::Layer;
 use osadderstudy::write::{gds, lef, mag};
 
@@ -232,13 +232,13 @@ fn run_tables(args: &[String]) -> Result<(), String> {
     if run.as_deref().is_some_and(|text| text.trim().is_empty()) {
         return Err("--run needs a description of the run".to_string());
     }
-    let options = tables::Options {
+    let options = results::Options {
         report: parsed.path("--report", "build/signoff/osa/report.json"),
         out: parsed.path("--out", "doc/results.md"),
         run,
     };
     println!("reading {}", options.report.display());
-    let summary = tables::make(&options)?;
+    let summary = results::make(&options)?;
     println!(
         "osa tables: {} cells at {} corners, {} figures missing; wrote {}",
         summary.cells,

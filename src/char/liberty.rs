@@ -4,7 +4,7 @@ use std::fmt::Write;
 
 use super::limits::Corner;
 use super::run::{KIT, MODEL_LIBRARY};
-use super::tables::{CellModel, Table};
+use super::cell_model::{CellModel, Table};
 
 /// The library's name at a corner
 pub fn library_name(corner: &Corner) -> String {
@@ -412,7 +412,7 @@ library ("osa__tt") {
 
     #[test]
     fn written_libraries_read_back() {
-        use crate::char::tables::{InputPin, Sense, TimingArc};
+        use crate::char::cell_model::{InputPin, Sense, TimingArc};
         let corner = Corner { name: "tt_025C_0v50".into(), process: "tt".into(), vdd: 0.5, temp: 25.0, half_period_ns: 2000.0 };
         let table = |base: f64| Table {
             slews: vec![1.0, 2.0, 3.0],

@@ -9,7 +9,8 @@ use super::deck::{self, Cell, LOAD_FACTORS, SLEW_FACTORS};
 use super::liberty;
 use super::limits::{self, Corner, Limits};
 use super::measure::{self, Expected};
-use super::tables::{self, CellModel};
+use super::cell_model::{self, CellModel};
+use crate::study::views::lef_area;
 use crate::cells;
 
 /// The only kit whose models the decks name
@@ -157,17 +158,12 @@ fn model(cell: &Cell, corner: &Corner, folder: &Path) -> Result<CellModel, Strin
     let log = read(&folder.join("run.log"))?;
     let session = measure::parse(&log, &context, &expected(cell))?;
     let logic = cells::logic(&cell.name).ok_or(format!("{} is not drawn yet", cell.name))?;
-    tables::model(cell, &logic.outputs, corner, &session, &context)
+    cell_model::build(cell, &logic.outputs, corner, &session, &context)
 }
 
 /// The cell's area from its LEF
 fn area(lef: &Path, name: &str) -> Result<f64, String> {
-    let path = lef.join(format!("{name}.lef"));
-    let library = lef21::LefLibrary::open(&path).map_err(|error| format!("cannot read {}: {error:?}", path.display()))?;
-    let cell = library.macros.iter().find(|cell| cell.name == name).ok_or(format!("{} has no macro {name}", path.display()))?;
-    let (width, height) = cell.size.as_ref().ok_or(format!("{} gives no size for {name}", path.display()))?;
-    let microns = |value: &lef21::LefDecimal| value.to_string().parse::<f64>().map_err(|_| format!("{}: garbled size", path.display()));
-    Ok(microns(width)? * microns(height)?)
+    lef_area(&lef.join(format!("{name}.lef")), name)
 }
 
 pub fn characterise(options: &Options) -> Result<Summary, String> {

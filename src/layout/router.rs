@@ -768,6 +768,43 @@ mod tests {
         );
     }
 
+    /// The final spacing check on li1 and met1 lists of three shapes: two
+    /// nets `gap` apart, one first in the list and the other third, in
+    /// either order, with a third net far from both between them
+    fn check_first_and_third(level: Level, gap: Nm) -> [Result<(), String>; 2] {
+        let near = Rect::new(0, 0, 500, 170);
+        let beside = Rect::new(0, 170 + gap, 500, 340 + gap);
+        let far = Rect::new(2000, 0, 2500, 170);
+        [[owned(near, "A"), owned(far, "C"), owned(beside, "B")], [owned(beside, "B"), owned(far, "C"), owned(near, "A")]].map(|list| {
+            let fixed = match level {
+                Level::Li1 => Wiring { li1: list.to_vec(), ..Default::default() },
+                Level::Met1 => Wiring { met1: list.to_vec(), ..Default::default() },
+            };
+            Router::new(small(), fixed, Vec::new()).check_spacing("pair")
+        })
+    }
+
+    #[test]
+    fn the_final_check_compares_the_first_shape_with_the_third() {
+        eprintln!("router: li1 of two nets 0.10 um apart, first and third in the list, in both orders");
+        for result in check_first_and_third(Level::Li1, 100) {
+            let error = result.unwrap_err();
+            assert!(error.contains("pair: li1 of") && error.contains("break the spacing rule"), "{error}");
+        }
+        eprintln!("router: the same at the li1 rule of 0.17 um passes, and 5 nm closer fails");
+        for result in check_first_and_third(Level::Li1, LI_SPACE) {
+            result.unwrap();
+        }
+        assert!(check_first_and_third(Level::Li1, LI_SPACE - GRID).iter().all(Result::is_err));
+        eprintln!("router: met1 at the m1.2 rule of 0.14 um passes, and 5 nm closer fails");
+        for result in check_first_and_third(Level::Met1, MET1_SPACE) {
+            result.unwrap();
+        }
+        for result in check_first_and_third(Level::Met1, MET1_SPACE - GRID) {
+            assert!(result.unwrap_err().contains("pair: met1 of"));
+        }
+    }
+
     #[test]
     fn walled_in_net_fails_by_name() {
         eprintln!("router: a terminal boxed in by another net's li1 and met1");

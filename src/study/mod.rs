@@ -1,3 +1,6 @@
 //! The full-adder study
 
-pub mod tables;
+pub mod markdown;
+pub mod results;
+pub mod signoff;
+pub mod views;

@@ -1,4 +1,8 @@
-//! Liberty tables from a session's runs
+//! A cell's model at a corner, the content of its Liberty: tables of
+//! delay, transition and energy, pin capacitance and leakage, from a
+//! session's runs
+
+use std::collections::BTreeMap;
 
 use super::deck::{Case, Cell, GROUND_SUPPLIES, LOAD_FACTORS, MEASURED_SUPPLIES, SLEW_FACTORS};
 use super::limits::Corner;
@@ -107,31 +111,94 @@ pub fn worst<'a>(candidates: impl IntoIterator<Item = (&'a str, Edge)>) -> Optio
     kept
 }
 
-/// Build a cell's tables from its session; `functions` are the outputs'
-/// Liberty strings
-pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, session: &Session, context: &str) -> Result<CellModel, String> {
-    let vdd = corner.vdd;
-    let find = |case: &Case, slew_factor: &str, load_factor: &str| -> Result<&Run, String> {
-        let pin = &cell.inputs[case.pin];
-        session
+/// A session's runs of one cell, found by arc, side state, slew and load
+struct Runs<'a> {
+    cell: &'a Cell,
+    session: &'a Session,
+    cases: Vec<Case>,
+    vdd: f64,
+    context: &'a str,
+}
+
+impl Runs<'_> {
+    fn find(&self, case: &Case, slew_factor: &str, load_factor: &str) -> Result<&Run, String> {
+        let pin = &self.cell.inputs[case.pin];
+        self.session
             .runs
             .iter()
             .find(|run| &run.pin == pin && run.label == case.label && run.slew_factor == slew_factor && run.load_factor == load_factor)
-            .ok_or(format!("{context}: no run of {pin} with the other inputs at {}", case.label))
-    };
+            .ok_or(format!("{}: no run of {pin} with the other inputs at {}", self.context, case.label))
+    }
 
-    // Indices: the slews in ns and the loads in pF that the session used
-    let cases = cell.cases();
+    /// A measure of a run, or an error that names the run
+    fn get(&self, run: &Run, name: &str) -> Result<f64, String> {
+        run.get(name).map_err(|error| format!("{}, {}: {error}", self.context, describe(run)))
+    }
+
+    /// The delay and transition of an output's edge in a run
+    fn edge(&self, run: &Run, output: &str, edge: u32) -> Result<Edge, String> {
+        let key = output.to_lowercase();
+        Ok(Edge { delay: self.get(run, &format!("d{edge}_{key}"))?, slew: self.get(run, &format!("s{edge}_{key}"))? })
+    }
+
+    /// The cases of an input in which an output switches
+    fn moving(&self, pin: usize, output: usize) -> Vec<&Case> {
+        self.cases.iter().filter(|case| case.pin == pin && self.cell.switches(case, output)).collect()
+    }
+}
+
+/// The slews (ns) and loads (pF) that index every table
+struct Index {
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+}
+
+impl Index {
+    fn table(&self, values: Vec<Vec<f64>>) -> Table {
+        Table { slews: self.slews.clone(), loads: self.loads.clone(), values }
+    }
+}
+
+/// Leakage power in W by input state label, such as 011
+type StatePower = BTreeMap<String, f64>;
+
+/// Build a cell's tables from its session; `functions` are the outputs'
+/// Liberty strings
+pub fn build(cell: &Cell, functions: &[(String, String)], corner: &Corner, session: &Session, context: &str) -> Result<CellModel, String> {
+    let runs = Runs { cell, session, cases: cell.cases(), vdd: corner.vdd, context };
+    let index = index(&runs, corner)?;
+    check_settled(&runs)?;
+    let timing = timing_arcs(&runs, &index)?;
+    let (leakage, state_power) = leakage(&runs)?;
+    let power = power_arcs(&runs, &index, &state_power)?;
+    let inputs = input_pins(&runs)?;
+    Ok(CellModel {
+        name: cell.name.clone(),
+        inputs,
+        outputs: functions.to_vec(),
+        timing,
+        power,
+        leakage,
+        max_transition: *index.slews.last().unwrap(),
+        max_capacitance: *index.loads.last().unwrap(),
+    })
+}
+
+/// The slews and loads that the session used, held to the corner's limits,
+/// with every run on them
+fn index(runs: &Runs, corner: &Corner) -> Result<Index, String> {
+    let context = runs.context;
+    let first = &runs.cases[0];
     let mut slews = Vec::new();
     for factor in SLEW_FACTORS {
-        slews.push(find(&cases[0], factor, LOAD_FACTORS[0])?.slew * 1e9);
+        slews.push(runs.find(first, factor, LOAD_FACTORS[0])?.slew * 1e9);
     }
     let mut loads = Vec::new();
     for factor in LOAD_FACTORS {
-        loads.push(find(&cases[0], SLEW_FACTORS[0], factor)?.load * 1e12);
+        loads.push(runs.find(first, SLEW_FACTORS[0], factor)?.load * 1e12);
     }
     corner.check_indices(&slews, &loads).map_err(|error| format!("{context}: {error}"))?;
-    for run in &session.runs {
+    for run in &runs.session.runs {
         let slew_index = SLEW_FACTORS.iter().position(|factor| *factor == run.slew_factor).ok_or(format!("{context}, {}: unknown slew factor", describe(run)))?;
         if (run.slew * 1e9 - slews[slew_index]).abs() > 1e-9 * slews[slew_index] {
             return Err(format!("{context}, {}: slew {} s differs from the index", describe(run), run.slew));
@@ -141,21 +208,26 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
             return Err(format!("{context}, {}: load {} F differs from the index", describe(run), run.load));
         }
     }
+    Ok(Index { slews, loads })
+}
 
-    // Every output settles on its rail after every edge
-    for case in &cases {
+/// Every output settles on its rail after every edge
+fn check_settled(runs: &Runs) -> Result<(), String> {
+    let cell = runs.cell;
+    for case in &runs.cases {
         for slew_factor in SLEW_FACTORS {
             for load_factor in LOAD_FACTORS {
-                let run = find(case, slew_factor, load_factor)?;
+                let run = runs.find(case, slew_factor, load_factor)?;
                 for (output, (port, _)) in cell.outputs.iter().enumerate() {
                     let (low, high) = cell.levels(case, output);
                     let key = port.to_lowercase();
                     for (edge, expected) in [(1, high), (2, low)] {
-                        let level = run.get(&format!("l{edge}_{key}")).map_err(|error| format!("{context}, {}: {error}", describe(run)))?;
-                        let target = if expected { vdd } else { 0.0 };
-                        if (level - target).abs() > SETTLED_SHARE * vdd {
+                        let level = runs.get(run, &format!("l{edge}_{key}"))?;
+                        let target = if expected { runs.vdd } else { 0.0 };
+                        if (level - target).abs() > SETTLED_SHARE * runs.vdd {
                             return Err(format!(
-                                "{context}, {}: {port} is at {level:.4} V after edge {edge}, not within 10% of {target} V",
+                                "{}, {}: {port} is at {level:.4} V after edge {edge}, not within 10% of {target} V",
+                                runs.context,
                                 describe(run)
                             ));
                         }
@@ -164,22 +236,20 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
             }
         }
     }
+    Ok(())
+}
 
-    let edge_of = |run: &Run, output: &str, edge: u32| -> Result<Edge, String> {
-        let key = output.to_lowercase();
-        let get = |name: String| run.get(&name).map_err(|error| format!("{context}, {}: {error}", describe(run)));
-        Ok(Edge { delay: get(format!("d{edge}_{key}"))?, slew: get(format!("s{edge}_{key}"))? })
-    };
-
-    // Timing: for each input, output and sense, the greatest delay and the
-    // greatest transition over the side states at every point
+/// For each input, output and sense, the greatest delay and the greatest
+/// transition over the side states at every point
+fn timing_arcs(runs: &Runs, index: &Index) -> Result<Vec<TimingArc>, String> {
+    let cell = runs.cell;
     let mut timing = Vec::new();
     for (pin_index, pin) in cell.inputs.iter().enumerate() {
         for (output_index, (output, _)) in cell.outputs.iter().enumerate() {
             for sense in [Sense::Positive, Sense::Negative] {
-                let members: Vec<&Case> = cases
-                    .iter()
-                    .filter(|case| case.pin == pin_index && cell.switches(case, output_index))
+                let members: Vec<&Case> = runs
+                    .moving(pin_index, output_index)
+                    .into_iter()
                     .filter(|case| (cell.levels(case, output_index).1) == (sense == Sense::Positive))
                     .collect();
                 if members.is_empty() {
@@ -193,7 +263,7 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
                         for (slot, edge) in [(0, rise_edge), (2, fall_edge)] {
                             let mut candidates = Vec::new();
                             for case in &members {
-                                candidates.push((case.label.as_str(), edge_of(find(case, slew_factor, load_factor)?, output, edge)?));
+                                candidates.push((case.label.as_str(), runs.edge(runs.find(case, slew_factor, load_factor)?, output, edge)?));
                             }
                             let worst = worst(candidates).expect("members are not empty");
                             tables[slot][row][column] = worst.delay.1 * 1e9;
@@ -201,19 +271,22 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
                         }
                     }
                 }
-                let [cell_rise, rise_transition, cell_fall, fall_transition] =
-                    tables.map(|values| Table { slews: slews.clone(), loads: loads.clone(), values });
+                let [cell_rise, rise_transition, cell_fall, fall_transition] = tables.map(|values| index.table(values));
                 timing.push(TimingArc { pin: pin.clone(), output: output.clone(), sense, cell_rise, rise_transition, cell_fall, fall_transition });
             }
         }
     }
+    Ok(timing)
+}
 
-    // Leakage in each input state: by Kirchhoff's current law the power
-    // that the sources deliver is vdd times the current that returns
-    // through VGND, VNB and the inputs held low
+/// Leakage in each input state, in nW by Liberty `when`, and in W by state
+/// label: by Kirchhoff's current law the power that the sources deliver is
+/// vdd times the current that returns through VGND, VNB and the inputs held low
+fn leakage(runs: &Runs) -> Result<(Vec<(String, f64)>, StatePower), String> {
+    let (cell, context) = (runs.cell, runs.context);
     let mut leakage = Vec::new();
-    let mut state_power = std::collections::BTreeMap::new();
-    for leak in &session.leakage {
+    let mut state_power = BTreeMap::new();
+    for leak in &runs.session.leakage {
         let mut amperes = 0.0;
         for (name, current) in &leak.currents {
             let port = name.strip_prefix("leak_v").ok_or(format!("{context}: unknown leakage current {name}"))?;
@@ -239,43 +312,49 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
             .map(|(input, bit)| if bit == '1' { input.clone() } else { format!("!{input}") })
             .collect::<Vec<_>>()
             .join("&");
-        state_power.insert(leak.label.clone(), vdd * amperes);
-        leakage.push((when, vdd * amperes * 1e9));
+        state_power.insert(leak.label.clone(), runs.vdd * amperes);
+        leakage.push((when, runs.vdd * amperes * 1e9));
     }
-    let label = |levels: &[bool]| levels.iter().map(|&level| if level { '1' } else { '0' }).collect::<String>();
+    Ok((leakage, state_power))
+}
 
-    // Energy of each edge: charge from the measured supplies, less the
-    // leakage in the state after the edge and the charge of every load that
-    // rose, shared among the outputs that moved
-    let energy = |case: &Case, run: &Run, edge: u32| -> Result<(f64, usize), String> {
-        let get = |name: String| run.get(&name).map_err(|error| format!("{context}, {}: {error}", describe(run)));
-        let mut levels = case.levels.clone();
-        levels[case.pin] = edge == 1;
-        let state = label(&levels);
-        let leak = *state_power.get(&state).ok_or(format!("{context}: no leakage with the inputs at {state}"))?;
-        let window = if edge == 1 { run.span } else { get("window2".to_string())? };
-        let mut total = -leak * window;
-        for supply in MEASURED_SUPPLIES {
-            total += -vdd * get(format!("q{edge}_{}", supply.to_lowercase()))?;
-        }
-        let load = run.load;
-        let mut moved = 0;
-        for output in 0..cell.outputs.len() {
-            if cell.switches(case, output) {
-                moved += 1;
-                let (_, after_rise) = cell.levels(case, output);
-                let rose = if edge == 1 { after_rise } else { !after_rise };
-                if rose {
-                    total -= load * vdd * vdd;
-                }
+/// Energy of an edge of a run, in J, and the number of outputs that moved:
+/// charge from the measured supplies, less the leakage in the state after
+/// the edge and the charge of every load that rose
+fn edge_energy(runs: &Runs, state_power: &StatePower, case: &Case, run: &Run, edge: u32) -> Result<(f64, usize), String> {
+    let (cell, vdd) = (runs.cell, runs.vdd);
+    let mut levels = case.levels.clone();
+    levels[case.pin] = edge == 1;
+    let state = levels.iter().map(|&level| if level { '1' } else { '0' }).collect::<String>();
+    let leak = *state_power.get(&state).ok_or(format!("{}: no leakage with the inputs at {state}", runs.context))?;
+    let window = if edge == 1 { run.span } else { runs.get(run, "window2")? };
+    let mut total = -leak * window;
+    for supply in MEASURED_SUPPLIES {
+        total += -vdd * runs.get(run, &format!("q{edge}_{}", supply.to_lowercase()))?;
+    }
+    let mut moved = 0;
+    for output in 0..cell.outputs.len() {
+        if cell.switches(case, output) {
+            moved += 1;
+            let (_, after_rise) = cell.levels(case, output);
+            let rose = if edge == 1 { after_rise } else { !after_rise };
+            if rose {
+                total -= run.load * vdd * vdd;
             }
         }
-        Ok((total, moved))
-    };
+    }
+    Ok((total, moved))
+}
+
+/// Internal energy of each input and output, mean over the side states in
+/// which the output makes the edge, each edge's energy shared among the
+/// outputs that moved
+fn power_arcs(runs: &Runs, index: &Index, state_power: &StatePower) -> Result<Vec<PowerArc>, String> {
+    let cell = runs.cell;
     let mut power = Vec::new();
     for (pin_index, pin) in cell.inputs.iter().enumerate() {
         for (output_index, (output, _)) in cell.outputs.iter().enumerate() {
-            let members: Vec<&Case> = cases.iter().filter(|case| case.pin == pin_index && cell.switches(case, output_index)).collect();
+            let members = runs.moving(pin_index, output_index);
             if members.is_empty() {
                 continue;
             }
@@ -286,10 +365,10 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
                     let mut sums = [0.0, 0.0];
                     let mut counts = [0, 0];
                     for case in &members {
-                        let run = find(case, slew_factor, load_factor)?;
+                        let run = runs.find(case, slew_factor, load_factor)?;
                         let (_, after_rise) = cell.levels(case, output_index);
                         for edge in [1, 2] {
-                            let (total, moved) = energy(case, run, edge)?;
+                            let (total, moved) = edge_energy(runs, state_power, case, run, edge)?;
                             let output_rose = if edge == 1 { after_rise } else { !after_rise };
                             let slot = if output_rose { 0 } else { 1 };
                             sums[slot] += total / moved as f64;
@@ -301,45 +380,32 @@ pub fn model(cell: &Cell, functions: &[(String, String)], corner: &Corner, sessi
                     fall[row][column] = sums[1] / counts[1] as f64 * 1e12;
                 }
             }
-            power.push(PowerArc {
-                pin: pin.clone(),
-                output: output.clone(),
-                rise: Table { slews: slews.clone(), loads: loads.clone(), values: rise },
-                fall: Table { slews: slews.clone(), loads: loads.clone(), values: fall },
-            });
+            power.push(PowerArc { pin: pin.clone(), output: output.clone(), rise: index.table(rise), fall: index.table(fall) });
         }
     }
+    Ok(power)
+}
 
-    // Pin capacitance: charge over swing at the middle point, mean over the
-    // side states
+/// Pin capacitance: charge over swing at the middle point, mean over the
+/// side states
+fn input_pins(runs: &Runs) -> Result<Vec<InputPin>, String> {
     let middle = (SLEW_FACTORS[SLEW_FACTORS.len() / 2], LOAD_FACTORS[LOAD_FACTORS.len() / 2]);
     let mut inputs = Vec::new();
-    for (pin_index, pin) in cell.inputs.iter().enumerate() {
+    for (pin_index, pin) in runs.cell.inputs.iter().enumerate() {
         let mut rise = 0.0;
         let mut fall = 0.0;
-        let members: Vec<&Case> = cases.iter().filter(|case| case.pin == pin_index).collect();
+        let members: Vec<&Case> = runs.cases.iter().filter(|case| case.pin == pin_index).collect();
         for case in &members {
-            let run = find(case, middle.0, middle.1)?;
-            let get = |name: &str| run.get(name).map_err(|error| format!("{context}, {}: {error}", describe(run)));
+            let run = runs.find(case, middle.0, middle.1)?;
             // A source's current is positive into its + node, so a rising
             // input draws negative current from its source
-            rise += -get("q1_pin")? / vdd;
-            fall += get("q2_pin")? / vdd;
+            rise += -runs.get(run, "q1_pin")? / runs.vdd;
+            fall += runs.get(run, "q2_pin")? / runs.vdd;
         }
         let count = members.len() as f64;
         inputs.push(InputPin { name: pin.clone(), rise_capacitance: rise / count * 1e12, fall_capacitance: fall / count * 1e12 });
     }
-
-    Ok(CellModel {
-        name: cell.name.clone(),
-        inputs,
-        outputs: functions.to_vec(),
-        timing,
-        power,
-        leakage,
-        max_transition: *slews.last().unwrap(),
-        max_capacitance: *loads.last().unwrap(),
-    })
+    Ok(inputs)
 }
 
 #[cfg(test)]
@@ -423,7 +489,7 @@ mod tests {
 
     fn build(session: &Session) -> Result<CellModel, String> {
         let cell = cell();
-        model(&cell, &[("Y".into(), FUNCTION.into())], &corner(), session, "osa_test at tt_025C_0v50")
+        super::build(&cell, &[("Y".into(), FUNCTION.into())], &corner(), session, "osa_test at tt_025C_0v50")
     }
 
     #[test]

@@ -3,9 +3,9 @@
 
 set -euo pipefail
 
-usage="usage: bench/vmin_chains.sh [--out FOLDER]"
+usage="usage: runtime/vmin_chains.sh [--out FOLDER]"
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=$root/build/bench/vmin_chains
+out=$root/build/runtime/vmin_chains
 
 # Read the options
 while [ $# -gt 0 ]; do

@@ -3,11 +3,11 @@
 
 set -euo pipefail
 
-usage="usage: bench/char_per_point.sh [-j N] [--out FOLDER]"
+usage="usage: runtime/char_per_point.sh [-j N] [--out FOLDER]"
 root=$(cd "$(dirname "$0")/.." && pwd)
 cell=osa_fa_mirror_1
 jobs=2
-out=$root/build/bench/char_per_point
+out=$root/build/runtime/char_per_point
 
 # Read the options
 while [ $# -gt 0 ]; do
@@ -84,7 +84,7 @@ echo "char_per_point: way 1 took $way1_seconds s"
 echo "char_per_point: way 2, one ngspice process a point, $jobs at a time"
 start=$EPOCHREALTIME
 for corner in "${corners[@]}"; do
-    python3 bench/split_deck.py "$per_cell/char/$cell/$corner/deck.sp" "$per_point/$corner"
+    python3 runtime/split_deck.py "$per_cell/char/$cell/$corner/deck.sp" "$per_point/$corner"
 done >"$per_point/folders"
 xargs -d '\n' -n 1 -P "$jobs" bash -c '
     cd "$2"
