@@ -199,14 +199,12 @@ fi
 
 # Plant the old rule, the transition of the state with the greatest delay,
 # in a copy and build its Liberty from the same sessions
-echo "char_second: planting $(basename "$fault") in a copy"
 copy="$work/copy"
-if git -C "$root" ls-files -z | rsync -a --from0 --files-from=- "$root/" "$copy/" \
-    && (cd "$copy" && patch -p1 --batch --forward -i "$fault" >/dev/null) \
+if copy_patched "${fault#"$root"/}" "$copy" >"$work/planted.log" 2>&1 \
     && build_copy "$copy" "$copy/osa" \
     && mkdir -p "$work/planted/char" && cp -r "$root/build/char/osa_fa_mirror_1" "$work/planted/char/" \
     && "$copy/osa" char --reuse --limits "$root/signoff/osa.limits.toml" \
-        --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$work/planted" >"$work/planted.log" 2>&1; then
+        --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$work/planted" >>"$work/planted.log" 2>&1; then
     failed_before=$failed
     check_corner tt_025C_0v50 tt 25 2 2 "$work/planted/lib/osa__tt_025C_0v50.lib" differ
     check_corner ss_n40C_0v50 ss -40 2 2 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
