@@ -172,3 +172,29 @@ vmin benches at both corners. In ``make test`` the three planted builds
 ``vmin_rule.sh`` for 168 s. The run before it, at commit d453279, passed
 ``make study`` in 479 s but failed ``make test``, because two planted builds
 ran on another copy's binary (design review, row 24).
+
+Study code split and the router test
+------------------------------------
+
+The clean-clone run of ``.ci/run`` at commit 7abb233, after the study code was
+split by job and ``tests/router_first_shape.sh`` joined ``make test``, passed
+in 11 min 59 s and 38.9 CPU-minutes:
+
+==============  =========  ============
+Step            Wall       CPU
+==============  =========  ============
+``make study``  463 s      1,476 s
+``make test``   254 s      856 s
+Whole run       719 s      2,335 s
+==============  =========  ============
+
+``tests/router_first_shape.sh`` ran for 45 s there, most of it waiting for
+``target/fault`` behind the other planted builds; on its own, on the
+development machine with a warm ``target/fault``, it took 22 s wall and 87 s
+CPU, for the copy's release test build. ``make test``'s CPU time is 79 s more
+than in the run at 305c644. The tables that ``osa tables`` wrote in the run at
+7abb233 differ from ``doc/results.md`` (the run at 305c644) only in the name
+of the run, and the Liberty that the reworked ``osa char`` built from the
+sessions of an earlier ``make study`` was the same, byte for byte, as the one
+built before the rework.
+
