@@ -9,7 +9,6 @@ block_odb=${BLOCK_ODB:-$root/build/block/6_final.odb}
 rm -rf "$work" && mkdir -p "$work" || { echo "FAIL: cannot make $work"; echo "0 passed, 1 failed"; exit 1; }
 cd "$root" || exit 1
 source "$here/common.sh"
-missed=0
 
 # List the instances of a database into a file; fails on an unreadable database
 facts() {
@@ -121,5 +120,4 @@ facts "$work/cut.odb" "$work/cut"
 [ $? -ne 0 ]
 result $? "a database cut short is refused"
 
-echo "$passed passed, $failed failed, $missed listed miss"
-[ "$failed" -eq 0 ]
+finish

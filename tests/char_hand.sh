@@ -85,5 +85,4 @@ spice "$work/broken.sp" "$work/broken"
 [ $? -ne 0 ] && grep -q "unknown subckt" "$work/broken/run.log"
 result $? "a deck that ngspice refuses is reported"
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

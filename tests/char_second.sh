@@ -10,13 +10,6 @@ fault="$root/tests/faults/char_transition_by_delay.patch"
 work=$(mktemp -d /tmp/osa_char_second.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 source "$here/common.sh"
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Print slew, load, cell_rise, rise_transition and cell_fall of the CIN to COUT
 # arc of osa_fa_mirror_1 at grid point (ROW, COLUMN) of a Liberty
 read_point() {

@@ -4,6 +4,18 @@
 
 passed=0
 failed=0
+missed=0
+
+# Print the counts, with the listed misses when there are any, and stop with
+# the status of the failures
+finish() {
+    local misses=""
+    [ "$missed" -eq 1 ] && misses=", 1 listed miss"
+    [ "$missed" -gt 1 ] && misses=", $missed listed misses"
+    echo "$passed passed, $failed failed$misses"
+    [ "$failed" -eq 0 ]
+    exit $?
+}
 
 # Count and print one result from a status
 result() {

@@ -18,12 +18,6 @@ check() {
     PYTHONDONTWRITEBYTECODE=1 python3 "$here/compare_bench.py" "$@"
 }
 
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit
-}
-
 # Check tools and inputs
 for tool in python3; do
     command -v "$tool" >/dev/null

@@ -55,5 +55,4 @@ check lib/osa__tt_025C_0v50.lib "$work/no_leak.log" >/dev/null
 [ $? -eq 2 ]
 result $? "a bench log without mirror_leak_pw is reported"
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

@@ -12,7 +12,6 @@ mkdir -p "$work"
 
 corner=tt_025C_0v50
 liberty=lib/osa__tt_025C_0v50.lib
-missed=0
 
 # Count a check that runs and lands outside its band as a listed miss
 listed() {
@@ -29,13 +28,6 @@ listed() {
 check() {
     PYTHONDONTWRITEBYTECODE=1 python3 "$here/compare_bench.py" "$@"
 }
-
-finish() {
-    echo "$passed passed, $failed failed, $missed listed misses"
-    [ "$failed" -eq 0 ]
-    exit
-}
-
 
 # Check tools and inputs
 for tool in ngspice python3; do

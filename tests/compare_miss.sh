@@ -17,13 +17,6 @@ deck="$work/compare_miss.sp"
 corner=ss_n40C_0v50
 figures="mirror_cin_cout_ns mirror_cin_s_ns mirror_energy_fj mirror_leak_pw"
 
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Write the bench with every group of lines that names mirror followed by a
 # copy for the stuck adder
 generate() {

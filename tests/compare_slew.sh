@@ -12,14 +12,6 @@ source "$here/common.sh"
 liberty=lib/osa__tt_025C_0v50.lib
 deck="$here/cases/driver_current.sp"
 corner=tt_025C_0v50
-missed=0
-
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed$([ $missed -gt 0 ] && echo ", $missed listed miss")"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
 
 # Run DECK in FOLDER with the corner header; prints the first ngspice error and fails on one
 simulate() {

@@ -14,13 +14,6 @@ bench=benches/kit.sp
 corner=ss_n40C_0v50
 cells=build/signoff/osa/spec/kit/$corner/cells.spice
 
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Print the ratio of the bench to the second simulation; succeed within 10%,
 # because a state's figure in the bench depends on the session's earlier
 # analyses by up to 6.4% against a 10,000 s transient of the same deck

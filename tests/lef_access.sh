@@ -75,5 +75,4 @@ access "$work/nosuch.lef" nosuch
 [ $? -ne 0 ] && ! grep -q '^access ' "$work/nosuch.log"
 result $? "a missing LEF is refused"
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

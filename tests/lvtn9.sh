@@ -60,5 +60,4 @@ else
     result 1 "the clean and the faulted cells build"
 fi
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

@@ -9,13 +9,6 @@ trap 'rm -rf "$work"' EXIT
 cd "$root" || exit 1
 source "$here/common.sh"
 
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Print the number of the first line of FILE that matches PATTERN, or 0
 first() {
     grep -n -m 1 -E -e "$2" "$1" | cut -d: -f1 | grep . || echo 0

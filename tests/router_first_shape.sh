@@ -36,5 +36,4 @@ else
     result 1 "the planted copy is made"
 fi
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

@@ -8,13 +8,6 @@ work=$(mktemp -d /tmp/osa_signoff_runs.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 source "$here/common.sh"
 
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Make a finished run tree under ROOT: a deck run of compare and a command
 # run of vmin at tt, with the inputs an hour older than the logs
 tree() {

@@ -9,13 +9,6 @@ rm -rf "$work" && mkdir -p "$work" || { echo "FAIL: cannot make $work"; echo "0 
 cd "$root" || exit 1
 source "$here/common.sh"
 
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Print the last line of LOG that make itself did not write
 last_line() {
     grep -v -E '^make(\[[0-9]+\])?: \*\*\* ' "$1" | tail -n 1

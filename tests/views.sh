@@ -27,5 +27,4 @@ status=$?
 [ $status -ne 0 ] && grep -q "unknown kit nokit" <<<"$output"
 result $? "the made-up kit nokit is refused"
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

@@ -8,19 +8,11 @@ work="$root/build/tests/vmin_rule"
 rm -rf "$work" && mkdir -p "$work" || { echo "FAIL: cannot make $work"; echo "0 passed, 1 failed"; exit 1; }
 cd "$root" || exit 1
 source "$here/common.sh"
-missed=0
 
 bench=benches/vmin.py
 template=benches/vmin_chain.sp
 standin=tests/cases/vmin_standin.sp
 corner=tt_025C_0v50
-
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed, $missed listed misses"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
 
 # Write FOLDER's header and cells as signoff does for a command bench, with
 # the stand-in as the cell

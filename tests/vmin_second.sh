@@ -13,13 +13,6 @@ netlist="$root/build/extracted/osa_fa_mirror_1.spice"
 deck="$here/cases/mirror_chain_second.sp"
 corner=tt_025C_0v50
 
-# Print the counts and stop
-finish() {
-    echo "$passed passed, $failed failed"
-    [ "$failed" -eq 0 ]
-    exit $?
-}
-
 # Run the deck at SUPPLY_MV in FOLDER; prints the first ngspice error and fails on one
 simulate() {
     local folder=$1 supply_mv=$2 status
