@@ -3,8 +3,8 @@
 use std::collections::BTreeSet;
 use std::fmt;
 
-use crate::layout::template::{NDIFF_MAX_W, PDIFF_MAX_W};
-use crate::tech::{Nm, NFET_LVT_MIN_W};
+use crate::layout::template::{width_for, FIRST_DIFF_SLOT, NDIFF_MAX_W, PDIFF_CUT_MAX_W, PDIFF_MAX_W, PITCH_X, ROW_NEIGHBOURS};
+use crate::tech::{Nm, GRID, NFET_LVT_MIN_W};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Half {
@@ -104,6 +104,8 @@ pub struct Stick {
     pub pins: Vec<PinSpot>,
     /// Extra width in slots beyond the last diffusion, left free for routing
     pub spare_slots: usize,
+    /// Column lists that could not be read, reported by the check
+    pub malformed: Vec<String>,
 }
 
 /// A stick that cannot be drawn, with the cell and the place named
@@ -134,6 +136,7 @@ impl Stick {
             contacts: Vec::new(),
             pins: Vec::new(),
             spare_slots: 0,
+            malformed: Vec::new(),
         }
     }
 
@@ -143,24 +146,31 @@ impl Stick {
     }
 
     /// Add a run from a column list such as "VGND A n1 B (n3) C OUT"; a
-    /// bracketed diffusion net has no contacts
+    /// bracketed diffusion net has no contacts, and a break token "|" after
+    /// a diffusion ends it and starts the next diffusion two columns on, the
+    /// shortest break between contacted diffusions on the slot grid
     pub fn run(mut self, half: Half, band: Band, first_slot: usize, width: Nm, columns: &str) -> Stick {
+        let mut start = first_slot;
         let mut diffs = Vec::new();
-        let mut gates = Vec::new();
-        let mut tokens = Vec::new();
-        for (index, token) in columns.split_whitespace().enumerate() {
-            tokens.push((index, token.to_string()));
-        }
-        for (index, token) in tokens {
-            if index % 2 == 0 {
+        let mut gates: Vec<String> = Vec::new();
+        for token in columns.split_whitespace() {
+            if token == "|" {
+                if diffs.len() != gates.len() + 1 {
+                    self.malformed.push(format!("{half} {band} run at slot {first_slot}: a break must follow a diffusion"));
+                    return self;
+                }
+                let run = Run { half, band, first_slot: start, width, diffs: std::mem::take(&mut diffs), gates: std::mem::take(&mut gates) };
+                start = run.last_slot() + 4;
+                self.runs.push(run);
+            } else if diffs.len() == gates.len() {
                 let contacted = !(token.starts_with('(') && token.ends_with(')'));
                 let net = token.trim_start_matches('(').trim_end_matches(')').to_string();
                 diffs.push(Diff { net, contacted });
             } else {
-                gates.push(token);
+                gates.push(token.to_string());
             }
         }
-        self.runs.push(Run { half, band, first_slot, width, diffs, gates });
+        self.runs.push(Run { half, band, first_slot: start, width, diffs, gates });
         self
     }
 
@@ -185,12 +195,41 @@ impl Stick {
         self
     }
 
+    /// Last slot of the cell: the last diffusion and the spare slots
+    pub fn last_slot(&self) -> usize {
+        self.runs.iter().map(|run| run.last_slot()).max().unwrap_or(FIRST_DIFF_SLOT) + self.spare_slots
+    }
+
+    pub fn width(&self) -> Nm {
+        width_for(self.last_slot())
+    }
+
+    /// The gate net of a band at a slot, if a run gates there
+    pub fn gate_at(&self, half: Half, band: Band, slot: usize) -> Option<&str> {
+        self.runs
+            .iter()
+            .filter(|run| run.half == half && run.band == band && slot > run.first_slot && slot < run.last_slot())
+            .find_map(|run| run.gates.get((slot - run.first_slot - 1) / 2).filter(|_| slot % 2 == 0).map(String::as_str))
+    }
+
+    /// A slot whose PMOS gates differ between the halves, so that the poly
+    /// is cut under the rail
+    pub fn is_cut(&self, slot: usize) -> bool {
+        match (self.gate_at(Half::Lower, Band::P, slot), self.gate_at(Half::Upper, Band::P, slot)) {
+            (Some(lower), Some(upper)) => lower != upper,
+            _ => false,
+        }
+    }
+
     fn fail<T>(&self, place: String, what: String) -> Result<T, StickError> {
         Err(StickError(format!("{}: {}: {}", self.name, place, what)))
     }
 
     /// Check the stick before any shape is drawn
     pub fn check(&self) -> Result<(), StickError> {
+        if let Some(problem) = self.malformed.first() {
+            return self.fail("columns".into(), problem.clone());
+        }
         let known: BTreeSet<&str> = self.ports.iter().chain(self.nets.iter()).map(String::as_str).collect();
         for required in [GROUND, POWER, BODIES[0], BODIES[1]] {
             if !self.ports.iter().any(|port| port == required) {
@@ -202,41 +241,57 @@ impl Stick {
                 return self.fail("ports".into(), format!("output {output} is not a port"));
             }
         }
+        self.check_runs(&known)?;
+        self.check_columns()?;
+        self.check_contacts(&known)?;
+        self.check_pins()
+    }
 
+    fn check_runs(&self, known: &BTreeSet<&str>) -> Result<(), StickError> {
         for (number, run) in self.runs.iter().enumerate() {
             let place = |column: String| format!("run {} ({} {}) {}", number + 1, run.half, run.band, column);
-            if run.first_slot % 2 == 0 || run.first_slot < crate::layout::template::FIRST_DIFF_SLOT {
-                return self.fail(place("start".into()), format!("first diffusion slot {} must be odd and at least {}", run.first_slot, crate::layout::template::FIRST_DIFF_SLOT));
+            if run.first_slot % 2 == 0 || run.first_slot < FIRST_DIFF_SLOT {
+                return self.fail(place("start".into()), format!("first diffusion slot {} must be odd and at least {}", run.first_slot, FIRST_DIFF_SLOT));
             }
             if run.diffs.is_empty() || run.diffs.len() != run.gates.len() + 1 {
                 let column = run.diffs.len() + run.gates.len();
                 return self.fail(place(format!("column {column}")), "gate with no diffusion beside it".into());
             }
-            let (least, most) = match run.band {
-                Band::N => (NFET_LVT_MIN_W, NDIFF_MAX_W),
-                Band::P => (NFET_LVT_MIN_W, PDIFF_MAX_W),
-            };
-            if run.width < least {
-                let what = match run.band {
-                    Band::N => format!("nfet_01v8_lvt width {} um is under 0.42 um", run.width as f64 / 1000.0),
-                    Band::P => format!("pfet_01v8 width {} um is under 0.42 um", run.width as f64 / 1000.0),
-                };
-                return self.fail(place(format!("slot {}", run.first_slot)), what);
+            let um = |width: Nm| width as f64 / 1000.0;
+            let at = place(format!("slot {}", run.first_slot));
+            if run.width % GRID != 0 {
+                return self.fail(at, format!("width {} um is off the 5 nm grid", um(run.width)));
             }
+            if run.width < NFET_LVT_MIN_W {
+                let device = match run.band {
+                    Band::N => "nfet_01v8_lvt",
+                    Band::P => "pfet_01v8",
+                };
+                return self.fail(at, format!("{device} width {} um is under 0.42 um", um(run.width)));
+            }
+            let most = match run.band {
+                Band::N => NDIFF_MAX_W,
+                Band::P => PDIFF_MAX_W,
+            };
             if run.width > most {
-                return self.fail(place(format!("slot {}", run.first_slot)), format!("width {} um does not fit the band ({} um at most)", run.width as f64 / 1000.0, most as f64 / 1000.0));
+                return self.fail(at, format!("width {} um does not fit the band ({} um at most)", um(run.width), um(most)));
+            }
+            if run.band == Band::P && run.width > PDIFF_CUT_MAX_W {
+                let cut = (0..run.gates.len()).map(|index| run.gate_slot(index)).find(|slot| self.is_cut(*slot));
+                if let Some(slot) = cut {
+                    return self.fail(
+                        place(format!("slot {slot}")),
+                        format!("pfet width {} um is over {} um, the limit of a run whose poly is cut under the rail", um(run.width), um(PDIFF_CUT_MAX_W)),
+                    );
+                }
             }
             for (index, diff) in run.diffs.iter().enumerate() {
                 if !known.contains(diff.net.as_str()) {
                     return self.fail(place(format!("slot {}", run.diff_slot(index))), format!("unknown net {}", diff.net));
                 }
-                let rail = match run.band {
-                    Band::N => GROUND,
-                    Band::P => POWER,
-                };
-                let wrong = match run.band {
-                    Band::N => POWER,
-                    Band::P => GROUND,
+                let (rail, wrong) = match run.band {
+                    Band::N => (GROUND, POWER),
+                    Band::P => (POWER, GROUND),
                 };
                 if diff.net == wrong || BODIES.contains(&diff.net.as_str()) {
                     return self.fail(place(format!("slot {}", run.diff_slot(index))), format!("net {} cannot be a diffusion in the {} band", diff.net, run.band));
@@ -271,6 +326,40 @@ impl Stick {
             }
         }
 
+        // A diffusion without contacts is one node, so its net may appear
+        // nowhere else: fingers of a series stack join only through contacts
+        let mut seen: Vec<(&str, usize, bool)> = Vec::new();
+        for run in &self.runs {
+            for (index, diff) in run.diffs.iter().enumerate() {
+                seen.push((diff.net.as_str(), run.diff_slot(index), diff.contacted));
+            }
+        }
+        for (net, slot, contacted) in &seen {
+            if *contacted {
+                continue;
+            }
+            if let Some((_, other, _)) = seen.iter().find(|(name, at, _)| name == net && at != slot) {
+                return self.fail(format!("slot {slot}"), format!("net {net} is an uncontacted diffusion here and also appears at slot {other}; contact every column of a fingered stack's inner node"));
+            }
+        }
+        Ok(())
+    }
+
+    /// A column carries one gate net in each half
+    fn check_columns(&self) -> Result<(), StickError> {
+        for half in [Half::Lower, Half::Upper] {
+            for slot in (0..=self.last_slot()).step_by(2) {
+                if let (Some(nmos), Some(pmos)) = (self.gate_at(half, Band::N, slot), self.gate_at(half, Band::P, slot)) {
+                    if nmos != pmos {
+                        return self.fail(format!("{half} half slot {slot}"), format!("gates {nmos} (NMOS) and {pmos} (PMOS) share a column; a column carries one gate net in each half"));
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    fn check_contacts(&self, known: &BTreeSet<&str>) -> Result<(), StickError> {
         for contact in &self.contacts {
             if !known.contains(contact.net.as_str()) {
                 return self.fail(format!("{} contact at slot {:?}", contact.half, contact.slots), format!("unknown net {}", contact.net));
@@ -298,21 +387,48 @@ impl Stick {
                 }
             }
         }
-        for (first, a) in self.contacts.iter().enumerate() {
-            for b in self.contacts.iter().skip(first + 1) {
-                if a.half != b.half || a.row != b.row {
-                    continue;
+
+        // Neighbours in a row: the same net joins in one bar, and up to
+        // three different nets are shifted along the row
+        for (half, row, contacts) in self.rows() {
+            for pair in contacts.windows(2) {
+                let (a, b) = (pair[0], pair[1]);
+                if b.slots[0] <= *a.slots.last().unwrap() {
+                    return self.fail(format!("{half} {} slots {:?} and {:?}", row_name(row), a.slots, b.slots), "gate contacts overlap".into());
                 }
-                let a_min = *a.slots.first().unwrap() as i64;
-                let a_max = *a.slots.last().unwrap() as i64;
-                let b_min = *b.slots.first().unwrap() as i64;
-                let b_max = *b.slots.last().unwrap() as i64;
-                if b_min <= a_max + 2 && a_min <= b_max + 2 {
-                    return self.fail(format!("{} gap slots {:?} and {:?}", a.half, a.slots, b.slots), "gate contacts on neighbouring slots break poly.2; join them in one bar or move one to the other half".into());
+                if b.slots[0] == a.slots.last().unwrap() + 2 && a.net == b.net {
+                    return self.fail(format!("{half} {} slots {:?} and {:?}", row_name(row), a.slots, b.slots), format!("two contacts of {} on neighbouring slots break poly.2; join them in one bar", a.net));
+                }
+            }
+            for cluster in neighbours(&contacts) {
+                if cluster.len() > ROW_NEIGHBOURS {
+                    let nets: Vec<&str> = cluster.iter().map(|contact| contact.net.as_str()).collect();
+                    let (first, last) = (cluster[0].slots[0], *cluster[cluster.len() - 1].slots.last().unwrap());
+                    return self.fail(
+                        format!("{half} {} slots {first} to {last}", row_name(row)),
+                        format!("gate contacts of {} lie on neighbouring slots; a row takes {ROW_NEIGHBOURS} neighbours at most, so the contact of {} needs a free slot or another row", nets.join(", "), nets[ROW_NEIGHBOURS]),
+                    );
                 }
             }
         }
+        Ok(())
+    }
 
+    /// The contacts of each row, in slot order
+    pub fn rows(&self) -> Vec<(Half, Row, Vec<&Contact>)> {
+        let mut rows = Vec::new();
+        for half in [Half::Lower, Half::Upper] {
+            for row in [Row::Gap, Row::Outer] {
+                let mut contacts: Vec<&Contact> = self.contacts.iter().filter(|contact| contact.half == half && contact.row == row).collect();
+                contacts.sort_by_key(|contact| contact.slots[0]);
+                rows.push((half, row, contacts));
+            }
+        }
+        rows
+    }
+
+    fn check_pins(&self) -> Result<(), StickError> {
+        let columns = (self.width() / PITCH_X) as usize;
         for pin in &self.pins {
             if !self.ports.contains(&pin.net) {
                 return self.fail(format!("pin {}", pin.net), "not a port".into());
@@ -327,6 +443,10 @@ impl Stick {
             if slot_a != slot_b && y_a != y_b || (slot_a, y_a) == (slot_b, y_b) {
                 return self.fail(format!("pin {}", pin.net), "the two points must differ and share a row or a column".into());
             }
+            // The router never uses the first and last grid columns
+            if slot_a.max(slot_b) + 2 > columns {
+                return self.fail(format!("pin {} at slot {}", pin.net, slot_a.max(slot_b)), format!("lies on the cell's last grid column ({} columns); widen the cell with a spare slot", columns));
+            }
         }
         for port in &self.ports {
             let signal = ![GROUND, POWER, BODIES[0], BODIES[1]].contains(&port.as_str());
@@ -338,8 +458,27 @@ impl Stick {
     }
 }
 
+fn row_name(row: Row) -> &'static str {
+    match row {
+        Row::Gap => "gap row",
+        Row::Outer => "outer row",
+    }
+}
+
+/// Clusters of contacts in one row whose bars lie on neighbouring slots
+pub fn neighbours<'a>(contacts: &[&'a Contact]) -> Vec<Vec<&'a Contact>> {
+    let mut clusters: Vec<Vec<&Contact>> = Vec::new();
+    for contact in contacts {
+        match clusters.last_mut() {
+            Some(cluster) if contact.slots[0] == cluster.last().unwrap().slots.last().unwrap() + 2 => cluster.push(contact),
+            _ => clusters.push(vec![contact]),
+        }
+    }
+    clusters
+}
+
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn inverter(width: Nm, nmos: &str) -> Stick {
@@ -347,6 +486,7 @@ mod tests {
             .run(Half::Lower, Band::N, 3, width, nmos)
             .run(Half::Lower, Band::P, 3, 1000, "VPWR A Y")
             .contact(Half::Lower, &[4], "A")
+            .spare(2)
             .pin("A", (5, 850), (5, 1190))
             .pin("Y", (7, 850), (7, 1190))
     }
@@ -392,6 +532,7 @@ mod tests {
                 .run(Half::Upper, Band::N, 3, 420, "VGND A Y")
                 .run(Half::Upper, Band::P, 3, 1000, "VPWR A Y")
                 .contact(Half::Upper, &[4], "A")
+                .spare(6)
                 .pin("A", (9, 850), (9, 1190))
                 .pin("Y", (11, 850), (11, 1190))
         };
@@ -399,14 +540,125 @@ mod tests {
         base().outer_contact(Half::Upper, &[8], "A").check().unwrap();
     }
 
-    #[test]
-    fn neighbouring_contacts_are_refused() {
-        let stick = Stick::new("osa_test_2", "A B VGND VNB VPB VPWR Y", "Y")
-            .run(Half::Lower, Band::N, 3, 420, "VGND A n B Y")
-            .run(Half::Lower, Band::P, 3, 1000, "VPWR A Y B VPWR")
-            .nets("n")
+    /// An inverter in each half on one column, gate A below and B above
+    pub(crate) fn stacked(pmos: Nm) -> Stick {
+        Stick::new("osa_test_4", "A B VGND VNB VPB VPWR Y Z", "Y Z")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A Y")
+            .run(Half::Lower, Band::P, 3, pmos, "VPWR A Y")
+            .run(Half::Upper, Band::P, 3, pmos, "VPWR B Z")
+            .run(Half::Upper, Band::N, 3, 420, "VGND B Z")
             .contact(Half::Lower, &[4], "A")
-            .contact(Half::Lower, &[6], "B");
-        refused(stick, &["osa_test_2", "[4] and [6]", "poly.2"]);
+            .contact(Half::Upper, &[4], "B")
+            .spare(4)
+            .pin("A", (7, 1190), (9, 1190))
+            .pin("B", (7, 4250), (9, 4250))
+            .pin("Y", (5, 1530), (5, 1870))
+            .pin("Z", (5, 3570), (5, 3910))
+    }
+
+    #[test]
+    fn a_cut_column_takes_the_cut_limit() {
+        stacked(975).check().unwrap();
+        refused(stacked(980), &["osa_test_4", "slot 4", "0.98 um is over 0.975 um", "cut under the rail"]);
+
+        // The same net above and below is a through strip, which keeps 1.05 um
+        let mut through = stacked(1050);
+        through.runs[2].gates[0] = "A".into();
+        through.runs[3].gates[0] = "A".into();
+        through.contacts.pop();
+        through.ports.retain(|port| port != "B");
+        through.pins.retain(|pin| pin.net != "B");
+        through.check().unwrap();
+    }
+
+    #[test]
+    fn finger_widths_keep_the_grid_and_their_band() {
+        refused(inverter(422, "VGND A Y"), &["osa_test_1", "slot 3", "0.422 um is off the 5 nm grid"]);
+        let wide = |pmos: Nm| {
+            let mut stick = inverter(420, "VGND A Y");
+            stick.runs[1].width = pmos;
+            stick
+        };
+        wide(1050).check().unwrap();
+        refused(wide(1055), &["osa_test_1", "run 2", "slot 3", "does not fit the band (1.05 um at most)"]);
+        refused(wide(1052), &["osa_test_1", "run 2", "off the 5 nm grid"]);
+    }
+
+    #[test]
+    fn a_column_carries_one_gate_net_in_each_half() {
+        let stick = Stick::new("osa_test_5", "A B VGND VNB VPB VPWR Y", "Y")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A Y")
+            .run(Half::Lower, Band::P, 3, 1000, "VPWR B Y")
+            .contact(Half::Lower, &[4], "A")
+            .pin("A", (5, 850), (5, 1190))
+            .pin("B", (7, 850), (7, 1190))
+            .pin("Y", (5, 1530), (5, 1870));
+        refused(stick, &["osa_test_5", "lower half slot 4", "A (NMOS) and B (PMOS)"]);
+    }
+
+    #[test]
+    fn a_break_token_starts_two_columns_on() {
+        let stick = Stick::new("osa_test_6", "A B VGND VNB VPB VPWR X Y", "X Y")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A X | Y B VGND");
+        assert_eq!(stick.runs.len(), 2);
+        assert_eq!((stick.runs[0].last_slot(), stick.runs[1].first_slot), (5, 9));
+        assert_eq!(stick.runs[1].diffs[0].net, "Y");
+
+        // Two runs one diffusion slot apart are refused
+        let closer = Stick::new("osa_test_6", "A B VGND VNB VPB VPWR X Y", "X Y")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A X")
+            .run(Half::Lower, Band::N, 7, 420, "Y B VGND");
+        refused(closer, &["osa_test_6", "slots 3 and 7", "closer than one free slot"]);
+
+        // A break must follow a diffusion
+        let garbled = Stick::new("osa_test_6", "A B VGND VNB VPB VPWR X Y", "X Y").run(Half::Lower, Band::N, 3, 420, "VGND A | X B VGND");
+        refused(garbled, &["osa_test_6", "a break must follow a diffusion"]);
+    }
+
+    #[test]
+    fn an_uncontacted_node_appears_once() {
+        let stick = Stick::new("osa_test_7", "A B VGND VNB VPB VPWR Y", "Y")
+            .nets("m")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A (m) B Y B (m) A VGND");
+        refused(stick, &["osa_test_7", "slot 5", "net m", "also appears at slot 9"]);
+    }
+
+    /// Four gates of different nets in one half, contacted in its gap row
+    pub(crate) fn four_gates(contacted: &[(usize, &str)]) -> Stick {
+        let mut stick = Stick::new("osa_test_8", "A B C D VGND VNB VPB VPWR Y", "Y")
+            .nets("n1 n2 n3")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A n1 B n2 C n3 D Y")
+            .run(Half::Lower, Band::P, 3, 1050, "VPWR A Y B VPWR C Y D VPWR")
+            .spare(8)
+            .pin("A", (15, 510), (15, 850))
+            .pin("B", (15, 4590), (15, 4930))
+            .pin("C", (17, 510), (17, 850))
+            .pin("D", (17, 4590), (17, 4930))
+            .pin("Y", (15, 1530), (15, 1870));
+        for (slot, net) in contacted {
+            stick = stick.contact(Half::Lower, &[*slot], net);
+        }
+        stick
+    }
+
+    #[test]
+    fn a_row_takes_three_neighbours() {
+        four_gates(&[(4, "A"), (6, "B"), (8, "C")]).check_contacts(&BTreeSet::from(["A", "B", "C", "D"])).unwrap();
+        refused(four_gates(&[(4, "A"), (6, "B"), (8, "C"), (10, "D")]), &["osa_test_8", "lower gap row slots 4 to 10", "A, B, C, D", "contact of D needs a free slot"]);
+        refused(four_gates(&[(4, "A"), (6, "A")]), &["osa_test_8", "two contacts of A", "join them in one bar"]);
+    }
+
+    #[test]
+    fn a_pin_on_the_last_grid_column_is_refused() {
+        let stick = || {
+            Stick::new("osa_test_9", "A VGND VNB VPB VPWR Y", "Y")
+                .run(Half::Lower, Band::N, 3, 420, "VGND A Y")
+                .run(Half::Lower, Band::P, 3, 1000, "VPWR A Y")
+                .contact(Half::Lower, &[4], "A")
+                .pin("Y", (5, 1530), (5, 1870))
+        };
+        // Four sites make eight grid columns; column 7 is the last
+        stick().pin("A", (5, 850), (5, 510)).check().unwrap();
+        refused(stick().pin("A", (7, 850), (7, 510)), &["osa_test_9", "pin A at slot 7", "last grid column"]);
     }
 }

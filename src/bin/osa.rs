@@ -92,6 +92,12 @@ fn run_cells(args: &[String]) -> Result<(), String> {
             }
             Err(error) => {
                 eprintln!("osa: {error}");
+                if let Some(layout) = &error.last_round {
+                    let path = out.join(format!("debug/{name}.gds"));
+                    std::fs::create_dir_all(out.join("debug")).map_err(|error| format!("cannot create {}: {error}", out.join("debug").display()))?;
+                    gds::write_gds(layout, &path)?;
+                    eprintln!("osa: {name}: the last round of routing is in {}", path.display());
+                }
                 failures.push(name.clone());
             }
         }

@@ -1,7 +1,7 @@
 //! A stick through devices and routing to a finished cell
 
 use crate::geom::{Label, Rect, Shape};
-use crate::layout::device::draw;
+use crate::layout::device::{draw, Drawn};
 use crate::layout::grid::Grid;
 use crate::layout::router::{Router, Wiring};
 use crate::layout::template::*;
@@ -14,11 +14,29 @@ pub fn access_keepout(x: Nm, y: Nm) -> Rect {
     Rect::centred(x, y, MCON + 2 * MET1_ENCLOSE_MCON_END, MCON + 2 * MET1_ENCLOSE_MCON).grow(MET1_SPACE)
 }
 
+/// A cell that could not be built: the reason, and where routing failed,
+/// the fixed shapes with the wires of the last round
+pub struct Failed {
+    pub message: String,
+    pub last_round: Option<CellLayout>,
+}
+
+impl std::fmt::Debug for Failed {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} (last round kept: {})", self.message, self.last_round.is_some())
+    }
+}
+
+impl std::fmt::Display for Failed {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        f.write_str(&self.message)
+    }
+}
+
 /// Draw, route and gather the views' shapes; a cell that cannot be routed
 /// gives an error and no layout
-pub fn build(stick: &Stick) -> Result<CellLayout, String> {
-    let drawn = draw(stick).map_err(|error| error.to_string())?;
-    let width = drawn.width;
+pub fn build(stick: &Stick) -> Result<CellLayout, Failed> {
+    let drawn = draw(stick).map_err(|error| Failed { message: error.to_string(), last_round: None })?;
 
     // Route on top of the fixed li1, met1 and mcon shapes
     let mut fixed = Wiring::default();
@@ -36,17 +54,25 @@ pub fn build(stick: &Stick) -> Result<CellLayout, String> {
         .iter()
         .flat_map(|(_, _, points)| points.iter().map(|(x, y)| access_keepout(*x, *y)))
         .collect();
-    let mut router = Router::new(Grid::new(width), fixed, keepouts);
-    router.route_all(&stick.name, &drawn.terminals)?;
+    let mut router = Router::new(Grid::new(drawn.width), fixed, keepouts);
+    if let Err(message) = router.route_all(&stick.name, &drawn.terminals) {
+        let last_round = Some(assemble(stick, &drawn, &router.last_round()));
+        return Err(Failed { message, last_round });
+    }
+    Ok(assemble(stick, &drawn, &router.routed))
+}
 
+/// The views' shapes, pins and obstructions from the fixed shapes and the wiring
+fn assemble(stick: &Stick, drawn: &Drawn, wiring: &Wiring) -> CellLayout {
+    let width = drawn.width;
     let mut shapes = drawn.shapes.clone();
-    for (rect, net) in &router.routed.li1 {
+    for (rect, net) in &wiring.li1 {
         shapes.push(Shape::new(Layer::Li1, *rect, Some(net)));
     }
-    for (rect, net) in &router.routed.met1 {
+    for (rect, net) in &wiring.met1 {
         shapes.push(Shape::new(Layer::Met1, *rect, Some(net)));
     }
-    for (rect, net) in &router.routed.mcon {
+    for (rect, net) in &wiring.mcon {
         shapes.push(Shape::new(Layer::Mcon, *rect, Some(net)));
     }
 
@@ -134,7 +160,7 @@ pub fn build(stick: &Stick) -> Result<CellLayout, String> {
         }
     }
 
-    Ok(CellLayout {
+    CellLayout {
         name: stick.name.clone(),
         site: "osa_dbl".to_string(),
         width,
@@ -143,7 +169,7 @@ pub fn build(stick: &Stick) -> Result<CellLayout, String> {
         labels,
         pins,
         obstructions,
-    })
+    }
 }
 
 /// A rectangle less another, as up to four rectangles

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::geom::{Rect, Shape};
 use crate::layout::template::*;
-use crate::stick::{Band, Half, Row, Stick, StickError, GROUND, POWER};
+use crate::stick::{neighbours, Band, Half, Row, Stick, StickError, GROUND, POWER};
 use crate::tech::*;
 
 /// Fixed geometry of a cell before routing, with the li1 terminals of each net
@@ -31,7 +31,7 @@ fn half_y(half: Half, y0: Nm, y1: Nm) -> (Nm, Nm) {
 pub fn band_span(half: Half, band: Band, width: Nm) -> (Nm, Nm) {
     match band {
         Band::N => half_y(half, NDIFF_BOTTOM, NDIFF_BOTTOM + width),
-        Band::P => half_y(half, PDIFF_TOP - width, PDIFF_TOP),
+        Band::P => half_y(half, PDIFF_BOTTOM, PDIFF_BOTTOM + width),
     }
 }
 
@@ -39,7 +39,7 @@ pub fn band_span(half: Half, band: Band, width: Nm) -> (Nm, Nm) {
 fn licon_rows(band: Band, width: Nm) -> Vec<Nm> {
     let (bottom, top) = match band {
         Band::N => (NDIFF_BOTTOM, NDIFF_BOTTOM + width),
-        Band::P => (PDIFF_TOP - width, PDIFF_TOP),
+        Band::P => (PDIFF_BOTTOM, PDIFF_BOTTOM + width),
     };
     let ceiling = match band {
         Band::N => top - DIFF_ENCLOSE_LICON,
@@ -62,6 +62,29 @@ fn contact_y(row: Row) -> Nm {
     }
 }
 
+fn row_y(half: Half, row: Row) -> Nm {
+    match half {
+        Half::Lower => contact_y(row),
+        Half::Upper => mirror(contact_y(row)),
+    }
+}
+
+/// Shift of each contact along its row: neighbours of different nets step
+/// apart by CONTACT_SHIFT, centred on the middle one
+pub fn contact_shifts(stick: &Stick) -> Vec<Nm> {
+    let mut shifts = vec![0; stick.contacts.len()];
+    for (_, _, contacts) in stick.rows() {
+        for cluster in neighbours(&contacts) {
+            let count = cluster.len() as Nm;
+            for (place, contact) in cluster.iter().enumerate() {
+                let number = stick.contacts.iter().position(|other| std::ptr::eq(other, *contact)).unwrap();
+                shifts[number] = CONTACT_SHIFT * place as Nm - CONTACT_SHIFT * (count - 1) / 2;
+            }
+        }
+    }
+    shifts
+}
+
 /// Poly item at one gate slot: a gate in a band, or a contact in a gap
 #[derive(Clone, Debug)]
 struct PolyItem {
@@ -76,21 +99,32 @@ struct PolyItem {
 /// Draw the stick's devices, strips, contacts, rails, wells and implants
 pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
     stick.check()?;
-    let fail = |what: String| StickError(format!("{}: {}", stick.name, what));
-    let last_slot = stick.runs.iter().map(|run| run.last_slot()).max().unwrap_or(FIRST_DIFF_SLOT) + stick.spare_slots;
-    let width = width_for(last_slot);
-    let mut drawn = Drawn { width, ..Default::default() };
-    let mut shapes = Vec::new();
+    let mut drawn = Drawn { width: stick.width(), ..Default::default() };
+    let shifts = contact_shifts(stick);
+    draw_diffusion(stick, &mut drawn)?;
+    let groups = draw_poly(stick, &shifts, &mut drawn)?;
+    draw_contacts(stick, &shifts, &groups, &mut drawn)?;
+    draw_rails(&mut drawn);
+    draw_wells(stick, &mut drawn);
+    draw_pins(stick, &mut drawn)?;
+    check_fixed(stick, &drawn)?;
+    Ok(drawn)
+}
 
-    // Diffusion, licons and li1 strips of each run
+fn fail(stick: &Stick, what: String) -> StickError {
+    StickError(format!("{}: {}", stick.name, what))
+}
+
+/// Diffusion, licons and li1 strips of each run
+fn draw_diffusion(stick: &Stick, drawn: &mut Drawn) -> Result<(), StickError> {
     for run in &stick.runs {
         let (y0, y1) = band_span(run.half, run.band, run.width);
         let x0 = slot_x(run.first_slot) - LICON / 2 - DIFF_ENCLOSE_LICON_END;
         let x1 = slot_x(run.last_slot()) + LICON / 2 + DIFF_ENCLOSE_LICON_END;
-        shapes.push(Shape::new(Layer::Diff, Rect::new(x0, y0, x1, y1), None));
+        drawn.shapes.push(Shape::new(Layer::Diff, Rect::new(x0, y0, x1, y1), None));
         let rows = licon_rows(run.band, run.width);
         if rows.is_empty() {
-            return Err(fail(format!("run at slot {} is too narrow for a licon", run.first_slot)));
+            return Err(fail(stick, format!("run at slot {} is too narrow for a licon", run.first_slot)));
         }
         for (index, diff) in run.diffs.iter().enumerate() {
             if !diff.contacted {
@@ -99,7 +133,7 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
             let x = slot_x(run.diff_slot(index));
             for row in &rows {
                 let (a, b) = half_y(run.half, *row, row + LICON);
-                shapes.push(Shape::new(Layer::Licon, Rect::new(x - LICON / 2, a, x + LICON / 2, b), Some(&diff.net)));
+                drawn.shapes.push(Shape::new(Layer::Licon, Rect::new(x - LICON / 2, a, x + LICON / 2, b), Some(&diff.net)));
             }
             let (mut a, mut b) = half_y(
                 run.half,
@@ -107,33 +141,57 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
                 rows[rows.len() - 1] + LICON + LI_ENCLOSE_LICON_END,
             );
             let to_rail = (run.band == Band::N && diff.net == GROUND) || (run.band == Band::P && diff.net == POWER);
-            if to_rail {
-                // Tie the column to its rail
-                match (run.half, run.band) {
-                    (Half::Lower, Band::N) => a = -RAIL_LI_HALF,
-                    (Half::Upper, Band::N) => b = HEIGHT + RAIL_LI_HALF,
-                    (Half::Lower, Band::P) => b = MIDDLE + MCON / 2,
-                    (Half::Upper, Band::P) => a = MIDDLE - MCON / 2,
-                }
+            if !to_rail {
                 let strip = Rect::new(x - LI_WIDTH / 2, a, x + LI_WIDTH / 2, b);
-                shapes.push(Shape::new(Layer::Li1, strip, Some(&diff.net)));
-                if run.band == Band::P {
-                    let pad = Rect::centred(x, MIDDLE, MCON, MCON);
-                    if !drawn.rail_pads.contains(&pad) {
-                        drawn.rail_pads.push(pad);
-                        shapes.push(Shape::new(Layer::Li1, pad, Some(POWER)));
-                        shapes.push(Shape::new(Layer::Mcon, pad, Some(POWER)));
-                    }
-                }
-            } else {
-                let strip = Rect::new(x - LI_WIDTH / 2, a, x + LI_WIDTH / 2, b);
-                shapes.push(Shape::new(Layer::Li1, strip, Some(&diff.net)));
+                drawn.shapes.push(Shape::new(Layer::Li1, strip, Some(&diff.net)));
                 drawn.terminals.entry(diff.net.clone()).or_default().push(vec![strip]);
+                continue;
+            }
+
+            // Tie the column to its rail
+            match (run.half, run.band) {
+                (Half::Lower, Band::N) => a = -RAIL_LI_HALF,
+                (Half::Upper, Band::N) => b = HEIGHT + RAIL_LI_HALF,
+                (Half::Lower, Band::P) => b = MIDDLE + MCON / 2,
+                (Half::Upper, Band::P) => a = MIDDLE - MCON / 2,
+            }
+            let strip = Rect::new(x - LI_WIDTH / 2, a, x + LI_WIDTH / 2, b);
+            drawn.shapes.push(Shape::new(Layer::Li1, strip, Some(&diff.net)));
+            if run.band == Band::P {
+                let pad = Rect::centred(x, MIDDLE, MCON, MCON);
+                if !drawn.rail_pads.contains(&pad) {
+                    drawn.rail_pads.push(pad);
+                    drawn.shapes.push(Shape::new(Layer::Li1, pad, Some(POWER)));
+                    drawn.shapes.push(Shape::new(Layer::Mcon, pad, Some(POWER)));
+                }
             }
         }
     }
+    Ok(())
+}
 
-    // Poly: gates and contacts at each even slot, joined into strips by net
+/// Poly pad of a contact, shifted along its row
+fn poly_pad(stick: &Stick, number: usize, shift: Nm) -> Rect {
+    let contact = &stick.contacts[number];
+    let centre = contact_y(contact.row);
+    let (y0, y1) = half_y(contact.half, centre - LICON / 2 - POLY_ENCLOSE_LICON_END, centre + LICON / 2 + POLY_ENCLOSE_LICON_END);
+    let first = slot_x(contact.slots[0]) + shift;
+    let last = slot_x(*contact.slots.last().unwrap()) + shift;
+    let reach = LICON / 2 + POLY_ENCLOSE_LICON;
+    Rect::new(first - reach, y0, last + reach, y1)
+}
+
+fn root(parent: &mut [usize], mut i: usize) -> usize {
+    while parent[i] != i {
+        parent[i] = parent[parent[i]];
+        i = parent[i];
+    }
+    i
+}
+
+/// Gates and contact pads at each even slot, joined into strips by net;
+/// gives for each contact the contact that stands for its poly group
+fn draw_poly(stick: &Stick, shifts: &[Nm], drawn: &mut Drawn) -> Result<Vec<usize>, StickError> {
     let mut items: BTreeMap<usize, Vec<PolyItem>> = BTreeMap::new();
     for run in &stick.runs {
         let (y0, y1) = band_span(run.half, run.band, run.width);
@@ -147,35 +205,22 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
             });
         }
     }
-    let pad_half_h = LICON / 2 + POLY_ENCLOSE_LICON_END;
-    let pad_half_w = LICON / 2 + POLY_ENCLOSE_LICON;
     for (number, contact) in stick.contacts.iter().enumerate() {
-        let centre = contact_y(contact.row);
-        let (y0, y1) = half_y(contact.half, centre - pad_half_h, centre + pad_half_h);
+        let pad = poly_pad(stick, number, shifts[number]);
         for slot in &contact.slots {
             items.entry(*slot).or_default().push(PolyItem {
-                y0,
-                y1,
+                y0: pad.y0,
+                y1: pad.y1,
                 net: contact.net.clone(),
                 contact: Some(number),
                 region: (contact.half, None),
             });
         }
-        let first = slot_x(contact.slots[0]);
-        let last = slot_x(*contact.slots.last().unwrap());
-        shapes.push(Shape::new(Layer::Poly, Rect::new(first - pad_half_w, y0, last + pad_half_w, y1), Some(&contact.net)));
+        drawn.shapes.push(Shape::new(Layer::Poly, pad, Some(&contact.net)));
     }
 
-    // Union of contacts joined by strips, for routing groups
+    // Contacts joined by one strip are one routing group
     let mut parent: Vec<usize> = (0..stick.contacts.len()).collect();
-    fn root(parent: &mut Vec<usize>, mut i: usize) -> usize {
-        while parent[i] != i {
-            parent[i] = parent[parent[i]];
-            i = parent[i];
-        }
-        i
-    }
-
     for (slot, list) in items.iter_mut() {
         list.sort_by_key(|item| item.y0);
         let x = slot_x(*slot);
@@ -190,12 +235,10 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
             let top = pair[0].iter().map(|item| item.y1).max().unwrap();
             let bottom = pair[1].iter().map(|item| item.y0).min().unwrap();
             if bottom - top < POLY_SPACE {
-                return Err(fail(format!(
-                    "slot {slot}: poly of {} and {} lie {} um apart (poly.2 needs 0.21 um)",
-                    pair[0][0].net,
-                    pair[1][0].net,
-                    (bottom - top) as f64 / 1000.0
-                )));
+                return Err(fail(
+                    stick,
+                    format!("slot {slot}: poly of {} and {} lie {} um apart (poly.2 needs 0.21 um)", pair[0][0].net, pair[1][0].net, (bottom - top) as f64 / 1000.0),
+                ));
             }
         }
         for segment in &segments {
@@ -204,10 +247,10 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
             let net = &segment[0].net;
             let contacts: Vec<usize> = segment.iter().filter_map(|item| item.contact).collect();
             if contacts.is_empty() {
-                return Err(fail(format!("slot {slot}: gate {net} reaches no contact")));
+                return Err(fail(stick, format!("slot {slot}: gate {net} reaches no contact")));
             }
             if segment.iter().all(|item| item.contact.is_some()) {
-                return Err(fail(format!("slot {slot}: contact {net} is on no gate")));
+                return Err(fail(stick, format!("slot {slot}: contact {net} is on no gate")));
             }
             for pair in contacts.windows(2) {
                 let (a, b) = (root(&mut parent, pair[0]), root(&mut parent, pair[1]));
@@ -221,108 +264,254 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
                 let gated = segment.iter().any(|item| item.region == (run.half, Some(run.band)));
                 let near = run.first_slot <= slot + 1 && run.last_slot() + 1 >= *slot;
                 if inside && !gated && near {
-                    return Err(fail(format!(
-                        "slot {slot}: poly of {net} crosses the {} {} band beside a run that starts at slot {}",
-                        run.half, run.band, run.first_slot
-                    )));
+                    return Err(fail(
+                        stick,
+                        format!("slot {slot}: poly of {net} crosses the {} {} band beside a run that starts at slot {}", run.half, run.band, run.first_slot),
+                    ));
                 }
             }
-            shapes.push(Shape::new(Layer::Poly, Rect::new(x - POLY_WIDTH / 2, y0, x + POLY_WIDTH / 2, y1), Some(net)));
+            drawn.shapes.push(Shape::new(Layer::Poly, Rect::new(x - POLY_WIDTH / 2, y0, x + POLY_WIDTH / 2, y1), Some(net)));
         }
     }
+    Ok((0..stick.contacts.len()).map(|number| root(&mut parent, number)).collect())
+}
 
-    // Poly licons, npc and li1 pads of the contacts
-    let mut groups: BTreeMap<usize, (String, Vec<Rect>)> = BTreeMap::new();
+/// Poly licons, li1 pads and npc of the contacts
+fn draw_contacts(stick: &Stick, shifts: &[Nm], groups: &[usize], drawn: &mut Drawn) -> Result<(), StickError> {
+    let diffusion: Vec<(Rect, Band)> = stick
+        .runs
+        .iter()
+        .map(|run| {
+            let (y0, y1) = band_span(run.half, run.band, run.width);
+            let x0 = slot_x(run.first_slot) - LICON / 2 - DIFF_ENCLOSE_LICON_END;
+            let x1 = slot_x(run.last_slot()) + LICON / 2 + DIFF_ENCLOSE_LICON_END;
+            (Rect::new(x0, y0, x1, y1), run.band)
+        })
+        .collect();
+    let mut terminals: BTreeMap<usize, (String, Vec<Rect>)> = BTreeMap::new();
     for (number, contact) in stick.contacts.iter().enumerate() {
-        let y = match contact.half {
-            Half::Lower => contact_y(contact.row),
-            Half::Upper => mirror(contact_y(contact.row)),
-        };
+        let y = row_y(contact.half, contact.row);
         for slot in &contact.slots {
-            let cut = Rect::centred(slot_x(*slot), y, LICON, LICON);
-            shapes.push(Shape::new(Layer::Licon, cut, Some(&contact.net)));
+            let cut = Rect::centred(slot_x(*slot) + shifts[number], y, LICON, LICON);
+
+            // licon.14 to any diffusion, licon.9 to P diffusion through its psdm
+            for (rect, band) in &diffusion {
+                let (rule, space) = match band {
+                    Band::N => ("licon.14", POLY_LICON_TO_DIFF),
+                    Band::P => ("licon.9", POLY_LICON_TO_PDIFF),
+                };
+                if cut.overlaps(rect) || cut.too_close(rect, space) {
+                    return Err(fail(stick, format!("{} contact of {} at slot {slot} lies too close to diffusion ({rule} needs {} um)", contact.half, contact.net, space as f64 / 1000.0)));
+                }
+            }
+            drawn.shapes.push(Shape::new(Layer::Licon, cut, Some(&contact.net)));
         }
 
         // One li1 pad over the bar, with the li.5 enclosure along it so that
         // the pad keeps li.3 from the bands
-        let first = slot_x(contact.slots[0]);
-        let last = slot_x(*contact.slots.last().unwrap());
+        let first = slot_x(contact.slots[0]) + shifts[number];
+        let last = slot_x(*contact.slots.last().unwrap()) + shifts[number];
         let reach = LICON / 2 + LI_ENCLOSE_LICON_END;
         let pad = Rect::new(first - reach, y - LI_WIDTH / 2, last + reach, y + LI_WIDTH / 2);
-        shapes.push(Shape::new(Layer::Li1, pad, Some(&contact.net)));
-        let key = root(&mut parent, number);
-        groups.entry(key).or_insert_with(|| (contact.net.clone(), Vec::new())).1.push(pad);
+        drawn.shapes.push(Shape::new(Layer::Li1, pad, Some(&contact.net)));
+        terminals.entry(groups[number]).or_insert_with(|| (contact.net.clone(), Vec::new())).1.push(pad);
     }
-    for (_, (net, rects)) in groups {
+    for (_, (net, rects)) in terminals {
         drawn.terminals.entry(net).or_default().push(rects);
     }
+
     // npc: one band along a gap that has contacts, and one piece over each
     // cluster of outer contacts, which never reaches an NMOS run
     let reach = LICON / 2 + NPC_ENCLOSE_LICON;
     for half in [Half::Lower, Half::Upper] {
         if stick.contacts.iter().any(|contact| contact.half == half && contact.row == Row::Gap) {
             let (y0, y1) = half_y(half, GATE_CONTACT_Y - reach, GATE_CONTACT_Y + reach);
-            shapes.push(Shape::new(Layer::Npc, Rect::new(0, y0, width, y1), None));
+            drawn.shapes.push(Shape::new(Layer::Npc, Rect::new(0, y0, drawn.width, y1), None));
         }
-        let mut outer: Vec<(usize, usize)> = stick
+        let mut outer: Vec<(Nm, Nm)> = stick
             .contacts
             .iter()
-            .filter(|contact| contact.half == half && contact.row == Row::Outer)
-            .map(|contact| (contact.slots[0], *contact.slots.last().unwrap()))
+            .enumerate()
+            .filter(|(_, contact)| contact.half == half && contact.row == Row::Outer)
+            .map(|(number, contact)| (slot_x(contact.slots[0]) + shifts[number], slot_x(*contact.slots.last().unwrap()) + shifts[number]))
             .collect();
         outer.sort();
-        let mut clusters: Vec<(usize, usize)> = Vec::new();
+        let mut clusters: Vec<(Nm, Nm)> = Vec::new();
         for (first, last) in outer {
             match clusters.last_mut() {
-                Some(cluster) if first <= cluster.1 + 4 => cluster.1 = cluster.1.max(last),
+                Some(cluster) if first <= cluster.1 + 4 * SLOT => cluster.1 = cluster.1.max(last),
                 _ => clusters.push((first, last)),
             }
         }
         let (y0, y1) = half_y(half, OUTER_CONTACT_Y - reach, OUTER_CONTACT_Y + reach);
         for (first, last) in clusters {
-            shapes.push(Shape::new(Layer::Npc, Rect::new(slot_x(first) - reach, y0, slot_x(last) + reach, y1), None));
+            drawn.shapes.push(Shape::new(Layer::Npc, Rect::new(first - reach, y0, last + reach, y1), None));
         }
     }
+    Ok(())
+}
 
-    // Rails: li1 and met1 with mcons on every hd track
+/// Rails: li1 and met1 with mcons on every hd track
+fn draw_rails(drawn: &mut Drawn) {
+    let width = drawn.width;
     for y in [0, HEIGHT] {
-        shapes.push(Shape::new(Layer::Li1, Rect::new(0, y - RAIL_LI_HALF, width, y + RAIL_LI_HALF), Some(GROUND)));
-        shapes.push(Shape::new(Layer::Met1, Rect::new(0, y - RAIL_HALF, width, y + RAIL_HALF), Some(GROUND)));
+        drawn.shapes.push(Shape::new(Layer::Li1, Rect::new(0, y - RAIL_LI_HALF, width, y + RAIL_LI_HALF), Some(GROUND)));
+        drawn.shapes.push(Shape::new(Layer::Met1, Rect::new(0, y - RAIL_HALF, width, y + RAIL_HALF), Some(GROUND)));
         let mut slot = 1;
         while slot_x(slot) < width {
-            shapes.push(Shape::new(Layer::Mcon, Rect::centred(slot_x(slot), y, MCON, MCON), Some(GROUND)));
+            drawn.shapes.push(Shape::new(Layer::Mcon, Rect::centred(slot_x(slot), y, MCON, MCON), Some(GROUND)));
             slot += 2;
         }
     }
-    shapes.push(Shape::new(Layer::Met1, Rect::new(0, MIDDLE - RAIL_HALF, width, MIDDLE + RAIL_HALF), Some(POWER)));
+    drawn.shapes.push(Shape::new(Layer::Met1, Rect::new(0, MIDDLE - RAIL_HALF, width, MIDDLE + RAIL_HALF), Some(POWER)));
+}
 
-    // Wells, implants and the cell marker
-    shapes.push(Shape::new(Layer::Nwell, Rect::new(0, NWELL_BOTTOM, width, mirror(NWELL_BOTTOM)), None));
-    shapes.push(Shape::new(Layer::Psdm, Rect::new(0, PSDM_BOTTOM, width, mirror(PSDM_BOTTOM)), None));
+/// Wells, implants and the cell marker
+fn draw_wells(stick: &Stick, drawn: &mut Drawn) {
+    let width = drawn.width;
+    drawn.shapes.push(Shape::new(Layer::Nwell, Rect::new(0, NWELL_BOTTOM, width, mirror(NWELL_BOTTOM)), None));
+    drawn.shapes.push(Shape::new(Layer::Psdm, Rect::new(0, PSDM_BOTTOM, width, mirror(PSDM_BOTTOM)), None));
     for half in [Half::Lower, Half::Upper] {
         let (y0, y1) = half_y(half, NSDM_BOTTOM, NSDM_TOP);
-        shapes.push(Shape::new(Layer::Nsdm, Rect::new(0, y0, width, y1), None));
+        drawn.shapes.push(Shape::new(Layer::Nsdm, Rect::new(0, y0, width, y1), None));
         if stick.runs.iter().any(|run| run.half == half && run.band == Band::N) {
             let (y0, y1) = half_y(half, LVTN_BOTTOM, LVTN_TOP);
-            shapes.push(Shape::new(Layer::Lvtn, Rect::new(LVTN_SIDE, y0, width - LVTN_SIDE, y1), None));
+            drawn.shapes.push(Shape::new(Layer::Lvtn, Rect::new(LVTN_SIDE, y0, width - LVTN_SIDE, y1), None));
         }
     }
-    shapes.push(Shape::new(Layer::AreaStdcell, Rect::new(0, 0, width, HEIGHT), None));
-    shapes.push(Shape::new(Layer::Boundary, Rect::new(0, 0, width, HEIGHT), None));
+    drawn.shapes.push(Shape::new(Layer::AreaStdcell, Rect::new(0, 0, width, HEIGHT), None));
+    drawn.shapes.push(Shape::new(Layer::Boundary, Rect::new(0, 0, width, HEIGHT), None));
+}
 
-    // Pins through their two track points
+/// Pins through their two track points
+fn draw_pins(stick: &Stick, drawn: &mut Drawn) -> Result<(), StickError> {
     for pin in &stick.pins {
         let [(slot_a, y_a), (slot_b, y_b)] = pin.points;
         let (xa, xb) = (slot_x(slot_a), slot_x(slot_b));
         let rect = Rect::new(xa.min(xb) - LI_WIDTH / 2, y_a.min(y_b) - LI_WIDTH / 2, xa.max(xb) + LI_WIDTH / 2, y_a.max(y_b) + LI_WIDTH / 2);
-        if rect.x1 > width - 85 {
-            return Err(fail(format!("pin {} lies outside the cell", pin.net)));
+        if rect.x1 > drawn.width - 85 {
+            return Err(fail(stick, format!("pin {} lies outside the cell", pin.net)));
         }
-        shapes.push(Shape::new(Layer::Li1, rect, Some(&pin.net)));
+        drawn.shapes.push(Shape::new(Layer::Li1, rect, Some(&pin.net)));
         drawn.terminals.entry(pin.net.clone()).or_default().push(vec![rect]);
         drawn.pins.push((pin.net.clone(), rect, [(xa, y_a), (xb, y_b)]));
     }
+    Ok(())
+}
 
-    drawn.shapes = shapes;
-    Ok(drawn)
+/// poly.2 and li.3 between the fixed shapes of different nets; the router
+/// keeps its own wires clear of these, but never compares them with each other
+fn check_fixed(stick: &Stick, drawn: &Drawn) -> Result<(), StickError> {
+    for (layer, space, rule) in [(Layer::Poly, POLY_SPACE, "poly.2"), (Layer::Li1, LI_SPACE, "li.3")] {
+        let shapes: Vec<(&Rect, &str)> = drawn
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| (&shape.rect, shape.net.as_deref().unwrap_or("")))
+            .collect();
+        for (first, (a, net_a)) in shapes.iter().enumerate() {
+            for (b, net_b) in shapes.iter().skip(first + 1) {
+                if net_a == net_b {
+                    continue;
+                }
+                if a.touches(b) || a.too_close(b, space) {
+                    let (dx, dy) = a.gaps(b);
+                    return Err(fail(
+                        stick,
+                        format!(
+                            "{} of {net_a} and {net_b} near ({:.3}, {:.3}) um lie {:.3} um apart ({rule} needs {:.2} um)",
+                            layer.name(),
+                            a.x0.max(b.x0) as f64 / 1000.0,
+                            a.y0.max(b.y0) as f64 / 1000.0,
+                            dx.max(dy) as f64 / 1000.0,
+                            space as f64 / 1000.0
+                        ),
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::cell::build;
+    use crate::stick::tests::{four_gates, stacked};
+
+    fn rects(drawn: &Drawn, layer: Layer, net: &str) -> Vec<Rect> {
+        drawn.shapes.iter().filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(net)).map(|shape| shape.rect).collect()
+    }
+
+    #[test]
+    fn end_caps_of_a_cut_column_keep_exactly_poly2() {
+        let drawn = draw(&stacked(PDIFF_CUT_MAX_W)).unwrap();
+        let x = slot_x(4);
+        let strip = |net: &str| rects(&drawn, Layer::Poly, net).into_iter().find(|rect| rect.x0 == x - POLY_WIDTH / 2).unwrap();
+        let (below, above) = (strip("A"), strip("B"));
+        eprintln!("device: end caps at {} and {} nm", below.y1, above.y0);
+        assert_eq!(above.y0 - below.y1, POLY_SPACE);
+        assert_eq!(below.y1, PDIFF_BOTTOM + PDIFF_CUT_MAX_W + POLY_ENDCAP);
+
+        // The cell routes as well
+        let cell = build(&stacked(PDIFF_CUT_MAX_W)).unwrap();
+        eprintln!("device: osa_test_4 is {} nm wide", cell.width);
+    }
+
+    #[test]
+    fn three_neighbours_are_shifted_to_keep_li3_and_poly2() {
+        let mut stick = four_gates(&[(4, "A"), (6, "B"), (8, "C")]);
+        stick.runs.clear();
+        let stick = stick
+            .run(Half::Lower, Band::N, 3, 420, "VGND A n1 B n2 C Y")
+            .run(Half::Lower, Band::P, 3, 1050, "VPWR A Y B VPWR C Y")
+            .run(Half::Upper, Band::N, 19, 420, "VGND D Y")
+            .run(Half::Upper, Band::P, 19, 1050, "VPWR D Y")
+            .contact(Half::Upper, &[20], "D");
+        let drawn = draw(&stick).unwrap();
+        let pad = |net: &str| rects(&drawn, Layer::Li1, net).into_iter().find(|rect| rect.y0 == GATE_CONTACT_Y - LI_WIDTH / 2 && rect.width() == LICON + 2 * LI_ENCLOSE_LICON_END).unwrap();
+        let (a, b, c) = (pad("A"), pad("B"), pad("C"));
+        let centre = |rect: Rect| (rect.x0 + rect.x1) / 2;
+        assert_eq!([centre(a), centre(b), centre(c)], [slot_x(4) - CONTACT_SHIFT, slot_x(6), slot_x(8) + CONTACT_SHIFT]);
+        assert_eq!([b.x0 - a.x1, c.x0 - b.x1], [LI_SPACE, LI_SPACE]);
+        let poly = |net: &str| rects(&drawn, Layer::Poly, net).into_iter().find(|rect| rect.width() == LICON + 2 * POLY_ENCLOSE_LICON).unwrap();
+        let (a, b, c) = (poly("A"), poly("B"), poly("C"));
+        eprintln!("device: li1 pads 0.17 um apart, poly pads {} and {} nm apart", b.x0 - a.x1, c.x0 - b.x1);
+        assert!(b.x0 - a.x1 >= POLY_SPACE && c.x0 - b.x1 >= POLY_SPACE);
+        let mut stick = stick;
+        stick.pins.retain(|pin| pin.net != "Y");
+        build(&stick.pin("Y", (5, 1530), (5, 1870))).unwrap();
+    }
+
+    #[test]
+    fn a_break_keeps_difftap3() {
+        let stick = Stick::new("osa_test_10", "A B VGND VNB VPB VPWR X Y", "X Y")
+            .run(Half::Lower, Band::N, 3, 420, "VGND A X | Y B VGND")
+            .run(Half::Lower, Band::P, 3, 1050, "VPWR A X | Y B VPWR")
+            .contact(Half::Lower, &[4], "A")
+            .contact(Half::Lower, &[10], "B")
+            .spare(6)
+            .pin("A", (15, 510), (15, 850))
+            .pin("B", (17, 510), (17, 850))
+            .pin("X", (5, 1530), (5, 1870))
+            .pin("Y", (9, 1530), (9, 1870));
+        let drawn = draw(&stick).unwrap();
+        let mut nmos: Vec<Rect> = drawn.shapes.iter().filter(|shape| shape.layer == Layer::Diff && shape.rect.y0 == NDIFF_BOTTOM).map(|shape| shape.rect).collect();
+        nmos.sort();
+        let apart = nmos[1].x0 - nmos[0].x1;
+        eprintln!("device: the break leaves {apart} nm of field between the diffusions");
+        assert_eq!(apart, 630);
+        assert!(apart >= DIFF_SPACE);
+        build(&stick).unwrap();
+    }
+
+    #[test]
+    fn a_pin_over_another_nets_strip_is_refused() {
+        let mut stick = stacked(PDIFF_CUT_MAX_W);
+        stick.pins[2].points = [(3, 1530), (5, 1530)];
+        let error = draw(&stick).unwrap_err().to_string();
+        eprintln!("device: refused with '{error}'");
+        assert!(error.contains("li1 of") && error.contains("li.3 needs 0.17 um"), "{error}");
+    }
 }

@@ -290,9 +290,15 @@ impl Router {
                 let level = if *via { 2 } else if *level == Level::Li1 { 0 } else { 1 };
                 history[level][*at] += HISTORY_STEP;
             }
-            pressure = (pressure * 3 / 2 + 1).min(PRESSURE_CAP);
+            pressure = (pressure * 11 / 10 + 1).min(PRESSURE_CAP);
             if round + 1 == ROUNDS {
-                let mut pairs: Vec<String> = clashes.iter().map(|(a, b, _, _, _)| format!("{a} with {b}")).collect();
+                let mut pairs: Vec<String> = clashes
+                    .iter()
+                    .map(|(a, b, level, at, _)| {
+                        let (x, y) = self.grid.point(at % self.grid.columns, at / self.grid.columns);
+                        format!("{a} with {b} on {level:?} at ({:.2}, {:.2})", x as f64 / 1000.0, y as f64 / 1000.0)
+                    })
+                    .collect();
                 pairs.dedup();
                 return Err(format!("{cell}: nets still collide after {ROUNDS} rounds: {}", pairs.join(", ")));
             }
@@ -543,6 +549,17 @@ impl Router {
             self.fill_notches(net).map_err(|error| format!("{cell}: {error}"))?;
         }
         self.check_spacing(cell)
+    }
+
+    /// The wires of every net as the last round left them
+    pub fn last_round(&self) -> Wiring {
+        let mut wiring = Wiring::default();
+        for route in self.routes.values() {
+            wiring.li1.extend(route.wiring.li1.iter().cloned());
+            wiring.met1.extend(route.wiring.met1.iter().cloned());
+            wiring.mcon.extend(route.wiring.mcon.iter().cloned());
+        }
+        wiring
     }
 
     fn all(&self) -> Wiring {

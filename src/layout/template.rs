@@ -23,8 +23,16 @@ pub const NDIFF_MAX_W: Nm = 450;
 pub const GATE_CONTACT_Y: Nm = 1190;
 /// Contacts in an empty NMOS band, for strips that pass through it
 pub const OUTER_CONTACT_Y: Nm = 510;
-pub const PDIFF_TOP: Nm = 2560;
+/// Neighbouring gate contacts of different nets in one row are shifted along
+/// it by this step, so that up to three of them keep li.3 and poly.2
+pub const CONTACT_SHIFT: Nm = 40;
+pub const ROW_NEIGHBOURS: usize = 3;
+/// PMOS diffusion grows up from here; a run whose strips all pass through
+/// both halves may reach 2.56 um, and a run with any column cut under the
+/// rail stops at 2.485 um, so that the two halves' end caps keep poly.2
+pub const PDIFF_BOTTOM: Nm = 1510;
 pub const PDIFF_MAX_W: Nm = 1050;
+pub const PDIFF_CUT_MAX_W: Nm = 975;
 /// Highest licon top in the PMOS band, so that li1 keeps li.3 from a rail pad
 pub const PLICON_TOP_MAX: Nm = 2385;
 pub const NWELL_BOTTOM: Nm = 1305;
@@ -70,7 +78,7 @@ mod tests {
     #[test]
     fn bands_keep_the_rules_at_their_widest() {
         let ndiff_top = NDIFF_BOTTOM + NDIFF_MAX_W;
-        let pdiff_bottom = PDIFF_TOP - PDIFF_MAX_W;
+        let pdiff_bottom = PDIFF_BOTTOM;
         let contact_bottom = GATE_CONTACT_Y - LICON / 2;
         let contact_top = GATE_CONTACT_Y + LICON / 2;
         let checks = [
@@ -83,7 +91,8 @@ mod tests {
             ("lvtn.2 across the edge", 2 * LVTN_BOTTOM, LVTN_SPACE),
             ("nsd.5a", NSDM_TOP - ndiff_top, IMPLANT_ENCLOSE_DIFF),
             ("psd.5a", pdiff_bottom - PSDM_BOTTOM, IMPLANT_ENCLOSE_DIFF),
-            ("difftap.3 across the rail", 2 * (MIDDLE - PDIFF_TOP), DIFF_SPACE),
+            ("difftap.3 across the rail", 2 * (MIDDLE - PDIFF_BOTTOM - PDIFF_MAX_W), DIFF_SPACE),
+            ("poly.2 across a cut column", 2 * (MIDDLE - PDIFF_BOTTOM - PDIFF_CUT_MAX_W - POLY_ENDCAP), POLY_SPACE),
             ("lvtn.2 across a side edge", 2 * LVTN_SIDE, LVTN_SPACE),
         ];
         for (rule, room, needed) in checks {
