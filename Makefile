@@ -36,7 +36,7 @@ PLACEMENTS := build/signoff/osa/drc/placed.gds build/signoff/osa/abutment/placed
 # Test scripts, the longest first; a script outside tests/ is named here
 TESTS := vmin_rule char_second kit_leakage compare_miss met1_spacing lvtn9 vmin_second \
 	char_hand router_first_shape compare_slew compare_liberty views lef_access block_odb lvtn9_placements \
-	compare_energy compare_leakage signoff_runs makefile_order study_fail
+	compare_energy compare_leakage signoff_runs makefile_order study_fail dense_mirror
 SCRIPT_met1_spacing := tests/faults/met1_spacing.sh
 SCRIPT_lvtn9_placements := drc/lvtn9.sh $(PLACEMENTS)
 TEST_LOGS := build/tests/logs

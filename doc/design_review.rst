@@ -828,3 +828,131 @@ the sign-off.
        no test can run the case within CI's time, so it stands in
        ``signoff/pending`` as ``plan:test:router_search_bound``.
      - none yet
+
+Third review of the plan: dense cells
+-------------------------------------
+
+A probe drew a transmission-gate adder on the generator and found that a
+column carried one gate net through both halves, so that a device that was not
+doubled left half a column empty. The plan was amended with independent
+halves, offset gate contacts, exact fingers and a break token, and given to a
+fresh reviewer with the requirements. These are the rows of that review that
+the dense-cells work covers. Row 19 (the transmission-gate column) comes with
+osa_fa_tg_1, and row 21 (floor-plan variants) with the bounded router.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 18
+     - With the poly cut under the rail, a gap of 0.72 um between the bands
+       leaves a window of 0.125 um for a gate-contact centre (licon.14,
+       licon.9). Two rows per half would cap the PMOS at about 0.68 um, and
+       two neighbouring gates of different nets in one row put their poly
+       pads 0.19 um apart (poly.2 0.21 um) and their li1 pads 0.13 um apart
+       (li.3 0.17 um).
+     - high
+     - One contact row per half. Up to three neighbouring bars of different
+       nets are shifted along the row by -0.04, 0 and +0.04 um, so that the
+       li1 pads are exactly 0.17 um apart and the poly pads 0.23 um; the
+       stick check refuses a fourth neighbour by name. After drawing, the
+       generator checks poly.2 and li.3 between all of its fixed shapes of
+       different nets, and licon.14 and licon.9 for every poly contact.
+     - ``device::tests::three_neighbours_are_shifted_to_keep_li3_and_poly2``,
+       ``stick::tests::a_row_takes_three_neighbours``; drc of the sign-off
+       run on osa_fa_mirror_1, whose upper row holds two pairs of neighbours
+       shifted by -0.02 and +0.02 um. Three neighbours shifted by 0.04 um
+       were checked once, outside CI, on the unit test's cell with the kit's
+       sky130A_mr.drc (front and back end: no error) and Magic's full deck
+       (only the tap rules nwell.4, LU.2 and LU.3, which hold between taps)
+   * - 20
+     - PMOS fingers of 0.975 um cannot make the mirror's 4.2 um devices
+       (four give 3.90 um, 7% low against netgen's 1%), and a sum-stage
+       stack split into two uncontacted chains would not match a one-chain
+       schematic.
+     - medium
+     - Widths are free on the 5 nm grid and fingers sum exactly to the
+       schematic. A run whose strips all pass through both halves keeps
+       fingers up to 1.05 um; a run with a column cut under the rail stops at
+       0.975 um, where its end caps keep exactly poly.2. An uncontacted
+       node may appear only once, so every fingered stack has its inner nodes
+       contacted. The redrawn osa_fa_mirror_1 pairs each half-column with one
+       of the same gate net in the other half (majority fingers above the sum
+       stage's A, B and CIN devices, COUT fingers above the sum stage's COUTB
+       device), so every strip passes through both halves and every device
+       keeps its schematic width in 1.05 and 0.42 um fingers. Its majority
+       stage is the fingered series stack, with n1, n2, p1 and p2 contacted
+       and joined; the sum stage keeps one finger per device.
+     - lvs of the sign-off run (28 devices against the schematic);
+       ``stick::tests::a_cut_column_takes_the_cut_limit``,
+       ``device::tests::end_caps_of_a_cut_column_keep_exactly_poly2``,
+       ``stick::tests::an_uncontacted_node_appears_once``
+   * - 22
+     - A break of exactly difftap.3 (0.27 um) between two contacted
+       diffusions moves the later columns 0.10 um off the slot grid, where the
+       router finds no grid point inside the li1 strip.
+     - low
+     - The break token ``|`` starts the next diffusion two columns on, 0.63
+       um of field away. Runs closer than that are refused.
+     - ``stick::tests::a_break_token_starts_two_columns_on``,
+       ``device::tests::a_break_keeps_difftap3``; osa_fa_mirror_1 has one
+       break, between two COUTB diffusions, whose free column serves COUTB's
+       li1 from NMOS to PMOS and n1's crossing of the rail
+
+Dense cells
+-----------
+
+These rows continue the numbering of the rows on the study code. They were
+found while redrawing osa_fa_mirror_1 at 10.58 x 5.44 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 27
+     - The router's negotiation could not route the dense mirror adder: in
+       all 81 floor plans of one contact and pin search, nets still collided
+       after 200 rounds. The price of a node held by another net grew by half
+       each round and reached its ceiling after about 30 rounds, after which
+       each net met the others' last routes as walls in a fixed order.
+     - high
+     - The price grows by a tenth each round (to the same ceiling), so that
+       the history cost has rounds to move nets off contested nodes. In the
+       same search 5 of the 81 floor plans then routed, in 0.2 to 0.3 s each.
+     - ``osa cells`` on osa_fa_mirror_1; the router's unit tests, including
+       the round limit
+   * - 28
+     - A pin placed over another net's diffusion strip, or a pin on the last
+       grid column, was accepted before routing and failed later, or not at
+       all: the router never compares fixed shapes with each other.
+     - medium
+     - The stick check refuses a pin on the last grid column, and the check
+       of the fixed shapes refuses the overlap with both nets named (li.3).
+     - ``stick::tests::a_pin_on_the_last_grid_column_is_refused``,
+       ``device::tests::a_pin_over_another_nets_strip_is_refused``
+   * - 29
+     - The mirror adder with one finger per device does not fit 11 sites
+       (27.53 um2), the density the plan asks of the generator. In eight gate
+       columns both contact rows hold four neighbours or more: a search over
+       every Euler path of the two halves (majority stage with the COUT
+       inverter, sum stage with the S inverter), every alignment and every
+       choice of contact row for the through strips found no floor plan with
+       at most three neighbours in each row that joins every gate net
+       without a crossing channel. The other split (the S inverter with the
+       majority stage) needs a channel for SB, and the other nets leave none.
+     - medium
+     - Open: the case stays in ``tests/cases/dense_mirror.rs`` and is
+       refused by the stick check at its first four-neighbour cluster. It
+       stands in ``signoff/pending`` as ``plan:test:dense_mirror``.
+     - ``tests/cells.rs``, ``a_mirror_adder_of_single_fingers_fits_in_30_um2``
+       (a listed miss)

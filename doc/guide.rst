@@ -18,12 +18,20 @@ Rails                            met1, 0.48 um wide; li1 under VGND over the
                                  whole width, under VPWR only as pads below
                                  its mcons
 NMOS                             sky130_fd_pr__nfet_01v8_lvt, diffusion from
-                                 0.37 um, at most 0.45 um wide
-PMOS                             sky130_fd_pr__pfet_01v8, diffusion up to
-                                 2.56 um, at most 1.05 um wide
-Gate contacts                    in the gap, licon centred on y = 1.19 um;
-                                 in an empty NMOS band, on y = 0.51 um
-                                 (both mirrored in the upper half)
+                                 0.37 um, 0.42 to 0.45 um wide
+PMOS                             sky130_fd_pr__pfet_01v8, diffusion from
+                                 1.51 um, at most 1.05 um wide (to 2.56 um)
+                                 in a run whose strips all pass through both
+                                 halves, at most 0.975 um (to 2.485 um) in a
+                                 run with a column cut under the rail
+Widths                           on the 5 nm grid; a wider device is drawn
+                                 as fingers that sum exactly to its width
+Gate contacts                    one row per half, licon centred on
+                                 y = 1.19 um in the 0.72 um gap; in an empty
+                                 NMOS band, on y = 0.51 um (both mirrored in
+                                 the upper half); up to three neighbouring
+                                 contacts of different nets, shifted
+                                 -0.04, 0 and +0.04 um along the row
 nwell                            one band from y = 1.305 um to 4.135 um, to
                                  both side edges
 lvtn                             over the NMOS bands, 0.19 um inside the
@@ -34,9 +42,13 @@ Columns                          diffusion on x = 0.23 + 0.46 k (the hd
                                  tracks), gates on x = 0.46 k
 ===============================  =============================================
 
-A gate strip may run from one half to the other through both PMOS bands and
-under the VPWR rail, which is how the majority stage of the mirror adder gets
-two fingers of each device in each half. li1 crosses the VPWR rail only in the
+A column carries one gate net in each half. Its poly either runs from one half
+to the other through both PMOS bands and under the VPWR rail, or is cut under
+the rail so that each half has its own gate net. A cut needs the shorter PMOS
+band of the table, because the two end caps of 0.13 um must then keep the
+0.21 um of poly.2 between 2.485 um and its mirror, 2.955 um. The majority
+stage of the mirror adder has its strips through both halves, which is how it
+keeps 1.05 um fingers and gets two fingers of each device in each half. li1 crosses the VPWR rail only in the
 channels on x = 0.23 + 0.46 k that hold no rail pad, and never in the outermost
 ones, because the VPWR li1 of a kit neighbour runs to the shared edge. The
 cell has no taps; the block places sky130_fd_sc_hd__tapvpwrvgnd_1 in every row.
@@ -71,15 +83,36 @@ alternates diffusion and gate columns::
 
     .run(Half::Lower, Band::N, 3, 420, "COUTB B n1 A VGND A n1 B COUTB")
 
-A bracketed diffusion net such as ``(m2)`` is a series node without contacts.
+A bracketed diffusion net such as ``(m2)`` is a series node without contacts,
+and may appear only once in the cell. A series stack drawn as several fingers
+must have its inner nodes contacted, so that the router joins them on li1 or
+met1 and netgen merges the fingers, as in the kit's nand3_2; two uncontacted
+chains in parallel would not match a one-chain schematic. A ``|`` after a
+diffusion ends the run and starts the next diffusion two columns on, 0.63 um
+of field away, the shortest break between contacted diffusions that keeps the
+later columns on the slot grid (difftap.3 alone would need 0.27 um)::
+
+    .run(Half::Lower, Band::N, 3, 420, "SB COUTB m1 CIN VGND A n1 B COUTB | COUTB B n1 A VGND")
+
 Gate contacts are placed by half and slot, in the gap between the bands with
 ``contact`` or, where the NMOS band of that half is empty for two slots each
-way, in that band with ``outer_contact``. Several neighbouring slots of one
-net make one poly bar. Pins are li1 rectangles through two points of the hd
-track grid. The stick is checked before anything is drawn, and a stick that
-names an unknown net, has a gate with no diffusion beside it, draws an
-nfet_01v8_lvt under 0.42 um or puts two gate contacts of different nets on
-neighbouring slots stops the build with the cell and the column named.
+way, in that band with ``outer_contact``. Several neighbouring slots of one net
+make one poly bar. Up to three bars of different nets may sit on neighbouring
+slots of one row, and the generator shifts them along the row by -0.04, 0 and
++0.04 um (two by -0.02 and +0.02 um), which keeps li.3 between their li1 pads
+and poly.2 between their poly pads and to a strip passing beside them. A
+fourth neighbour needs a free slot or the other half's row. After drawing, the
+generator checks poly.2 and li.3 between every pair of its fixed shapes of
+different nets and licon.14 and licon.9 (to P diffusion through its psdm)
+for every poly contact, because the router keeps only its own wires clear of
+them. Pins are li1 rectangles through two points of the hd track grid, never
+on the last grid column.
+
+The stick is checked before anything is drawn. A stick that names an unknown
+net, has a gate with no diffusion beside it, draws a width off the 5 nm grid
+or outside its band, gives one half of a column two gate nets, places a
+fourth neighbouring contact in a row or an uncontacted node twice, stops the
+build with the cell and the column named.
 
 Router
 ------
@@ -94,9 +127,12 @@ net, so that a block router can always land an L1M1 via on the pin.
 Each net grows from its first terminal to the nearest unconnected one by a
 Lee search with a cost for every step and for each mcon. Nets are then ripped
 up and routed again in rounds in which a node that two nets want costs more
-each round, until no two nets collide. A net that still collides after 200
-rounds, or that cannot reach a terminal at all, stops the build with the cell
-and the net named, and nothing is written for that cell. The same source gives
+each round, by a tenth of its cost each round and by a history cost on every
+node that was contested, until no two nets collide. A net that still collides
+after 200 rounds, or that cannot reach a terminal at all, stops the build with
+the cell, the nets and the coordinates of the clashes named. Nothing is
+written to the views for that cell, and the fixed shapes with the wires of the
+last round go to ``build/debug/CELL.gds`` for inspection. The same source gives
 the same bytes in every view.
 
 After the last round the router fills same-net notches and checks every pair
@@ -126,7 +162,7 @@ Cells
 Cell               Style                                         State
 =================  ============================================  ===========
 osa_fa_mirror_1    mirror adder at K1 = 2, K2 = 3, K3 = 0.5,     drawn
-                   K4 = 1 (28 transistors, 13.34 x 5.44 um)
+                   K4 = 1 (28 transistors, 10.58 x 5.44 um)
 osa_fa_tg_1        transmission-gate XOR/XNOR and multiplexer    not drawn
 osa_fa_cpl_1       complementary pass-transistor logic           not drawn
 osa_fa_gdi_1       gate-diffusion input, full-swing forms        not drawn
@@ -146,18 +182,33 @@ block the upstream gate must charge the load through the channel. This holds
 for osa_xor2_gdi_1, osa_xnor2_tg_1 and osa_maj3_gdi_1 as much as for the
 adders and the multiplexer.
 
-In osa_fa_mirror_1 the majority stage has two 0.42/1.05 um fingers of every
-device in each half, on gate strips that run through both halves. Its first
-run holds the A-B stacks around the node n1, the second the CIN stacks around
-n2, and the free slot between the runs carries nets from half to half. A has
-its gate contacts in the upper gap, B and CIN in the lower one. The sum stage
-sits in the upper half, with B, A and CIN in series from VGND so that CIN,
-which arrives last in a ripple chain, is nearest the output. Its strips reach
-down into the empty lower half, where B and CIN have their contacts in the
-lower gap and COUTB in the empty NMOS band, out of the way of the A wiring
-in the upper half. The COUT
-inverter has three fingers in the lower half and the S inverter one in the
-upper half.
+osa_fa_mirror_1 is 10.58 x 5.44 um (57.56 um2) and keeps the schematic's
+widths: 0.42 um NMOS and 1.05 um PMOS fingers, four of each majority device,
+three of the COUT inverter and one of every other device. Every strip passes
+through both halves, so that the PMOS keeps its 1.05 um fingers, and each
+half-column is paired with one of the same gate net in the other half. The
+majority stage has two fingers of each device in each half. Below it, the
+lower half holds the sum stage's m1 branch (A, B and CIN to VGND, COUTB to SB)
+and one COUT finger; above it, the upper half holds the series stack B, A,
+CIN from VGND to SB, with CIN nearest the output because it arrives last in a
+ripple chain, two COUT fingers and the S inverter.
+
+=============  ==================================================================
+Slots          Columns, lower and upper half
+=============  ==================================================================
+3 to 15        sum stage's m1 branch below, series stack above, and the A-B
+               stack of the majority stage around n1
+17             free column: COUTB goes from NMOS to PMOS there in each half,
+               and n1 crosses the rail
+19 to 38       the rest of the majority stage, and the COUT fingers
+39 to 41       the S inverter, upper half only
+43             free column: n2 crosses the rail
+=============  ==================================================================
+
+A is contacted in the lower half and B and CIN in the upper half, so that no
+input needs a crossing channel. COUTB crosses on its own PMOS columns, and SB
+on its lower PMOS column at slot 3, where the upper half is empty. SB runs
+from slot 5 to the S inverter at slot 40 on met1 in the upper half.
 
 Characterisation
 ----------------

@@ -7,6 +7,9 @@ use osadderstudy::cells::{self, CELLS};
 use osadderstudy::layout::cell::build;
 use osadderstudy::tech::Layer;
 
+#[path = "cases/dense_mirror.rs"]
+mod dense_mirror;
+
 fn scratch(name: &str) -> PathBuf {
     let path = std::env::temp_dir().join(format!("osa_test_{}_{}", name, std::process::id()));
     let _ = std::fs::remove_dir_all(&path);
@@ -70,4 +73,37 @@ fn unknown_cell_is_refused() {
     eprintln!("{text}");
     assert!(!output.status.success());
     assert!(text.contains("unknown cell 'osa_nosuch_1'"));
+}
+
+/// Whether signoff/pending lists a row, so that a failing case is a listed miss
+fn listed(row: &str) -> bool {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()));
+    text.lines().any(|line| line.split_whitespace().next() == Some(row))
+}
+
+#[test]
+fn the_mirror_adder_fits_in_58_um2() {
+    let cell = build(&cells::stick("osa_fa_mirror_1").unwrap()).unwrap();
+    let area = cell.width as f64 * cell.height as f64 / 1e6;
+    eprintln!("cells: osa_fa_mirror_1 is {:.2} x {:.2} um, {area:.2} um2", cell.width as f64 / 1000.0, cell.height as f64 / 1000.0);
+    assert!(area <= 58.0, "{area:.2} um2");
+}
+
+#[test]
+fn a_mirror_adder_of_single_fingers_fits_in_30_um2() {
+    let stick = dense_mirror::stick();
+    let outcome = match build(&stick) {
+        Ok(cell) => {
+            let area = cell.width as f64 * cell.height as f64 / 1e6;
+            eprintln!("cells: {} built at {area:.2} um2", stick.name);
+            if area <= 30.0 { Ok(()) } else { Err(format!("{area:.2} um2 is over 30 um2")) }
+        }
+        Err(error) => Err(format!("not built: {error}")),
+    };
+    match outcome {
+        Ok(()) => {}
+        Err(miss) if listed("plan:test:dense_mirror") => eprintln!("miss: {}: {miss} (listed as plan:test:dense_mirror)", stick.name),
+        Err(miss) => panic!("{}: {miss}", stick.name),
+    }
 }

@@ -10,65 +10,45 @@ use crate::stick::{Band, Half, Stick};
 const N_FINGER: i64 = 420;
 const P_FINGER: i64 = 1050;
 
-/// A run of the same columns in all four bands, on strips through both halves
-fn both_halves(stick: Stick, slot: usize, nmos: &str, pmos: &str) -> Stick {
-    stick
-        .run(Half::Lower, Band::N, slot, N_FINGER, nmos)
-        .run(Half::Lower, Band::P, slot, P_FINGER, pmos)
-        .run(Half::Upper, Band::P, slot, P_FINGER, pmos)
-        .run(Half::Upper, Band::N, slot, N_FINGER, nmos)
-}
-
 pub fn stick() -> Stick {
     let stick = Stick::new("osa_fa_mirror_1", "A B CIN VGND VNB VPB VPWR COUT S", "COUT S")
         .nets("COUTB SB n1 n2 m1 m2 m3 p1 p2 q1 q2 q3");
 
-    // Majority stage: two fingers of every device in each half. The first run
-    // holds the A-B stacks around n1, the second the CIN stacks around n2, so
-    // that each inner node joins across a VGND column within its run. A has
-    // its contacts in the upper gap, B and CIN in the lower one, and the free
-    // slot 13 between the runs carries nets from half to half.
-    let stick = both_halves(stick, 3, "COUTB B n1 A VGND A n1 B COUTB", "COUTB B p1 A VPWR A p1 B COUTB")
-        .contact(Half::Lower, &[4], "B")
-        .contact(Half::Upper, &[6, 8], "A")
-        .contact(Half::Lower, &[10], "B");
-    let stick = both_halves(
-        stick,
-        15,
-        "COUTB CIN n2 A VGND B n2 B VGND A n2 CIN COUTB",
-        "COUTB CIN p2 A VPWR B p2 B VPWR A p2 CIN COUTB",
-    )
-    .contact(Half::Lower, &[16], "CIN")
-    .contact(Half::Upper, &[18], "A")
-    .contact(Half::Lower, &[20, 22], "B")
-    .contact(Half::Upper, &[24], "A")
-    .contact(Half::Lower, &[26], "CIN");
-
-    // Sum stage (upper half): B, A, CIN in series from VGND, then COUTB over
-    // CIN || A || B. Its strips reach the empty lower half, where B and CIN
-    // take the lower gap and COUTB a contact in the empty NMOS band
-    let stick = stick
-        .run(Half::Upper, Band::N, 31, N_FINGER, "VGND B (m2) A (m3) CIN SB COUTB m1 CIN VGND A m1 B VGND")
-        .run(Half::Upper, Band::P, 31, P_FINGER, "VPWR B (q2) A (q3) CIN SB COUTB q1 CIN VPWR A q1 B VPWR")
-        .contact(Half::Lower, &[32], "B")
-        .contact(Half::Upper, &[34], "A")
-        .contact(Half::Lower, &[36], "CIN")
-        .outer_contact(Half::Lower, &[38], "COUTB")
-        .contact(Half::Lower, &[40], "CIN")
-        .contact(Half::Upper, &[42], "A")
-        .contact(Half::Lower, &[44], "B");
-
-    // COUT inverter (lower half) and S inverter (upper half)
+    // Every strip runs through both halves, so the PMOS keeps 1.05 um
+    // fingers, and each half-column faces one of the same gate net. The
+    // majority stage has two fingers of each device in each half. Around it
+    // the lower half holds the sum stage's m1 branch and one COUT finger, and
+    // the upper half the series stack B, A, CIN, two COUT fingers and the S
+    // inverter. The break between the two COUTB columns at slots 15 and 19
+    // leaves slot 17 free, where COUTB goes from NMOS to PMOS in each half
+    // and n1 crosses the rail; n2 crosses at the spare slot 43.
+    let lower_n = "SB COUTB m1 CIN VGND A m1 B VGND A n1 B COUTB | COUTB B n1 A VGND A n2 CIN COUTB CIN n2 B VGND B n2 A VGND COUTB COUT";
+    let lower_p = "SB COUTB q1 CIN VPWR A q1 B VPWR A p1 B COUTB | COUTB B p1 A VPWR A p2 CIN COUTB CIN p2 B VPWR B p2 A VPWR COUTB COUT";
+    let upper_n = "SB CIN (m3) A (m2) B VGND A n1 B COUTB | COUTB B n1 A VGND A n2 CIN COUTB CIN n2 B VGND B n2 A VGND COUTB COUT COUTB VGND SB S";
+    let upper_p = "SB CIN (q3) A (q2) B VPWR A p1 B COUTB | COUTB B p1 A VPWR A p2 CIN COUTB CIN p2 B VPWR B p2 A VPWR COUTB COUT COUTB VPWR SB S";
     stick
-        .run(Half::Lower, Band::N, 47, N_FINGER, "VGND COUTB COUT COUTB VGND COUTB COUT")
-        .run(Half::Lower, Band::P, 47, P_FINGER, "VPWR COUTB COUT COUTB VPWR COUTB COUT")
-        .contact(Half::Lower, &[48, 50, 52], "COUTB")
-        .run(Half::Upper, Band::N, 53, N_FINGER, "VGND SB S")
-        .run(Half::Upper, Band::P, 53, P_FINGER, "VPWR SB S")
-        .contact(Half::Upper, &[54], "SB")
-        .pin("A", (33, 1530), (33, 1870))
-        .pin("B", (37, 1530), (37, 1870))
-        .pin("CIN", (41, 1530), (41, 1870))
-        .pin("COUT", (49, 3230), (49, 3570))
-        .pin("S", (47, 3570), (47, 3910))
+        .run(Half::Lower, Band::N, 3, N_FINGER, lower_n)
+        .run(Half::Lower, Band::P, 3, P_FINGER, lower_p)
+        .run(Half::Upper, Band::P, 5, P_FINGER, upper_p)
+        .run(Half::Upper, Band::N, 5, N_FINGER, upper_n)
+        .spare(2)
+        // A is contacted below, B and CIN above, so no input needs a channel
+        .contact(Half::Lower, &[4], "COUTB")
+        .contact(Half::Upper, &[6], "CIN")
+        .contact(Half::Lower, &[8], "A")
+        .contact(Half::Upper, &[10], "B")
+        .contact(Half::Lower, &[12], "A")
+        .contact(Half::Upper, &[14], "B")
+        .contact(Half::Upper, &[20], "B")
+        .contact(Half::Lower, &[22, 24], "A")
+        .contact(Half::Upper, &[26, 28], "CIN")
+        .contact(Half::Upper, &[30, 32], "B")
+        .contact(Half::Lower, &[34], "A")
+        .contact(Half::Upper, &[36, 38], "COUTB")
+        .contact(Half::Upper, &[40], "SB")
+        .pin("A", (11, 1190), (13, 1190))
+        .pin("B", (19, 4250), (21, 4250))
+        .pin("CIN", (5, 4250), (7, 4250))
+        .pin("COUT", (37, 1530), (37, 1870))
+        .pin("S", (41, 3570), (41, 3910))
 }

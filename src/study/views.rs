@@ -180,7 +180,7 @@ Xsub A Y VGND VNB inner m=3
     fn lef_areas_of_the_mirror_and_the_kit_adder() {
         eprintln!("views: the SIZE of osa_fa_mirror_1 in lef/ and of sky130_fd_sc_hd__fa_1 in the kit's LEF");
         let mirror = Path::new(env!("CARGO_MANIFEST_DIR")).join("lef/osa_fa_mirror_1.lef");
-        assert!((lef_area(&mirror, "osa_fa_mirror_1").unwrap() - 13.34 * 5.44).abs() < 1e-9);
+        assert!((lef_area(&mirror, "osa_fa_mirror_1").unwrap() - 10.58 * 5.44).abs() < 1e-9);
         let root = std::env::var("PDK_ROOT").expect("the kit's LEF needs PDK_ROOT");
         let kit = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         assert!((lef_area(&kit, "sky130_fd_sc_hd__fa_1").unwrap() - 7.36 * 2.72).abs() < 1e-9);
