@@ -362,7 +362,7 @@ Found while building
      - low
      - ``osa tables`` replaces only a plain file or a path that does not exist
        yet, and refuses a device, a link or a folder by name.
-     - ``study::tables::tests::only_plain_files_are_replaced``
+     - ``study::results::tests::only_plain_files_are_replaced``
 
 Review of the amendments
 ------------------------
@@ -502,9 +502,11 @@ numbering of the found-while-building rows.
      - Each delay entry is the greatest delay over the side states that its
        arc allows, and each transition entry the greatest transition over the
        same states, chosen on its own. The Liberty header says so.
-     - ``char::tables::tests::the_greatest_delay_and_transition_in_either_order``;
-       ``tests/char_second.sh`` at the middle point of each corner, which
-       finds the old rule 19% (tt) and 26% (ss) low when
+     - ``char::cell_model::tests::the_greatest_delay_and_transition_in_either_order``;
+       ``tests/char_second.sh`` at the middle slew and the second load of
+       each corner (the middle point until the mirror was redrawn, after
+       which one state has both the greater delay and the greater transition
+       there at ss), which finds the old rule 19% (tt) and 27% (ss) low when
        ``tests/faults/char_transition_by_delay.patch`` is planted in a copy
    * - 18
      - Neither the Liberty nor the guide named the model file. The kit's
@@ -547,7 +549,7 @@ numbering of the found-while-building rows.
        adder, set by S). A fresh reviewer showed that one line through the
        mean of both outputs let S pass 6.6 times the own slew at the largest
        load.
-     - ``char::tables::tests::a_load_index_just_past_the_corner_is_refused``
+     - ``char::cell_model::tests::a_load_index_just_past_the_corner_is_refused``
        and ``a_run_off_its_load_index_is_refused``; the arcs check of the
        sign-off
 
@@ -929,8 +931,16 @@ found while redrawing osa_fa_mirror_1 at 10.58 x 5.44 um.
      - The price grows by a tenth each round (to the same ceiling), so that
        the history cost has rounds to move nets off contested nodes. In the
        same search 5 of the 81 floor plans then routed, in 0.2 to 0.3 s each.
-     - ``osa cells`` on osa_fa_mirror_1; the router's unit tests, including
-       the round limit
+       Convergence on this cell stays sensitive: with the planted met1 fault
+       (``tests/faults/router_met1_spacing.patch``) 38 of the 81 routed, and
+       of 15 settings of the growth (1.05 to 1.5 a round) and the history
+       step (10 to 40) only two routed the clean cell in all three floor
+       plans tried. The cell takes one of the two floor plans that route with
+       and without the planted fault (A's pin on slots 23 and 25), so that
+       the fault's stand-in has a planted build to measure. Choosing among
+       committed floor-plan variants is the next dense-cells issue's work.
+     - ``osa cells`` on osa_fa_mirror_1; ``tests/faults/met1_spacing.sh``;
+       the router's unit tests, including the round limit
    * - 28
      - A pin placed over another net's diffusion strip, or a pin on the last
        grid column, was accepted before routing and failed later, or not at

@@ -126,9 +126,10 @@ net, so that a block router can always land an L1M1 via on the pin.
 
 Each net grows from its first terminal to the nearest unconnected one by a
 Lee search with a cost for every step and for each mcon. Nets are then ripped
-up and routed again in rounds in which a node that two nets want costs more
-each round, by a tenth of its cost each round and by a history cost on every
-node that was contested, until no two nets collide. A net that still collides
+up and routed again in rounds until no two nets collide. A node held by
+another net costs more each round, by a tenth, and every node where two nets
+collided keeps a history cost, so that nets move off contested nodes over
+several rounds rather than meeting each other's routes as walls. A net that still collides
 after 200 rounds, or that cannot reach a terminal at all, stops the build with
 the cell, the nets and the coordinates of the clashes named. Nothing is
 written to the views for that cell, and the fixed shapes with the wires of the
@@ -310,13 +311,13 @@ larger of the two is used. The block sits between a marked comment line and
 ``make test`` holds the committed Liberty against simulations that do not use
 the characteriser. ``tests/char_second.sh`` runs a hand-written deck
 (``tests/cases/mirror_cin_cout.sp``) on the extracted mirror adder in both
-side states of the CIN to COUT arc, at the middle point of each corner, where
-the state with the longer delay has the sharper edge. It wants cell_rise
+side states of the CIN to COUT arc, at the middle slew and the second load of
+each corner, where the state with the longer delay has the sharper edge. It wants cell_rise
 within 5% of the greater delay and rise_transition within 5% of the greater
 slew. The same test plants the old rule, the slew of the state with the longer
 delay (``tests/faults/char_transition_by_delay.patch``), in a copy, rebuilds
 its Liberty from the same sessions with ``osa char --reuse`` and must find
-rise_transition outside 5% (it is 19% low at tt and 26% low at ss). ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
+rise_transition outside 5% (it is 19% low at tt and 27% low at ss). ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
 states with a sum of single-device off currents, and the tt internal energy of
 CIN rising with C V^2 from the extracted capacitances, each within a factor of
 1.4. ``runtime/char_per_point.sh`` times ``osa char`` against one ngspice

@@ -13,7 +13,7 @@ MACRO osa_fa_mirror_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.445 1.105 3.075 1.275 ;
+                RECT 5.205 1.105 5.835 1.275 ;
         END
     END A
     PIN B
@@ -162,18 +162,17 @@ MACRO osa_fa_mirror_1
             RECT 0.755 1.105 1.085 1.275 ;
             RECT 1.675 1.105 2.005 1.275 ;
             RECT 2.135 4.165 2.465 4.335 ;
+            RECT 2.595 1.105 2.925 1.275 ;
             RECT 3.055 4.165 3.385 4.335 ;
-            RECT 4.895 1.105 5.685 1.275 ;
+            RECT 4.895 1.105 5.205 1.275 ;
             RECT 5.795 4.165 6.585 4.335 ;
             RECT 6.755 4.165 7.545 4.335 ;
             RECT 7.655 1.105 7.985 1.275 ;
             RECT 8.095 4.165 8.885 4.335 ;
             RECT 9.055 4.165 9.385 4.335 ;
-            RECT 1.755 1.105 2.445 1.275 ;
-            RECT 2.905 0.935 3.075 1.105 ;
-            RECT 2.905 0.935 3.535 1.105 ;
-            RECT 4.975 0.935 5.145 1.275 ;
-            RECT 7.045 0.935 7.905 1.105 ;
+            RECT 1.755 1.105 2.845 1.275 ;
+            RECT 2.445 0.935 2.615 1.275 ;
+            RECT 4.745 1.105 5.145 1.275 ;
             RECT 7.735 0.935 7.905 1.275 ;
             RECT 2.215 4.165 3.305 4.335 ;
             RECT 3.135 4.165 3.535 4.335 ;
@@ -189,18 +188,19 @@ MACRO osa_fa_mirror_1
             RECT 8.425 3.825 8.595 3.995 ;
             RECT 8.425 4.505 8.595 5.015 ;
             RECT 3.365 0.255 4.455 0.425 ;
-            RECT 4.285 0.425 4.455 1.615 ;
-            RECT 4.285 1.955 4.455 2.125 ;
-            RECT 3.365 1.955 3.535 2.125 ;
+            RECT 3.365 0.425 3.535 1.615 ;
+            RECT 3.365 1.445 3.535 1.615 ;
+            RECT 4.285 1.445 4.455 1.615 ;
+            RECT 3.365 1.955 3.535 3.485 ;
+            RECT 3.365 3.485 4.455 3.655 ;
             RECT 6.125 1.955 6.295 2.125 ;
-            RECT 6.125 0.425 6.295 1.615 ;
-            RECT 4.285 1.955 4.455 3.485 ;
-            RECT 3.365 3.825 4.455 3.995 ;
             RECT 6.125 1.955 6.295 3.485 ;
+            RECT 0.835 1.105 1.005 1.275 ;
             RECT 6.125 3.655 6.295 3.825 ;
             RECT 7.965 4.165 8.365 4.335 ;
             RECT 6.125 4.505 6.295 5.015 ;
-            RECT 0.835 1.105 1.005 1.275 ;
+            RECT 6.125 0.425 6.295 1.615 ;
+            RECT 3.825 3.825 4.455 3.995 ;
             RECT 3.825 3.825 3.995 5.015 ;
             RECT 3.825 4.845 4.455 5.015 ;
             RECT 3.365 4.845 3.995 5.015 ;
@@ -228,34 +228,37 @@ MACRO osa_fa_mirror_1
             RECT 3.825 0.595 3.995 3.315 ;
             RECT 2.905 4.845 3.075 5.015 ;
             RECT 4.745 4.845 4.915 5.015 ;
-            RECT 5.665 0.425 5.835 0.765 ;
-            RECT 6.585 0.425 6.755 0.765 ;
-            RECT 7.505 0.425 7.675 0.765 ;
-            RECT 9.805 0.595 9.975 3.655 ;
+            RECT 5.665 0.425 5.835 0.595 ;
+            RECT 6.585 0.425 6.755 0.595 ;
+            RECT 7.505 0.425 7.675 0.595 ;
+            RECT 9.805 0.425 9.975 3.655 ;
             RECT 9.805 3.485 10.205 3.655 ;
             RECT 10.035 3.485 10.205 5.015 ;
             RECT 7.505 4.845 7.675 5.015 ;
             RECT 6.585 4.845 6.755 5.015 ;
             RECT 5.665 4.845 5.835 5.015 ;
             RECT 2.905 1.955 3.075 3.485 ;
-            RECT 2.905 1.615 3.075 1.785 ;
-            RECT 4.745 1.615 4.915 1.785 ;
+            RECT 2.905 1.785 3.075 1.955 ;
+            RECT 4.745 1.785 4.915 1.955 ;
             RECT 4.745 1.955 4.915 3.485 ;
-            RECT 5.665 1.445 5.835 1.615 ;
-            RECT 6.585 1.445 6.755 1.615 ;
-            RECT 7.505 1.445 7.675 1.615 ;
             RECT 5.665 1.955 5.835 3.485 ;
+            RECT 5.665 1.615 5.835 1.785 ;
+            RECT 6.585 1.615 6.755 1.785 ;
+            RECT 7.505 1.615 7.675 1.785 ;
             RECT 6.585 1.955 6.755 3.485 ;
             RECT 7.505 1.955 7.675 3.485 ;
             RECT 1.065 1.615 1.235 1.785 ;
             RECT 1.985 1.615 2.155 1.785 ;
             RECT 0.490 0.625 0.660 0.800 ;
         LAYER met1 ;
-            RECT 3.305 0.905 3.595 1.135 ;
-            RECT 3.380 0.950 5.130 1.090 ;
-            RECT 4.915 0.905 5.205 1.135 ;
-            RECT 4.990 0.950 7.200 1.090 ;
-            RECT 6.985 0.905 7.275 1.135 ;
+            RECT 2.385 0.905 2.675 1.135 ;
+            RECT 2.460 0.950 4.900 1.090 ;
+            RECT 4.760 0.950 4.900 1.260 ;
+            RECT 4.685 1.075 4.975 1.305 ;
+            RECT 4.760 0.780 4.900 1.090 ;
+            RECT 4.760 0.780 7.890 0.920 ;
+            RECT 7.750 0.780 7.890 1.090 ;
+            RECT 7.675 0.905 7.965 1.135 ;
             RECT 3.305 4.135 3.595 4.365 ;
             RECT 3.380 4.010 3.520 4.320 ;
             RECT 3.380 4.010 3.980 4.150 ;
@@ -277,11 +280,18 @@ MACRO osa_fa_mirror_1
             RECT 8.365 3.795 8.655 4.025 ;
             RECT 8.440 3.840 8.580 4.660 ;
             RECT 8.365 4.475 8.655 4.705 ;
-            RECT 4.225 1.925 4.515 2.155 ;
-            RECT 3.380 1.970 4.440 2.110 ;
-            RECT 3.305 1.925 3.595 2.155 ;
-            RECT 4.300 1.970 6.280 2.110 ;
+            RECT 3.305 1.415 3.595 1.645 ;
+            RECT 3.380 1.460 4.440 1.600 ;
+            RECT 4.225 1.415 4.515 1.645 ;
+            RECT 4.300 1.460 5.360 1.600 ;
+            RECT 5.220 1.460 5.360 2.110 ;
+            RECT 5.220 1.970 6.280 2.110 ;
             RECT 6.065 1.925 6.355 2.155 ;
+            RECT 2.460 1.460 3.520 1.600 ;
+            RECT 2.460 1.290 2.600 1.600 ;
+            RECT 0.850 1.290 2.600 1.430 ;
+            RECT 0.850 1.120 0.990 1.430 ;
+            RECT 0.775 1.075 1.065 1.305 ;
             RECT 6.065 3.625 6.355 3.855 ;
             RECT 6.140 3.670 8.120 3.810 ;
             RECT 7.980 3.670 8.120 4.320 ;
@@ -290,11 +300,6 @@ MACRO osa_fa_mirror_1
             RECT 7.290 4.180 7.430 4.660 ;
             RECT 6.140 4.520 7.430 4.660 ;
             RECT 6.065 4.475 6.355 4.705 ;
-            RECT 0.620 1.970 3.520 2.110 ;
-            RECT 0.620 1.290 0.760 2.110 ;
-            RECT 0.620 1.290 0.990 1.430 ;
-            RECT 0.850 1.120 0.990 1.430 ;
-            RECT 0.775 1.075 1.065 1.305 ;
             RECT 1.005 3.455 1.295 3.685 ;
             RECT 1.080 3.500 5.360 3.640 ;
             RECT 5.220 3.160 5.360 3.640 ;
@@ -320,13 +325,13 @@ MACRO osa_fa_mirror_1
             RECT 2.845 4.815 3.135 5.045 ;
             RECT 2.920 4.860 4.900 5.000 ;
             RECT 4.685 4.815 4.975 5.045 ;
-            RECT 5.605 0.565 5.895 0.795 ;
-            RECT 5.680 0.610 6.740 0.750 ;
-            RECT 6.525 0.565 6.815 0.795 ;
-            RECT 6.600 0.610 7.660 0.750 ;
-            RECT 7.445 0.565 7.735 0.795 ;
-            RECT 7.520 0.610 9.960 0.750 ;
-            RECT 9.745 0.565 10.035 0.795 ;
+            RECT 5.605 0.395 5.895 0.625 ;
+            RECT 5.680 0.440 6.740 0.580 ;
+            RECT 6.525 0.395 6.815 0.625 ;
+            RECT 6.600 0.440 7.660 0.580 ;
+            RECT 7.445 0.395 7.735 0.625 ;
+            RECT 7.520 0.440 9.960 0.580 ;
+            RECT 9.745 0.395 10.035 0.625 ;
             RECT 9.975 4.815 10.265 5.045 ;
             RECT 7.520 4.860 10.190 5.000 ;
             RECT 7.445 4.815 7.735 5.045 ;
@@ -334,14 +339,14 @@ MACRO osa_fa_mirror_1
             RECT 6.525 4.815 6.815 5.045 ;
             RECT 5.680 4.860 6.740 5.000 ;
             RECT 5.605 4.815 5.895 5.045 ;
-            RECT 2.845 1.585 3.135 1.815 ;
-            RECT 2.920 1.630 4.900 1.770 ;
-            RECT 4.685 1.585 4.975 1.815 ;
-            RECT 5.605 1.415 5.895 1.645 ;
-            RECT 5.680 1.460 6.740 1.600 ;
-            RECT 6.525 1.415 6.815 1.645 ;
-            RECT 6.600 1.460 7.660 1.600 ;
-            RECT 7.445 1.415 7.735 1.645 ;
+            RECT 2.845 1.755 3.135 1.985 ;
+            RECT 2.920 1.800 4.900 1.940 ;
+            RECT 4.685 1.755 4.975 1.985 ;
+            RECT 5.605 1.585 5.895 1.815 ;
+            RECT 5.680 1.630 6.740 1.770 ;
+            RECT 6.525 1.585 6.815 1.815 ;
+            RECT 6.600 1.630 7.660 1.770 ;
+            RECT 7.445 1.585 7.735 1.815 ;
             RECT 1.005 1.585 1.295 1.815 ;
             RECT 1.080 1.630 2.140 1.770 ;
             RECT 1.925 1.585 2.215 1.815 ;

@@ -168,11 +168,12 @@ check_corner() {
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 
-# Both corners at the middle point, where the state with the longer delay has
-# the sharper edge
-check_corner tt_025C_0v50 tt 25 2 2 "$root/lib/osa__tt_025C_0v50.lib"
+# Both corners at the middle slew and the second load, where the state with
+# the longer delay has the sharper edge; from the third load up at ss the same
+# state has both, and the old rule cannot be told there
+check_corner tt_025C_0v50 tt 25 2 1 "$root/lib/osa__tt_025C_0v50.lib"
 tt_rise=$rise tt_transition=$transition tt_fall=$fall tt_delay=$delay tt_edge=$edge
-check_corner ss_n40C_0v50 ss -40 2 2 "$root/lib/osa__ss_n40C_0v50.lib"
+check_corner ss_n40C_0v50 ss -40 2 1 "$root/lib/osa__ss_n40C_0v50.lib"
 
 # Check the comparison on wrong values
 for table in cell_rise rise_transition; do
@@ -199,8 +200,8 @@ if copy_patched "${fault#"$root"/}" "$copy" >"$work/planted.log" 2>&1 \
     && "$copy/osa" char --reuse --limits "$root/signoff/osa.limits.toml" \
         --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$work/planted" >>"$work/planted.log" 2>&1; then
     failed_before=$failed
-    check_corner tt_025C_0v50 tt 25 2 2 "$work/planted/lib/osa__tt_025C_0v50.lib" differ
-    check_corner ss_n40C_0v50 ss -40 2 2 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
+    check_corner tt_025C_0v50 tt 25 2 1 "$work/planted/lib/osa__tt_025C_0v50.lib" differ
+    check_corner ss_n40C_0v50 ss -40 2 1 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
     [ "$failed" -eq "$failed_before" ]
     result $? "the planted old rule is caught by the transition comparison at both corners"
 else

@@ -46,7 +46,7 @@ pub fn stick() -> Stick {
         .contact(Half::Lower, &[34], "A")
         .contact(Half::Upper, &[36, 38], "COUTB")
         .contact(Half::Upper, &[40], "SB")
-        .pin("A", (11, 1190), (13, 1190))
+        .pin("A", (23, 1190), (25, 1190))
         .pin("B", (19, 4250), (21, 4250))
         .pin("CIN", (5, 4250), (7, 4250))
         .pin("COUT", (37, 1530), (37, 1870))
