@@ -198,3 +198,44 @@ of the run, and the Liberty that the reworked ``osa char`` built from the
 sessions of an earlier ``make study`` was the same, byte for byte, as the one
 built before the rework.
 
+
+Dense cells
+-----------
+
+The clean-clone run of ``.ci/run`` at commit 9f5ad4a, after osa_fa_mirror_1
+was redrawn at 10.58 x 5.44 um, passed in 12 min 58 s and 38.5 CPU-minutes:
+
+==============  =========  ============
+Step            Wall       CPU
+==============  =========  ============
+``make study``  485 s      1,428 s
+``make test``   292 s      880 s
+Whole run       778 s      2,309 s
+==============  =========  ============
+
+``osa cells`` builds the library in 0.3 s, against 5 s in the plan. The
+``spec`` check took 220 s of ``signoff run``. ``tests/dense_mirror.sh`` adds
+no simulation and no build of its own: it runs one cargo test of the release
+build that ``make test`` has just made, and reports the single-finger case as
+a listed miss. ``make test``'s CPU time is 24 s more than in the run at
+7abb233. The first clean-clone run of the redrawn cell, at 00dd00c, failed two
+scripts: ``tests/char_second.sh``, because at the middle point of the ss
+table the same side state now has both the greater delay and the greater
+transition, and ``tests/faults/met1_spacing.sh``, because the planted copy's
+router did not converge on that floor plan (design review, row 27).
+
+Between the runs at 305c644 and 9f5ad4a the mirror adder's figures in
+``doc/results.md`` moved as follows:
+
+=================  ============  ============  ============  ============
+Figure             tt, before    tt, after     ss, before    ss, after
+=================  ============  ============  ============  ============
+CIN to COUT (ns)   259           234           29,800        26,700
+CIN to S (ns)      409           455           46,100        51,800
+Energy (fJ)        7.70          7.50          7.21          7.01
+Area (um2)         72.6          57.6          72.6          57.6
+=================  ============  ============  ============  ============
+
+COUT is faster on shorter wires around the majority stage. S is 11 to 12%
+slower, because SB now runs on met1 from the sum stage at slot 5 to the S
+inverter at slot 40, across most of the upper half.

@@ -6,7 +6,7 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 
 | cell | CIN to COUT (ns) | CIN to S (ns) | energy per add (fJ) | leakage (pW) | area (um2) | transistors | least supply at the clock (mV) | least supply (mV) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| osa_fa_mirror_1 | 259 [a] | 409 [a] | 7.70 [a] | 24.6 [a] | 72.6 [a] | 28 [b] | 475 [a] | 175 [a] |
+| osa_fa_mirror_1 | 234 [a] | 455 [a] | 7.50 [a] | 24.6 [a] | 57.6 [a] | 28 [b] | 475 [a] | 175 [a] |
 | osa_fa_tg_1 | missing (1) | missing (1) | missing (1) | missing (1) | missing (2) | missing (2) | missing (3) | missing (3) |
 | osa_fa_cpl_1 | missing (4) | missing (4) | missing (4) | missing (4) | missing (2) | missing (2) | missing (5) | missing (5) |
 | osa_fa_gdi_1 | missing (6) | missing (6) | missing (6) | missing (6) | missing (2) | missing (2) | missing (7) | missing (7) |
@@ -18,7 +18,7 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 
 | cell | CIN to COUT (ns) | CIN to S (ns) | energy per add (fJ) | leakage (pW) | area (um2) | transistors | least supply at the clock (mV) | least supply (mV) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| osa_fa_mirror_1 | 29800 [a] | 46100 [a] | 7.21 [a] | 0.00108 [a] | 72.6 [a] | 28 [b] | 500 [a] | 275 [a] |
+| osa_fa_mirror_1 | 26700 [a] | 51800 [a] | 7.01 [a] | 0.00108 [a] | 57.6 [a] | 28 [b] | 500 [a] | 275 [a] |
 | osa_fa_tg_1 | missing (1) | missing (1) | missing (1) | missing (1) | missing (2) | missing (2) | missing (3) | missing (3) |
 | osa_fa_cpl_1 | missing (4) | missing (4) | missing (4) | missing (4) | missing (2) | missing (2) | missing (5) | missing (5) |
 | osa_fa_gdi_1 | missing (6) | missing (6) | missing (6) | missing (6) | missing (2) | missing (2) | missing (7) | missing (7) |
@@ -44,7 +44,7 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 
 | mark | run or view |
 |---|---|
-| a | signoff 1.6c, the clean-clone run of .ci/run at commit 305c644, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
+| a | signoff 1.6c, `signoff run signoff/osa.toml` at commit 9f5ad4a, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
 | b | the schematic cdl/CELL.cdl, its SKY130 fets counted by `osa tables` |
 | c | the SIZE of the cell's MACRO in the kit's LEF, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef |
 | d | the cell's subcircuit in the kit's CDL, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl, its SKY130 fets counted by `osa tables` |
