@@ -884,10 +884,10 @@ osa_fa_tg_1, and row 21 (floor-plan variants) with the bounded router.
        0.975 um, where its end caps keep exactly poly.2. An uncontacted
        node may appear only once, so every fingered stack has its inner nodes
        contacted. The redrawn osa_fa_mirror_1 pairs each half-column with one
-       of the same gate net in the other half (majority fingers above the sum
-       stage's A, B and CIN devices, COUT fingers above the sum stage's COUTB
-       device), so every strip passes through both halves and every device
-       keeps its schematic width in 1.05 and 0.42 um fingers. Its majority
+       of the same gate net in the other half (majority fingers facing the sum
+       stage's A, B and CIN devices, COUT fingers facing the sum stage's COUTB
+       device), so no column is cut and every device keeps its schematic
+       width in 1.05 and 0.42 um fingers. Its majority
        stage is the fingered series stack, with n1, n2, p1 and p2 contacted
        and joined; the sum stage keeps one finger per device.
      - lvs of the sign-off run (28 devices against the schematic);

@@ -46,12 +46,12 @@ A column carries one gate net in each half. Its poly either runs from one half
 to the other through both PMOS bands and under the VPWR rail, or is cut under
 the rail so that each half has its own gate net. A cut needs the shorter PMOS
 band of the table, because the two end caps of 0.13 um must then keep the
-0.21 um of poly.2 between 2.485 um and its mirror, 2.955 um. The majority
-stage of the mirror adder has its strips through both halves, which is how it
-keeps 1.05 um fingers and gets two fingers of each device in each half. li1 crosses the VPWR rail only in the
-channels on x = 0.23 + 0.46 k that hold no rail pad, and never in the outermost
-ones, because the VPWR li1 of a kit neighbour runs to the shared edge. The
-cell has no taps; the block places sky130_fd_sc_hd__tapvpwrvgnd_1 in every row.
+0.21 um of poly.2 between 2.485 um and its mirror, 2.955 um. The mirror adder
+has no cut column, which is how it keeps 1.05 um PMOS fingers. li1 crosses the
+VPWR rail only in the channels on x = 0.23 + 0.46 k that hold no rail pad, and
+never in the outermost ones, because the VPWR li1 of a kit neighbour runs to
+the shared edge. The cell has no taps; the block places
+sky130_fd_sc_hd__tapvpwrvgnd_1 in every row.
 
 lvtn stays 0.19 um inside the top and bottom edges, so that two osa cells
 stacked on a shared VGND rail keep lvtn.2 between their bands at any offset.
@@ -92,7 +92,7 @@ diffusion ends the run and starts the next diffusion two columns on, 0.63 um
 of field away, the shortest break between contacted diffusions that keeps the
 later columns on the slot grid (difftap.3 alone would need 0.27 um)::
 
-    .run(Half::Lower, Band::N, 3, 420, "SB COUTB m1 CIN VGND A n1 B COUTB | COUTB B n1 A VGND")
+    .run(Half::Lower, Band::N, 9, 420, "VGND A n1 B COUTB | COUTB B n1 A VGND")
 
 Gate contacts are placed by half and slot, in the gap between the bands with
 ``contact`` or, where the NMOS band of that half is empty for two slots each
@@ -129,12 +129,12 @@ Lee search with a cost for every step and for each mcon. Nets are then ripped
 up and routed again in rounds until no two nets collide. A node held by
 another net costs more each round, by a tenth, and every node where two nets
 collided keeps a history cost, so that nets move off contested nodes over
-several rounds rather than meeting each other's routes as walls. A net that still collides
-after 200 rounds, or that cannot reach a terminal at all, stops the build with
-the cell, the nets and the coordinates of the clashes named. Nothing is
-written to the views for that cell, and the fixed shapes with the wires of the
-last round go to ``build/debug/CELL.gds`` for inspection. The same source gives
-the same bytes in every view.
+several rounds rather than meeting each other's routes as walls. A net that
+still collides after 200 rounds, or that cannot reach a terminal at all, stops
+the build with the cell, the nets and the coordinates of the clashes named.
+Nothing is written to the views for that cell, and the fixed shapes with the
+wires of the last round go to ``build/debug/CELL.gds`` for inspection. The same
+source gives the same bytes in every view.
 
 After the last round the router fills same-net notches and checks every pair
 of shapes on li1 and met1, and every pair of mcons, once more. The unit test
@@ -185,14 +185,14 @@ adders and the multiplexer.
 
 osa_fa_mirror_1 is 10.58 x 5.44 um (57.56 um2) and keeps the schematic's
 widths: 0.42 um NMOS and 1.05 um PMOS fingers, four of each majority device,
-three of the COUT inverter and one of every other device. Every strip passes
-through both halves, so that the PMOS keeps its 1.05 um fingers, and each
-half-column is paired with one of the same gate net in the other half. The
-majority stage has two fingers of each device in each half. Below it, the
-lower half holds the sum stage's m1 branch (A, B and CIN to VGND, COUTB to SB)
-and one COUT finger; above it, the upper half holds the series stack B, A,
-CIN from VGND to SB, with CIN nearest the output because it arrives last in a
-ripple chain, two COUT fingers and the S inverter.
+three of the COUT inverter and one of every other device. Where a column has
+gates in both halves they share its gate net, so no column is cut and the
+PMOS keeps its 1.05 um fingers. The majority stage has two fingers of each
+device in each half. Beside it, the lower half holds the sum stage's m1 branch
+(A, B and CIN to VGND, COUTB to SB) and one COUT finger, and the upper half the
+series stack B, A, CIN from VGND to SB, with CIN nearest the output because it
+arrives last in a ripple chain, two COUT fingers and the S inverter. Each of
+these faces a majority finger or COUT finger of the same gate net.
 
 =============  ==================================================================
 Slots          Columns, lower and upper half

@@ -14,8 +14,8 @@ pub fn stick() -> Stick {
     let stick = Stick::new("osa_fa_mirror_1", "A B CIN VGND VNB VPB VPWR COUT S", "COUT S")
         .nets("COUTB SB n1 n2 m1 m2 m3 p1 p2 q1 q2 q3");
 
-    // Every strip runs through both halves, so the PMOS keeps 1.05 um
-    // fingers, and each half-column faces one of the same gate net. The
+    // Each half-column faces one of the same gate net or an empty one, so no
+    // column is cut under the rail and the PMOS keeps 1.05 um fingers. The
     // majority stage has two fingers of each device in each half. Around it
     // the lower half holds the sum stage's m1 branch and one COUT finger, and
     // the upper half the series stack B, A, CIN, two COUT fingers and the S

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::geom::{Rect, Shape};
 use crate::layout::template::*;
-use crate::stick::{neighbours, Band, Half, Row, Stick, StickError, GROUND, POWER};
+use crate::stick::{neighbours, Band, Half, Row, Run, Stick, StickError, GROUND, POWER};
 use crate::tech::*;
 
 /// Fixed geometry of a cell before routing, with the li1 terminals of each net
@@ -33,6 +33,14 @@ pub fn band_span(half: Half, band: Band, width: Nm) -> (Nm, Nm) {
         Band::N => half_y(half, NDIFF_BOTTOM, NDIFF_BOTTOM + width),
         Band::P => half_y(half, PDIFF_BOTTOM, PDIFF_BOTTOM + width),
     }
+}
+
+/// The diffusion of a run, from its first to its last column
+fn diffusion_rect(run: &Run) -> Rect {
+    let (y0, y1) = band_span(run.half, run.band, run.width);
+    let x0 = slot_x(run.first_slot) - LICON / 2 - DIFF_ENCLOSE_LICON_END;
+    let x1 = slot_x(run.last_slot()) + LICON / 2 + DIFF_ENCLOSE_LICON_END;
+    Rect::new(x0, y0, x1, y1)
 }
 
 /// Licon rows of a contacted diffusion column, lower-half coordinates
@@ -118,10 +126,7 @@ fn fail(stick: &Stick, what: String) -> StickError {
 /// Diffusion, licons and li1 strips of each run
 fn draw_diffusion(stick: &Stick, drawn: &mut Drawn) -> Result<(), StickError> {
     for run in &stick.runs {
-        let (y0, y1) = band_span(run.half, run.band, run.width);
-        let x0 = slot_x(run.first_slot) - LICON / 2 - DIFF_ENCLOSE_LICON_END;
-        let x1 = slot_x(run.last_slot()) + LICON / 2 + DIFF_ENCLOSE_LICON_END;
-        drawn.shapes.push(Shape::new(Layer::Diff, Rect::new(x0, y0, x1, y1), None));
+        drawn.shapes.push(Shape::new(Layer::Diff, diffusion_rect(run), None));
         let rows = licon_rows(run.band, run.width);
         if rows.is_empty() {
             return Err(fail(stick, format!("run at slot {} is too narrow for a licon", run.first_slot)));
@@ -278,16 +283,7 @@ fn draw_poly(stick: &Stick, shifts: &[Nm], drawn: &mut Drawn) -> Result<Vec<usiz
 
 /// Poly licons, li1 pads and npc of the contacts
 fn draw_contacts(stick: &Stick, shifts: &[Nm], groups: &[usize], drawn: &mut Drawn) -> Result<(), StickError> {
-    let diffusion: Vec<(Rect, Band)> = stick
-        .runs
-        .iter()
-        .map(|run| {
-            let (y0, y1) = band_span(run.half, run.band, run.width);
-            let x0 = slot_x(run.first_slot) - LICON / 2 - DIFF_ENCLOSE_LICON_END;
-            let x1 = slot_x(run.last_slot()) + LICON / 2 + DIFF_ENCLOSE_LICON_END;
-            (Rect::new(x0, y0, x1, y1), run.band)
-        })
-        .collect();
+    let diffusion: Vec<(Rect, Band)> = stick.runs.iter().map(|run| (diffusion_rect(run), run.band)).collect();
     let mut terminals: BTreeMap<usize, (String, Vec<Rect>)> = BTreeMap::new();
     for (number, contact) in stick.contacts.iter().enumerate() {
         let y = row_y(contact.half, contact.row);

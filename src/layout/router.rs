@@ -535,12 +535,7 @@ impl Router {
 
     /// Gather the routes, fill same-net notches and check every spacing
     fn finish(&mut self, cell: &str) -> Result<(), String> {
-        let mut routed = Wiring::default();
-        for route in self.routes.values() {
-            routed.li1.extend(route.wiring.li1.iter().cloned());
-            routed.met1.extend(route.wiring.met1.iter().cloned());
-            routed.mcon.extend(route.wiring.mcon.iter().cloned());
-        }
+        let mut routed = self.last_round();
         routed.mcon.sort();
         routed.mcon.dedup();
         self.routed = routed;
