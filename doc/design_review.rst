@@ -879,17 +879,17 @@ osa_fa_tg_1, and row 21 (floor-plan variants) with the bounded router.
        schematic.
      - medium
      - Widths are free on the 5 nm grid and fingers sum exactly to the
-       schematic. A run whose strips all pass through both halves keeps
-       fingers up to 1.05 um; a run with a column cut under the rail stops at
-       0.975 um, where its end caps keep exactly poly.2. An uncontacted
-       node may appear only once, so every fingered stack has its inner nodes
-       contacted. The redrawn osa_fa_mirror_1 pairs each half-column with one
-       of the same gate net in the other half (majority fingers facing the sum
-       stage's A, B and CIN devices, COUT fingers facing the sum stage's COUTB
-       device), so no column is cut and every device keeps its schematic
-       width in 1.05 and 0.42 um fingers. Its majority
-       stage is the fingered series stack, with n1, n2, p1 and p2 contacted
-       and joined; the sum stage keeps one finger per device.
+       schematic. A run with no column cut under the rail keeps fingers up
+       to 1.05 um; a run with a cut column stops at 0.975 um, where its end
+       caps keep exactly poly.2. An uncontacted node may appear only once,
+       so every fingered stack has its inner nodes contacted. The redrawn
+       osa_fa_mirror_1 pairs each half-column with one of the same gate net
+       in the other half (majority fingers facing the sum stage's A, B and
+       CIN devices, COUT fingers facing the sum stage's COUTB device), so no
+       column is cut and every device keeps its schematic width in 1.05 and
+       0.42 um fingers. Its majority stage is the fingered series stack, with
+       n1, n2, p1 and p2 contacted and joined; the sum stage keeps one finger
+       per device.
      - lvs of the sign-off run (28 devices against the schematic);
        ``stick::tests::a_cut_column_takes_the_cut_limit``,
        ``device::tests::end_caps_of_a_cut_column_keep_exactly_poly2``,
@@ -933,7 +933,7 @@ found while redrawing osa_fa_mirror_1 at 10.58 x 5.44 um.
        same search 5 of the 81 floor plans then routed, in 0.2 to 0.3 s each.
        Convergence on this cell stays sensitive: with the planted met1 fault
        (``tests/faults/router_met1_spacing.patch``) 38 of the 81 routed, and
-       of 15 settings of the growth (1.05 to 1.5 a round) and the history
+       of 15 settings of the growth (1.05 to 1.3 a round) and the history
        step (10 to 40) only two routed the clean cell in all three floor
        plans tried. The cell takes one of the two floor plans that route with
        and without the planted fault (A's pin on slots 23 and 25), so that
@@ -953,7 +953,7 @@ found while redrawing osa_fa_mirror_1 at 10.58 x 5.44 um.
    * - 29
      - The mirror adder with one finger per device does not fit 11 sites
        (27.53 um2), the density the plan asks of the generator. In eight gate
-       columns both contact rows hold four neighbours or more: a search over
+       columns some contact row holds four neighbours or more: a search over
        every Euler path of the two halves (majority stage with the COUT
        inverter, sum stage with the S inverter), every alignment and every
        choice of contact row for the through strips found no floor plan with

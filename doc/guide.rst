@@ -21,9 +21,9 @@ NMOS                             sky130_fd_pr__nfet_01v8_lvt, diffusion from
                                  0.37 um, 0.42 to 0.45 um wide
 PMOS                             sky130_fd_pr__pfet_01v8, diffusion from
                                  1.51 um, at most 1.05 um wide (to 2.56 um)
-                                 in a run whose strips all pass through both
-                                 halves, at most 0.975 um (to 2.485 um) in a
-                                 run with a column cut under the rail
+                                 in a run with no column cut under the rail,
+                                 at most 0.975 um (to 2.485 um) in a run with
+                                 a cut column
 Widths                           on the 5 nm grid; a wider device is drawn
                                  as fingers that sum exactly to its width
 Gate contacts                    one row per half, licon centred on

@@ -18,10 +18,10 @@ target=a_mirror_adder_of_single_fingers_fits_in_30_um2
 echo "dense: building tests/cases/dense_mirror.rs"
 cargo test --release --locked --test cells -- --nocapture --exact "$target" >"$work/test.log" 2>&1
 status=$?
-grep -E "^(cells|miss):" "$work/test.log"
-if [ $status -ne 0 ] || ! grep -q "^test $target \.\.\. ok$" "$work/test.log"; then
+grep -oE "(cells|miss): .*" "$work/test.log"
+if [ $status -ne 0 ] || ! grep -q "^test result: ok\. 1 passed; 0 failed" "$work/test.log"; then
     result 1 "the density case builds at 30 um2 or less, or is a listed miss"
-elif grep -q "^miss:" "$work/test.log"; then
+elif grep -q "miss: .*(listed as plan:test:dense_mirror)" "$work/test.log"; then
     missed=$((missed + 1))
 else
     result 0 "the density case builds at 30 um2 or less"

@@ -27,9 +27,9 @@ pub const OUTER_CONTACT_Y: Nm = 510;
 /// it by this step, so that up to three of them keep li.3 and poly.2
 pub const CONTACT_SHIFT: Nm = 40;
 pub const ROW_NEIGHBOURS: usize = 3;
-/// PMOS diffusion grows up from here; a run whose strips all pass through
-/// both halves may reach 2.56 um, and a run with any column cut under the
-/// rail stops at 2.485 um, so that the two halves' end caps keep poly.2
+/// PMOS diffusion grows up from here; a run with no column cut under the
+/// rail may reach 2.56 um, and a run with a cut column stops at 2.485 um, so
+/// that the two halves' end caps keep poly.2
 pub const PDIFF_BOTTOM: Nm = 1510;
 pub const PDIFF_MAX_W: Nm = 1050;
 pub const PDIFF_CUT_MAX_W: Nm = 975;
