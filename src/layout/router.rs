@@ -879,4 +879,35 @@ mod tests {
             }
         }
     }
+
+    #[test]
+    fn a_notch_between_two_li1_shapes_is_filled_by_one_li1_square() {
+        eprintln!("router: li1 of one net 0.10 um apart, overlapping by 0.16 um, in both orders");
+        let left = Rect::new(0, 0, 500, 170);
+        let right = Rect::new(600, 10, 1100, 180);
+        for list in [[left, right], [right, left]] {
+            let fixed = Wiring { li1: list.iter().map(|rect| owned(*rect, "X")).collect(), ..Default::default() };
+            let mut router = Router::new(small(), fixed, Vec::new());
+            router.fill_notches("X").unwrap();
+            let filled: Vec<Rect> = router.routed.li1.iter().map(|(rect, _)| *rect).collect();
+            assert_eq!(filled, vec![Rect::new(465, 5, 635, 175)], "0.17 by 0.17 um, centred on the gap");
+            router.check_spacing("notch").unwrap();
+        }
+    }
+
+    #[test]
+    fn nets_that_must_cross_on_li1_stop_at_the_round_limit() {
+        eprintln!("router: met1 kept out everywhere, X across the grid and Y up it, {ROUNDS} rounds");
+        let grid = small();
+        let ends = |net: &'static str, a: (usize, usize), b: (usize, usize)| {
+            (net, vec![vec![li1_box(grid.x(a.0), grid.y(a.1))], vec![li1_box(grid.x(b.0), grid.y(b.1))]])
+        };
+        let list = [ends("X", (1, 4), (10, 4)), ends("Y", (5, 0), (5, 7))];
+        let keepout = Rect::new(-1000, -1000, 10_000, 10_000);
+        let mut router = Router::new(grid, Wiring::default(), vec![keepout]);
+        let error = router.route_all("crossed", &nets(&list)).unwrap_err();
+        assert!(error.starts_with(&format!("crossed: nets still collide after {ROUNDS} rounds: ")), "{error}");
+        assert!(error.contains("X with Y on Li1 at (") || error.contains("Y with X on Li1 at ("), "{error}");
+        assert!(router.routed.li1.is_empty(), "nothing is kept from a failed route");
+    }
 }
