@@ -13,6 +13,9 @@ trap 'rm -rf "$work"' EXIT
 cd "$root" || exit 1
 source "$here/common.sh"
 
+# Build into this tree's target, as make does
+export CARGO_TARGET_DIR=$root/target
+
 target=a_mirror_adder_of_single_fingers_fits_in_30_um2
 
 echo "dense: building tests/cases/dense_mirror.rs"

@@ -15,6 +15,9 @@ trap 'rm -rf "$work"' EXIT
 cd "$root" || exit 1
 source "$here/common.sh"
 
+# Build into this tree's target, as make does
+export CARGO_TARGET_DIR=$root/target
+
 target=layout::router::tests::the_final_check_compares_the_first_shape_with_the_third
 
 # The test passes on the project as it is

@@ -33,6 +33,8 @@ Only a sign-off whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 
 The steps can be run alone: `make cells`, `make extract`, `make char`, `make block` and `make signoff` each build what they need first and stop when it is up to date. `make lib` and `make lef` copy the fresh Liberty, Verilog and LEF into `lib/`, `verilog/` and `lef/`.
 
+The Makefile builds the crate into the tree's `target/` folder and runs `target/release/osa` from there, even when `CARGO_TARGET_DIR` is set. This keeps make from running another tree's binary, or one that predates your last edit.
+
 ## Layout
 
 | path | holds |
