@@ -244,19 +244,19 @@ with it would not match the sign-off.
 
 The session starts with a first estimate. The input case that moves the
 most outputs (CIN with A = 1 and B = 0 in a full adder) is run with a short
-ramp (a thousandth of the corner's half period) and a half period between the
-edges, once with 4 fF and once with 16 fF on every output. The mean of the
+ramp (a thousandth of the corner's half period), each edge followed by a half
+period, once with 4 fF and once with 16 fF on every output. The mean of the
 output slews at 4 fF is the cell's own slew, and the largest delay at 4 fF
 sets the length of every later run. For each output, a straight line through
 its mean slews at the two loads gives the load at which its slew reaches the
 largest slew index, four times the own slew. The least of these, but at most
 100 fF, is the largest load of the tables, so that the weakest output sets
-it. For osa_fa_mirror_1 S sets it: 19.9 fF at tt and 18.7 fF at ss, against
-a CIN capacitance of about 10.7 fF. At the largest input slew and load the
-slowest output edge in the tables is 231 ns at tt and 25.1 us at ss, 11% and
-18% above the largest slew index, because a slow input ramp slows the output
-edge as well. These figures are from ``osa char`` on the working tree of
-commit 1a6c95c.
+it. For osa_fa_mirror_1 S sets it: 21.4 fF at tt and 19.7 fF at ss, against
+a CIN capacitance of about 9.5 fF. At the largest input slew and load the
+slowest output edge in the tables is 246 ns at tt and 26.1 us at ss, 13% and
+19% above the largest slew index, because a slow input ramp slows the output
+edge as well. These figures are from the committed Liberty, which ``make lib``
+wrote with the edges from rest on the working tree of commit 8fd3d75.
 
 =====================  ====================================================
 Table item             Value
@@ -269,27 +269,40 @@ Delay, slew            50% to 50%, and 20% to 80% of the output
 Run length             the ramp plus 4 estimated delays for each edge, the
                        delay taken on the line through the two estimates at
                        the run's load, and never shorter than at 4 fF
-Time step              at most a thousandth of the run's stop time
+Time step              at most a 500th of the edge run's stop time
 Refused indices        a slew that is not positive or exceeds 0.3 of the
                        corner's half period, a load outside (0, 100] fF
 =====================  ====================================================
 
-Each input is toggled, rise then fall in one run, with every state of the
-other inputs, at every slew and load. Each entry of a delay table holds the
+Each input is toggled with every state of the other inputs, at every slew
+and load. The rise and the fall are two runs of the same session, and each
+starts at the operating point of the vector before its edge: the rise with
+the input low, the fall with the input high and the other inputs at their
+levels. A fall one run length after the rise, as the tables were first made,
+starts before the cell has settled. In the mirror adder the node between the
+parallel A pfets and the series B pfet keeps draining through the B pfet long
+after CIN rises, and a CIN fall must first recharge it. With that start
+(``tests/faults/char_fall_after_rise.patch``) the CIN to COUT fall delays came
+out 0.9 to 1.7% short at tt and 2.2 to 5.4% short at ss, in ``osa char`` runs
+with and without the patch on the same working tree. Each entry of a delay table holds the
 greatest delay over the side states that its arc allows, and each entry of a
 transition table the greatest transition over the same states, chosen on its
 own. The state with the longer delay can have the sharper edge: for CIN to
 COUT rising at tt, A = 1 and B = 0 is the slower state at every point, while
 A = 0 and B = 1 makes the slower edge, by 7 to 19%. At ss the two states'
 delays cross between the third and the fourth load. S has a positive-unate
-and a negative-unate timing group for each input, as in the kit's fa cells. Every output must end
-within 10% of its rail after each edge, and a missing or failed measure, an
-ngspice error or a log cut short stops ``osa char`` with the cell, corner and
-arc named. No Liberty file is written then.
+and a negative-unate timing group for each input, as in the kit's fa cells.
+Every run must start with the input and every output within 10% of their
+rails, and every output must end within 10% of its rail after the edge. A
+missing or failed measure, an ngspice error, an operating point that does not
+converge or a log cut short stops ``osa char`` with the cell, corner and arc
+named. No Liberty file is written then. ngspice buffers its standard output
+and not its standard error, so each session writes them to ``run.log`` and
+``run.err``, and only the order of ``run.log`` places a failure in a run.
 
 The internal energy of an edge is the charge drawn from VPWR and VPB during
-the edge's window, times the supply, less the leakage over the window and the
-energy of every load that rose. When both outputs move, each gets half. A
+the run length after the edge, times the supply, less the leakage over that
+time and the energy of every load that rose. When both outputs move, each gets half. A
 table entry is the mean over the side states in which its output makes that
 edge. Pin capacitance is the charge that the input source delivers on each
 edge divided by the supply, at the middle slew and load, averaged over the
@@ -317,7 +330,12 @@ within 5% of the greater delay and rise_transition within 5% of the greater
 slew. The same test plants the old rule, the slew of the state with the longer
 delay (``tests/faults/char_transition_by_delay.patch``), in a copy, rebuilds
 its Liberty from the same sessions with ``osa char --reuse`` and must find
-rise_transition outside 5% (it is 19% low at tt and 27% low at ss). ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
+rise_transition outside 5% (it is 19% low at tt and 27% low at ss). A second
+deck (``tests/cases/mirror_cin_cout_fall.sp``) starts with CIN high at its
+operating point and lets it fall, and the test wants cell_fall within 1% of
+the greater delay of the two states. With the old start planted in a copy
+(``tests/faults/char_fall_after_rise.patch``) and characterised again, cell_fall
+must lie outside 1% at both corners. ``tests/char_hand.sh`` compares the ss, -40 C leakage of two input
 states with a sum of single-device off currents, and the tt internal energy of
 CIN rising with C V^2 from the extracted capacitances, each within a factor of
 1.4. ``runtime/char_per_point.sh`` times ``osa char`` against one ngspice

@@ -50,11 +50,12 @@ seconds() {
     awk -v start="$1" -v end="$2" 'BEGIN { printf "%.1f", end - start }'
 }
 
-# A session is finished when its log has the done line and no error
+# A session is finished when its log has the done line and neither the log
+# nor the standard error that osa char keeps beside it has an error
 check_logs() {
     local log bad=0
     for log in "$@"; do
-        if ! grep -qx done "$log" || grep -qi error "$log"; then
+        if ! grep -qx done "$log" || grep -qi error "$log" "${log%.log}.err" 2>/dev/null; then
             echo "char_per_point: $log did not finish cleanly" >&2
             bad=1
         fi
@@ -62,9 +63,9 @@ check_logs() {
     return $bad
 }
 
-# Pair each run line with the values line that follows it
+# Pair each run line with the rise and fall lines that follow it
 runs() {
-    awk '/^run / { run = $0 } /^values / { print run " | " $0 }' "$@" | sort
+    awk '/^run / { run = $0 } /^rise / { rise = $0 } /^fall / { print run " | " rise " | " $0 }' "$@" | sort
 }
 
 # Way 1
@@ -113,7 +114,7 @@ for corner in "${corners[@]}"; do
     matched=$(comm -12 <(echo "$expected") <(echo "$found") | grep -c . || true)
     leak_total=$(grep -c '^leak ' "$per_cell/char/$cell/$corner/run.log")
     leak_matched=$(grep -h '^leak ' "$per_point/$corner"/*/run.log | grep -cxFf - "$per_cell/char/$cell/$corner/run.log" || true)
-    echo "char_per_point: $corner: $matched of $total run and values lines the same, $leak_matched of $leak_total leak lines"
+    echo "char_per_point: $corner: $matched of $total run, rise and fall lines the same, $leak_matched of $leak_total leak lines"
     if [ "$matched" != "$total" ] || [ "$(grep -c . <<<"$found")" != "$total" ] || [ "$leak_matched" != "$leak_total" ]; then
         same=no
     fi

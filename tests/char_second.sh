@@ -5,13 +5,16 @@ set -uo pipefail
 here=$(dirname "$(realpath -e "$0")")
 root=$(dirname "$here")
 netlist="$root/build/extracted/osa_fa_mirror_1.spice"
-deck="$here/cases/mirror_cin_cout.sp"
+rise_deck="$here/cases/mirror_cin_cout.sp"
+fall_deck="$here/cases/mirror_cin_cout_fall.sp"
 fault="$root/tests/faults/char_transition_by_delay.patch"
+old_start="$root/tests/faults/char_fall_after_rise.patch"
 work=$(mktemp -d /tmp/osa_char_second.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 source "$here/common.sh"
-# Print slew, load, cell_rise, rise_transition and cell_fall of the CIN to COUT
-# arc of osa_fa_mirror_1 at grid point (ROW, COLUMN) of a Liberty
+# Print slew, load, cell_rise, rise_transition, cell_fall and fall_transition
+# of the CIN to COUT arc of osa_fa_mirror_1 at grid point (ROW, COLUMN) of a
+# Liberty
 read_point() {
     python3 - "$1" "$2" "$3" <<'EOF'
 import re
@@ -65,7 +68,7 @@ if len(arcs) != 1:
 
 point = None
 values = []
-for table in ("cell_rise", "rise_transition", "cell_fall"):
+for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
     name = f"{table} of CIN to COUT"
     tables = group(arcs[0], table + r'\s*\(\s*"delay_5x5"\s*\)', name + " table")
     index_1 = re.search(r"index_1\s*\(([^)]*)\)", tables)
@@ -87,10 +90,10 @@ print(*point, *values)
 EOF
 }
 
-# Run the deck in FOLDER with the netlist, corner section, temperature, slew
+# Run DECK in FOLDER with the netlist, corner section, temperature, slew
 # (ns), load (pF) and the table's delay (ns), which sets the run's length
 simulate() {
-    local folder=$1 cell=$2 section=$3 temp=$4 slew=$5 load=$6 delay=$7
+    local deck=$1 folder=$2 cell=$3 section=$4 temp=$5 slew=$6 load=$7 delay=$8
     [ -f "$cell" ] || { echo "no netlist at $cell (make extract writes it)" >&2; return 1; }
     mkdir -p "$folder"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' >"$folder/.spiceinit"
@@ -115,21 +118,25 @@ measure() {
     return 1
 }
 
-# Print the ratio of ngspice to Liberty and succeed within 5%
+# Print the ratio of ngspice to Liberty and succeed within PERCENT (default 5)
 agree() {
-    awk -v liberty="$1" -v ngspice="$2" 'BEGIN { ratio = ngspice / liberty; printf "%.4f", ratio; exit !(ratio >= 0.95 && ratio <= 1.05) }'
+    awk -v liberty="$1" -v ngspice="$2" -v share="${3:-5}" 'BEGIN {
+        ratio = ngspice / liberty
+        printf "%.4f", ratio
+        exit !(ratio >= 1 - share / 100 && ratio <= 1 + share / 100)
+    }'
 }
 
-# Print and count one comparison, expected to agree or not
+# Print and count one comparison, expected to agree within PERCENT or not
 compare() {
-    local what=$1 liberty=$2 ngspice=$3 expected=$4 ratio status
-    ratio=$(agree "$liberty" "$ngspice")
+    local what=$1 liberty=$2 ngspice=$3 expected=$4 percent=${5:-5} ratio status
+    ratio=$(agree "$liberty" "$ngspice" "$percent")
     status=$?
     if [ "$expected" = agree ]; then
-        result $status "$what: Liberty $liberty ns, ngspice $ngspice ns, ratio $ratio, within 5%"
+        result $status "$what: Liberty $liberty ns, ngspice $ngspice ns, ratio $ratio, within $percent%"
     else
         [ $status -ne 0 ]
-        result $? "$what: Liberty $liberty ns, ngspice $ngspice ns, ratio $ratio, outside 5%"
+        result $? "$what: Liberty $liberty ns, ngspice $ngspice ns, ratio $ratio, outside $percent%"
     fi
 }
 
@@ -138,32 +145,77 @@ greater() {
     awk -v a="$1" -v b="$2" 'BEGIN { if (a >= b) print a, "A high, B low"; else print b, "A low, B high" }'
 }
 
-# Simulate both side states at one grid point of a corner and compare the
-# greatest delay and, on its own, the greatest transition with a Liberty;
-# sets delay, edge and the Liberty's rise, transition and fall
-check_corner() {
-    local corner=$1 section=$2 temp=$3 row=$4 column=$5 liberty=$6 expected=${7:-agree}
-    local point slew load
-    echo "char_second: $corner, CIN to COUT of osa_fa_mirror_1 at grid point ($row, $column) of $(basename "$liberty")"
-    point=$(read_point "$liberty" "$row" "$column" 2>"$work/read.err") || { result 1 "read the $corner Liberty: $(cat "$work/read.err")"; return 1; }
-    read -r slew load rise transition fall <<<"$point"
-    echo "char_second: slew $slew ns, load $load pF, cell_rise $rise ns, rise_transition $transition ns, cell_fall $fall ns"
-    if [ ! -f "$work/$corner/ngspice.log" ]; then
-        simulate "$work/$corner" "$netlist" "$section" "$temp" "$slew" "$load" "$rise" 2>"$work/run.err" || { result 1 "run ngspice on the deck at $corner: $(cat "$work/run.err")"; return 1; }
-    fi
-    local log="$work/$corner/ngspice.log" name value
+# Read the ngspice measures of both side states from LOG into delay_a_high,
+# delay_b_high, slew_a_high and slew_b_high, then print and pick the greater
+# delay and, on its own, the greater transition into delay and edge
+side_states() {
+    local corner=$1 log=$2 name value delay_state edge_state
     for name in delay_a_high delay_b_high slew_a_high slew_b_high; do
         value=$(measure "$name" "$log" 2>"$work/measure.err") || { result 1 "read the ngspice measures at $corner: $(cat "$work/measure.err")"; return 1; }
         declare -g "$name=$value"
     done
     echo "char_second: A high, B low: delay $delay_a_high ns, slew $slew_a_high ns"
     echo "char_second: A low, B high: delay $delay_b_high ns, slew $slew_b_high ns"
-    local delay_state edge_state
     read -r delay delay_state <<<"$(greater "$delay_a_high" "$delay_b_high")"
     read -r edge edge_state <<<"$(greater "$slew_a_high" "$slew_b_high")"
     echo "char_second: greatest delay with $delay_state, greatest transition with $edge_state"
+}
+
+# Read grid point (ROW, COLUMN) of a Liberty into slew, load, rise,
+# transition, fall and fall_transition
+liberty_point() {
+    local corner=$1 row=$2 column=$3 liberty=$4 point
+    echo "char_second: $corner, CIN to COUT of osa_fa_mirror_1 at grid point ($row, $column) of $(basename "$liberty")"
+    point=$(read_point "$liberty" "$row" "$column" 2>"$work/read.err") || { result 1 "read the $corner Liberty: $(cat "$work/read.err")"; return 1; }
+    read -r slew load rise transition fall fall_transition <<<"$point"
+    echo "char_second: slew $slew ns, load $load pF, cell_rise $rise ns, rise_transition $transition ns, cell_fall $fall ns, fall_transition $fall_transition ns"
+}
+
+# Simulate both side states at one grid point of a corner and compare the
+# greatest rise delay and, on its own, the greatest transition with a
+# Liberty within 5%; sets delay, edge and the Liberty's figures
+check_corner() {
+    local corner=$1 section=$2 temp=$3 row=$4 column=$5 liberty=$6 expected=${7:-agree}
+    liberty_point "$corner" "$row" "$column" "$liberty" || return 1
+    local folder="$work/rise_${corner}_${slew}_${load}"
+    if [ ! -f "$folder/ngspice.log" ]; then
+        simulate "$rise_deck" "$folder" "$netlist" "$section" "$temp" "$slew" "$load" "$rise" 2>"$work/run.err" || { result 1 "run ngspice on the rise deck at $corner: $(cat "$work/run.err")"; return 1; }
+    fi
+    side_states "$corner" "$folder/ngspice.log" || return 1
     compare "$corner cell_rise against the greatest delay" "$rise" "$delay" agree
     compare "$corner rise_transition against the greatest transition" "$transition" "$edge" "$expected"
+}
+
+# The same for the fall of CIN from its settled high state, within 1%: the
+# fall tables must come from edges that start from rest. A planted copy's
+# transition is printed and not judged, since its start moves the transition
+# by an amount that differs by corner.
+check_fall() {
+    local corner=$1 section=$2 temp=$3 row=$4 column=$5 liberty=$6 expected=${7:-agree}
+    liberty_point "$corner" "$row" "$column" "$liberty" || return 1
+    local folder="$work/fall_${corner}_${slew}_${load}"
+    if [ ! -f "$folder/ngspice.log" ]; then
+        simulate "$fall_deck" "$folder" "$netlist" "$section" "$temp" "$slew" "$load" "$fall" 2>"$work/run.err" || { result 1 "run ngspice on the fall deck at $corner: $(cat "$work/run.err")"; return 1; }
+    fi
+    side_states "$corner" "$folder/ngspice.log" || return 1
+    compare "$corner cell_fall against the greatest delay from rest" "$fall" "$delay" "$expected" 1
+    if [ "$expected" = agree ]; then
+        compare "$corner fall_transition against the greatest transition from rest" "$fall_transition" "$edge" agree 5
+    else
+        echo "char_second: $corner fall_transition $fall_transition ns against $edge ns from rest, ratio $(agree "$fall_transition" "$edge"), not judged"
+    fi
+}
+
+# Plant PATCH in a copy and write its Liberty into OUT with osa char and ARGS;
+# the log is OUT.log
+planted_liberty() {
+    local patch=$1 out=$2
+    shift 2
+    local copy="$work/copy_$(basename "$patch" .patch)"
+    copy_patched "${patch#"$root"/}" "$copy" >"$out.log" 2>&1 \
+        && build_copy "$copy" "$copy/osa" \
+        && "$copy/osa" char "$@" --limits "$root/signoff/osa.limits.toml" \
+            --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$out" >>"$out.log" 2>&1
 }
 
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -173,7 +225,11 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 # state has both, and the old rule cannot be told there
 check_corner tt_025C_0v50 tt 25 2 1 "$root/lib/osa__tt_025C_0v50.lib"
 tt_rise=$rise tt_transition=$transition tt_fall=$fall tt_delay=$delay tt_edge=$edge
+tt_log="$work/rise_tt_025C_0v50_${slew}_${load}/ngspice.log"
 check_corner ss_n40C_0v50 ss -40 2 1 "$root/lib/osa__ss_n40C_0v50.lib"
+check_fall tt_025C_0v50 tt 25 0 3 "$root/lib/osa__tt_025C_0v50.lib"
+tt_fall_delay=$delay
+check_fall ss_n40C_0v50 ss -40 0 3 "$root/lib/osa__ss_n40C_0v50.lib"
 
 # Check the comparison on wrong values
 for table in cell_rise rise_transition; do
@@ -181,6 +237,14 @@ for table in cell_rise rise_transition; do
     compare "tt $table doubled" "$(awk -v x="$value" 'BEGIN { print 2 * x }')" "$measured" differ
     compare "tt $table halved" "$(awk -v x="$value" 'BEGIN { print x / 2 }')" "$measured" differ
 done
+
+# Check the 1% comparison of the fall just past its limit and on halved and
+# doubled values
+scaled() { awk -v x="$1" -v by="$2" 'BEGIN { print x * by }'; }
+compare "tt cell_fall 1.02% above the run" "$(scaled "$tt_fall_delay" 1.0102)" "$tt_fall_delay" differ 1
+compare "tt cell_fall 0.98% below the run" "$(scaled "$tt_fall_delay" 0.9902)" "$tt_fall_delay" agree 1
+compare "tt cell_fall doubled" "$(scaled "$tt_fall_delay" 2)" "$tt_fall_delay" differ 1
+compare "tt cell_fall halved" "$(scaled "$tt_fall_delay" 0.5)" "$tt_fall_delay" differ 1
 
 # Check the swapped edge
 # At this point cell_fall must lie more than 5% from cell_rise, so that a fall
@@ -193,12 +257,8 @@ fi
 
 # Plant the old rule, the transition of the state with the greatest delay,
 # in a copy and build its Liberty from the same sessions
-copy="$work/copy"
-if copy_patched "${fault#"$root"/}" "$copy" >"$work/planted.log" 2>&1 \
-    && build_copy "$copy" "$copy/osa" \
-    && mkdir -p "$work/planted/char" && cp -r "$root/build/char/osa_fa_mirror_1" "$work/planted/char/" \
-    && "$copy/osa" char --reuse --limits "$root/signoff/osa.limits.toml" \
-        --extracted "$root/build/extracted" --lef "$root/build/lef" --out "$work/planted" >>"$work/planted.log" 2>&1; then
+mkdir -p "$work/planted/char" && cp -r "$root/build/char/osa_fa_mirror_1" "$work/planted/char/"
+if planted_liberty "$fault" "$work/planted" --reuse; then
     failed_before=$failed
     check_corner tt_025C_0v50 tt 25 2 1 "$work/planted/lib/osa__tt_025C_0v50.lib" differ
     check_corner ss_n40C_0v50 ss -40 2 1 "$work/planted/lib/osa__ss_n40C_0v50.lib" differ
@@ -206,6 +266,18 @@ if copy_patched "${fault#"$root"/}" "$copy" >"$work/planted.log" 2>&1 \
     result $? "the planted old rule is caught by the transition comparison at both corners"
 else
     result 1 "build the planted copy's Liberty: $(tail -n 3 "$work/planted.log" 2>/dev/null)"
+fi
+
+# Plant the old start, a fall one span after the rise in the same run, in a
+# copy and characterise it again: its decks differ, so no session is reused
+if planted_liberty "$old_start" "$work/old_start" -j 2; then
+    failed_before=$failed
+    check_fall tt_025C_0v50 tt 25 0 3 "$work/old_start/lib/osa__tt_025C_0v50.lib" differ
+    check_fall ss_n40C_0v50 ss -40 0 3 "$work/old_start/lib/osa__ss_n40C_0v50.lib" differ
+    [ "$failed" -eq "$failed_before" ]
+    result $? "the planted old start is caught by the fall comparison at both corners"
+else
+    result 1 "characterise the planted copy with the old start: $(tail -n 3 "$work/old_start.log" 2>/dev/null)"
 fi
 
 # Refuse missing and garbled inputs
@@ -220,10 +292,10 @@ head -n $(($(wc -l <"$root/lib/osa__tt_025C_0v50.lib") / 2)) "$root/lib/osa__tt_
 read_point "$work/cut.lib" 2 2 2>"$work/read.err" >/dev/null
 [ $? -ne 0 ] && grep -q "is not closed" "$work/read.err"
 result $? "a Liberty cut short is refused: $(cat "$work/read.err")"
-simulate "$work/nosuch" "$work/nosuch.spice" tt 25 "$tt_rise" 0.01 "$tt_rise" 2>"$work/run.err"
+simulate "$rise_deck" "$work/nosuch" "$work/nosuch.spice" tt 25 "$tt_rise" 0.01 "$tt_rise" 2>"$work/run.err"
 [ $? -ne 0 ] && grep -q "no netlist at" "$work/run.err"
 result $? "a missing netlist is refused: $(cat "$work/run.err")"
-sed 's/^delay_a_high .*/Error: measure  delay_a_high  trig(TARG) : out of interval/' "$work/tt_025C_0v50/ngspice.log" >"$work/failed.log"
+sed 's/^delay_a_high .*/Error: measure  delay_a_high  trig(TARG) : out of interval/' "$tt_log" >"$work/failed.log"
 measure delay_a_high "$work/failed.log" 2>"$work/measure.err" >/dev/null
 [ $? -ne 0 ] && grep -q "ngspice printed no measure delay_a_high" "$work/measure.err"
 result $? "a failed measure is refused: $(head -n 1 "$work/measure.err")"

@@ -4,7 +4,7 @@
 
 use std::collections::BTreeMap;
 
-use super::deck::{Case, Cell, GROUND_SUPPLIES, LOAD_FACTORS, MEASURED_SUPPLIES, SLEW_FACTORS};
+use super::deck::{Case, Cell, EDGES, GROUND_SUPPLIES, LOAD_FACTORS, MEASURED_SUPPLIES, SLEW_FACTORS};
 use super::limits::Corner;
 use super::measure::{describe, Run, Session};
 
@@ -211,25 +211,35 @@ fn index(runs: &Runs, corner: &Corner) -> Result<Index, String> {
     Ok(Index { slews, loads })
 }
 
-/// Every output settles on its rail after every edge
+/// Every edge starts from the settled state before it, with the input and
+/// the outputs on their rails, and every output settles on its rail after it
 fn check_settled(runs: &Runs) -> Result<(), String> {
     let cell = runs.cell;
+    let share = |level: f64, high: bool| (level - if high { runs.vdd } else { 0.0 }).abs() <= SETTLED_SHARE * runs.vdd;
+    let rail = |high: bool| if high { runs.vdd } else { 0.0 };
     for case in &runs.cases {
+        let pin = &cell.inputs[case.pin];
         for slew_factor in SLEW_FACTORS {
             for load_factor in LOAD_FACTORS {
                 let run = runs.find(case, slew_factor, load_factor)?;
-                for (output, (port, _)) in cell.outputs.iter().enumerate() {
-                    let (low, high) = cell.levels(case, output);
-                    let key = port.to_lowercase();
-                    for (edge, expected) in [(1, high), (2, low)] {
+                let fail = |text: String| Err(format!("{}, {}: {text}", runs.context, describe(run)));
+                for (edge, input_rises) in EDGES {
+                    let name = if input_rises { "rise" } else { "fall" };
+                    let level = runs.get(run, &format!("p{edge}_pin"))?;
+                    if !share(level, !input_rises) {
+                        return fail(format!("the {name} run starts with {pin} at {level:.4} V, not within 10% of {} V", rail(!input_rises)));
+                    }
+                    for (output, (port, _)) in cell.outputs.iter().enumerate() {
+                        let (low, high) = cell.levels(case, output);
+                        let (before, after) = if input_rises { (low, high) } else { (high, low) };
+                        let key = port.to_lowercase();
+                        let level = runs.get(run, &format!("b{edge}_{key}"))?;
+                        if !share(level, before) {
+                            return fail(format!("the {name} run starts with {port} at {level:.4} V, not within 10% of {} V", rail(before)));
+                        }
                         let level = runs.get(run, &format!("l{edge}_{key}"))?;
-                        let target = if expected { runs.vdd } else { 0.0 };
-                        if (level - target).abs() > SETTLED_SHARE * runs.vdd {
-                            return Err(format!(
-                                "{}, {}: {port} is at {level:.4} V after edge {edge}, not within 10% of {target} V",
-                                runs.context,
-                                describe(run)
-                            ));
+                        if !share(level, after) {
+                            return fail(format!("{port} is at {level:.4} V after edge {edge}, not within 10% of {} V", rail(after)));
                         }
                     }
                 }
@@ -319,16 +329,15 @@ fn leakage(runs: &Runs) -> Result<(Vec<(String, f64)>, StatePower), String> {
 }
 
 /// Energy of an edge of a run, in J, and the number of outputs that moved:
-/// charge from the measured supplies, less the leakage in the state after
-/// the edge and the charge of every load that rose
+/// charge from the measured supplies over the span after the edge, less the
+/// leakage in the state after the edge and the charge of every load that rose
 fn edge_energy(runs: &Runs, state_power: &StatePower, case: &Case, run: &Run, edge: u32) -> Result<(f64, usize), String> {
     let (cell, vdd) = (runs.cell, runs.vdd);
     let mut levels = case.levels.clone();
     levels[case.pin] = edge == 1;
     let state = levels.iter().map(|&level| if level { '1' } else { '0' }).collect::<String>();
     let leak = *state_power.get(&state).ok_or(format!("{}: no leakage with the inputs at {state}", runs.context))?;
-    let window = if edge == 1 { run.span } else { runs.get(run, "window2")? };
-    let mut total = -leak * window;
+    let mut total = -leak * run.span;
     for supply in MEASURED_SUPPLIES {
         total += -vdd * runs.get(run, &format!("q{edge}_{}", supply.to_lowercase()))?;
     }
@@ -443,8 +452,12 @@ mod tests {
                     let mut values = BTreeMap::new();
                     let (low, high) = cell.levels(&case, 0);
                     let level = |up: bool| if up { 0.5 } else { 0.0 };
+                    values.insert("b1_y".to_string(), level(low));
                     values.insert("l1_y".to_string(), level(high));
+                    values.insert("b2_y".to_string(), level(high));
                     values.insert("l2_y".to_string(), level(low));
+                    values.insert("p1_pin".to_string(), 0.0);
+                    values.insert("p2_pin".to_string(), 0.5);
                     if cell.switches(&case, 0) {
                         for edge in [1, 2] {
                             values.insert(format!("d{edge}_y"), (100.0 + 10.0 * state + edge as f64) * 1e-9);
@@ -458,7 +471,6 @@ mod tests {
                     }
                     values.insert("q1_pin".to_string(), -2e-15);
                     values.insert("q2_pin".to_string(), 1e-15);
-                    values.insert("window2".to_string(), 1e-6);
                     runs.push(Run {
                         pin: cell.inputs[case.pin].clone(),
                         label: case.label.clone(),
@@ -545,6 +557,42 @@ mod tests {
         let error = build(&session).unwrap_err();
         assert!(error.contains("osa_test at tt_025C_0v50, arc A with the other inputs at 11"), "{error}");
         assert!(error.contains("Y is at 0.4499 V after edge 1"), "{error}");
+    }
+
+    /// Set one measure of every run of A with the others at 11
+    fn with(session: &Session, name: &str, value: f64) -> Session {
+        let mut session = session.clone();
+        for run in session.runs.iter_mut().filter(|run| run.pin == "A" && run.label == "11") {
+            run.values.insert(name.into(), value);
+        }
+        session
+    }
+
+    #[test]
+    fn an_edge_that_does_not_start_from_rest_fails() {
+        let cell = cell();
+        let session = session(&cell);
+        // The fall run must start with A high, within 10% of 0.5 V
+        build(&with(&session, "p2_pin", 0.5 - 0.0499)).unwrap();
+        let error = build(&with(&session, "p2_pin", 0.5 - 0.0501)).unwrap_err();
+        assert!(error.contains("osa_test at tt_025C_0v50, arc A with the other inputs at 11"), "{error}");
+        assert!(error.contains("the fall run starts with A at 0.4499 V, not within 10% of 0.5 V"), "{error}");
+        // An input low at the fall run's operating point, so no edge at all
+        let error = build(&with(&session, "p2_pin", 0.0)).unwrap_err();
+        assert!(error.contains("the fall run starts with A at 0.0000 V"), "{error}");
+        // The rise run must start with A low
+        build(&with(&session, "p1_pin", 0.0499)).unwrap();
+        let error = build(&with(&session, "p1_pin", 0.0501)).unwrap_err();
+        assert!(error.contains("the rise run starts with A at 0.0501 V, not within 10% of 0 V"), "{error}");
+        // Y is high after the rise of A with B = C = 1, so the fall run must start there
+        build(&with(&session, "b2_y", 0.5 - 0.0499)).unwrap();
+        let error = build(&with(&session, "b2_y", 0.5 - 0.0501)).unwrap_err();
+        assert!(error.contains("the fall run starts with Y at 0.4499 V, not within 10% of 0.5 V"), "{error}");
+        let error = build(&with(&session, "b1_y", 0.0501)).unwrap_err();
+        assert!(error.contains("the rise run starts with Y at 0.0501 V, not within 10% of 0 V"), "{error}");
+        let mut missing = session.clone();
+        missing.runs[0].values.remove("p2_pin");
+        assert!(build(&missing).unwrap_err().contains("no measure p2_pin"));
     }
 
     #[test]

@@ -20,9 +20,14 @@ pub const REFERENCE_LOAD: &str = "4e-15";
 /// between the two sets the largest load
 pub const SECOND_LOAD: &str = "16e-15";
 
-/// Least number of time steps in a run: the largest step is the stop time
-/// divided by this count
-pub const POINTS: u32 = 1000;
+/// Least number of time steps in an edge run: the largest step is the
+/// run's stop time divided by this count
+pub const POINTS: u32 = 500;
+
+/// The input's two edges, each a run of its own from the operating point
+/// of the level before it: the edge's number in the measure names and
+/// whether the input rises
+pub const EDGES: [(u32, bool); 2] = [(1, true), (2, false)];
 
 /// A run lasts this many estimated delays for each edge, the delay taken
 /// from the two estimates at the run's load, and never less than at the
@@ -219,7 +224,7 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
         .expect("a cell has inputs");
     let half_period = corner.half_period_ns * 1e-9;
     let listed = |names: &[String]| names.iter().map(|name| format!("{name}=$&{name}")).collect::<Vec<_>>().join(" ");
-    let values = |names: &[String]| names.iter().map(|name| format!("$&{name}")).collect::<Vec<_>>().join(" ");
+    let variables = |names: &[String]| names.iter().map(|name| format!("${name}")).collect::<Vec<_>>().join(" ");
     let moved: Vec<String> = (0..cell.outputs.len())
         .filter(|&output| cell.switches(&estimate, output))
         .map(|output| cell.outputs[output].0.to_lowercase())
@@ -231,29 +236,38 @@ pub fn write(cell: &Cell, corner: &Corner, limits: &Limits, pdk_root: &str, netl
         writeln!(deck, "let span = {}", spice(half_period)).unwrap();
         writeln!(deck, "let t0 = {}", spice(half_period / 100.0)).unwrap();
         timing_lets(&mut deck);
-        writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(&cell.inputs[estimate.pin]), spice(vdd)).unwrap();
         for (output, _) in &cell.outputs {
             writeln!(deck, "alter {} = {cap}", load(output)).unwrap();
         }
-        line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
         let mut delays = Vec::new();
         let mut slews = Vec::new();
-        for output in 0..cell.outputs.len() {
-            if cell.switches(&estimate, output) {
-                for (name, kind) in edge_measures(&mut deck, cell, &estimate, output, vdd, prefix) {
-                    if kind == 'd' { delays.push(name) } else { slews.push(name) }
+        for (edge, input_rises) in EDGES {
+            edge_pulse(&mut deck, cell, &estimate, input_rises, vdd);
+            line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
+            let mut names = Vec::new();
+            for output in 0..cell.outputs.len() {
+                if cell.switches(&estimate, output) {
+                    for (name, kind) in edge_measures(&mut deck, cell, &estimate, output, edge, vdd, prefix) {
+                        names.push(name.clone());
+                        if kind == 'd' { delays.push(name) } else { slews.push(name) }
+                    }
                 }
             }
+            // Keep the measures as variables, since the run's plot is destroyed
+            writeln!(deck, "echo \"{word} {}\"", listed(&names)).unwrap();
+            for name in &names {
+                writeln!(deck, "set {name} = \"$&{name}\"").unwrap();
+            }
+            line(&mut deck, "destroy all");
         }
-        writeln!(deck, "echo \"{word} {} {}\"", listed(&delays), listed(&slews)).unwrap();
-        writeln!(deck, "compose est_delays values {}", values(&delays)).unwrap();
-        writeln!(deck, "compose est_slews values {}", values(&slews)).unwrap();
+        writeln!(deck, "compose est_delays values {}", variables(&delays)).unwrap();
+        writeln!(deck, "compose est_slews values {}", variables(&slews)).unwrap();
         line(&mut deck, "let own = mean(est_slews)");
         line(&mut deck, "let longest = vecmax(est_delays)");
         writeln!(deck, "set {prefix}slew = \"$&own\"").unwrap();
         writeln!(deck, "set {prefix}delay = \"$&longest\"").unwrap();
         for key in &moved {
-            writeln!(deck, "let own_{key} = ({prefix}s1_{key} + {prefix}s2_{key}) / 2").unwrap();
+            writeln!(deck, "let own_{key} = (${prefix}s1_{key} + ${prefix}s2_{key}) / 2").unwrap();
             writeln!(deck, "set {prefix}slew_{key} = \"$&own_{key}\"").unwrap();
         }
         line(&mut deck, "destroy all");
@@ -304,7 +318,8 @@ echo \"scale own_slew=$own_slew est_delay=$est_delay largest_load=$largest_load 
     )
     .unwrap();
 
-    // Every case over every slew and load
+    // Every case over every slew and load, each edge from the settled
+    // state before it
     for case in &cases {
         let pin = &cell.inputs[case.pin];
         writeln!(deck, "* {pin} with the other inputs at {}", case.label).unwrap();
@@ -318,37 +333,36 @@ echo \"scale own_slew=$own_slew est_delay=$est_delay largest_load=$largest_load 
         writeln!(deck, "let span = ramp + {SETTLE_DELAYS} * ($est_delay + $delay_slope * grow)").unwrap();
         line(&mut deck, "let t0 = span / 20");
         timing_lets(&mut deck);
-        writeln!(deck, "alter @{}[pulse] = [ 0 {} $&t0 $&ramp $&ramp $&pw $&period ]", source(pin), spice(vdd)).unwrap();
         for (output, _) in &cell.outputs {
             writeln!(deck, "alter {} = $&cap", load(output)).unwrap();
         }
         writeln!(deck, "echo \"run {pin} {} $slew_factor $load_factor slew=$&slew load=$&cap span=$&span\"", case.label).unwrap();
-        line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
-        let mut names = Vec::new();
-        for output in 0..cell.outputs.len() {
-            if cell.switches(case, output) {
-                names.extend(edge_measures(&mut deck, cell, case, output, vdd, "").into_iter().map(|(name, _)| name));
+        for (edge, input_rises) in EDGES {
+            edge_pulse(&mut deck, cell, case, input_rises, vdd);
+            line(&mut deck, "tran $&tstep $&tstop 0 $&tstep");
+            let mut names = Vec::new();
+            for output in 0..cell.outputs.len() {
+                if cell.switches(case, output) {
+                    names.extend(edge_measures(&mut deck, cell, case, output, edge, vdd, "").into_iter().map(|(name, _)| name));
+                }
+                let port = &cell.outputs[output].0;
+                let key = port.to_lowercase();
+                writeln!(deck, "meas tran b{edge}_{key} find v({port}) at=$&tbefore").unwrap();
+                writeln!(deck, "meas tran l{edge}_{key} find v({port}) at=$&t1").unwrap();
+                names.extend([format!("b{edge}_{key}"), format!("l{edge}_{key}")]);
             }
-            let port = &cell.outputs[output].0;
-            let key = port.to_lowercase();
-            writeln!(deck, "meas tran l1_{key} find v({port}) at=$&t1").unwrap();
-            writeln!(deck, "meas tran l2_{key} find v({port}) at=$&tlast").unwrap();
-            names.extend([format!("l1_{key}"), format!("l2_{key}")]);
+            writeln!(deck, "meas tran p{edge}_pin find v({pin}) at=$&tbefore").unwrap();
+            names.push(format!("p{edge}_pin"));
+            for supply in MEASURED_SUPPLIES {
+                let key = supply.to_lowercase();
+                writeln!(deck, "meas tran q{edge}_{key} integ i({}) from=$&t0 to=$&t1", source(supply)).unwrap();
+                names.push(format!("q{edge}_{key}"));
+            }
+            writeln!(deck, "meas tran q{edge}_pin integ i({}) from=$&t0 to=$&t1", source(pin)).unwrap();
+            names.push(format!("q{edge}_pin"));
+            writeln!(deck, "echo \"{} {}\"", if input_rises { "rise" } else { "fall" }, listed(&names)).unwrap();
+            line(&mut deck, "destroy all");
         }
-        for supply in MEASURED_SUPPLIES {
-            let key = supply.to_lowercase();
-            let branch = format!("i({})", source(supply));
-            writeln!(deck, "meas tran q1_{key} integ {branch} from=$&t0 to=$&t1").unwrap();
-            writeln!(deck, "meas tran q2_{key} integ {branch} from=$&t1 to=$&tlast").unwrap();
-            names.extend(["q1", "q2"].map(|kind| format!("{kind}_{key}")));
-        }
-        let branch = format!("i({})", source(pin));
-        writeln!(deck, "meas tran q1_pin integ {branch} from=$&t0 to=$&t1").unwrap();
-        writeln!(deck, "meas tran q2_pin integ {branch} from=$&t1 to=$&tlast").unwrap();
-        line(&mut deck, "let window2 = tlast - t1");
-        names.extend(["q1_pin", "q2_pin", "window2"].map(String::from));
-        writeln!(deck, "echo \"values {}\"", listed(&names)).unwrap();
-        line(&mut deck, "destroy all");
         line(&mut deck, "end");
         line(&mut deck, "end");
         line(&mut deck, "");
@@ -391,47 +405,48 @@ fn hold_side_inputs(deck: &mut String, cell: &Cell, case: &Case, vdd: f64) {
     }
 }
 
-/// Edge times of a run from its ramp, span and start: the input rises at t0
-/// and falls at t1, and the run stops one span later
+/// Edge times of a run from its ramp, span and start: the input moves at
+/// t0 and holds its new level to the end, and the output levels are taken
+/// one span later, at t1, just before the stop time
 fn timing_lets(deck: &mut String) {
-    for text in [
-        "let pw = span - ramp",
-        "let period = 4 * span",
-        "let t1 = t0 + span",
-        "let tstop = t1 + span",
-    ] {
+    for text in ["let t1 = t0 + span", "let tbefore = t0 / 2"] {
         deck.push_str(text);
         deck.push('\n');
     }
-    writeln!(deck, "let tstep = tstop / {POINTS}").unwrap();
-    // A measure exactly at the stop time can fall outside the last point
-    deck.push_str("let tlast = tstop - tstep\n");
+    writeln!(deck, "let tstep = t1 / {POINTS}").unwrap();
+    for text in ["let tstop = t1 + tstep", "let hold = tstop", "let period = 4 * tstop"] {
+        deck.push_str(text);
+        deck.push('\n');
+    }
 }
 
-/// Delay and slew measures of one output on both edges of a case; returns
+/// The case's input from its level before the edge: the run's operating
+/// point is the settled state of the vector before it
+fn edge_pulse(deck: &mut String, cell: &Cell, case: &Case, input_rises: bool, vdd: f64) {
+    let (before, after) = if input_rises { ("0".to_string(), spice(vdd)) } else { (spice(vdd), "0".to_string()) };
+    writeln!(deck, "alter @{}[pulse] = [ {before} {after} $&t0 $&ramp $&ramp $&hold $&period ]", source(&cell.inputs[case.pin])).unwrap();
+}
+
+/// Delay and slew measures of one output on one edge of a case; returns
 /// the names with 'd' for a delay and 's' for a slew
-fn edge_measures(deck: &mut String, cell: &Cell, case: &Case, output: usize, vdd: f64, prefix: &str) -> Vec<(String, char)> {
+fn edge_measures(deck: &mut String, cell: &Cell, case: &Case, output: usize, edge: u32, vdd: f64, prefix: &str) -> Vec<(String, char)> {
     let pin = &cell.inputs[case.pin];
     let port = &cell.outputs[output].0;
     let key = port.to_lowercase();
     let (_, after_rise) = cell.levels(case, output);
+    let input_rises = edge == 1;
     let half = spice(vdd / 2.0);
     let low = spice(vdd * 0.2);
     let high = spice(vdd * 0.8);
-    let mut names = Vec::new();
-    for (edge, input_rises, start) in [(1, true, "t0"), (2, false, "t1")] {
-        let output_rises = after_rise == input_rises;
-        let input_edge = if input_rises { "rise" } else { "fall" };
-        let output_edge = if output_rises { "rise" } else { "fall" };
-        let (first, second) = if output_rises { (&low, &high) } else { (&high, &low) };
-        let delay = format!("{prefix}d{edge}_{key}");
-        let slew = format!("{prefix}s{edge}_{key}");
-        writeln!(deck, "meas tran {delay} trig v({pin}) val={half} {input_edge}=1 targ v({port}) val={half} {output_edge}=1 td=$&{start}").unwrap();
-        writeln!(deck, "meas tran {slew} trig v({port}) val={first} {output_edge}=1 td=$&{start} targ v({port}) val={second} {output_edge}=1 td=$&{start}").unwrap();
-        names.push((delay, 'd'));
-        names.push((slew, 's'));
-    }
-    names
+    let output_rises = after_rise == input_rises;
+    let input_edge = if input_rises { "rise" } else { "fall" };
+    let output_edge = if output_rises { "rise" } else { "fall" };
+    let (first, second) = if output_rises { (&low, &high) } else { (&high, &low) };
+    let delay = format!("{prefix}d{edge}_{key}");
+    let slew = format!("{prefix}s{edge}_{key}");
+    writeln!(deck, "meas tran {delay} trig v({pin}) val={half} {input_edge}=1 targ v({port}) val={half} {output_edge}=1 td=$&t0").unwrap();
+    writeln!(deck, "meas tran {slew} trig v({port}) val={first} {output_edge}=1 td=$&t0 targ v({port}) val={second} {output_edge}=1 td=$&t0").unwrap();
+    vec![(delay, 'd'), (slew, 's')]
 }
 
 #[cfg(test)]
@@ -471,7 +486,7 @@ mod tests {
         // Each output's own line, the least of their reaches, at most 100 fF
         assert!(deck.contains("let largest = 1e-13\n"), "{deck}");
         for key in ["cout", "s"] {
-            assert!(deck.contains(&format!("let own_{key} = (est_s1_{key} + est_s2_{key}) / 2")));
+            assert!(deck.contains(&format!("let own_{key} = ($est_s1_{key} + $est_s2_{key}) / 2")));
             assert!(deck.contains(&format!("let slope = ($est2_slew_{key} - $est_slew_{key}) / grown")));
             assert!(deck.contains(&format!("let reach = 4e-15 + (4 * $est_slew - $est_slew_{key}) / slope")));
         }
@@ -479,6 +494,36 @@ mod tests {
         assert!(deck.contains("if largest <= 0"));
         assert_eq!(deck.matches("foreach load_factor 0.0625 0.125 0.25 0.5 1\n").count(), cell().cases().len());
         assert!(deck.contains("let cap = $load_factor * $largest_load"));
+    }
+
+    #[test]
+    fn every_edge_runs_from_the_level_before_it() {
+        let corner = Corner { name: "tt_025C_0v50".into(), process: "tt".into(), vdd: 0.5, temp: 25.0, half_period_ns: 2000.0 };
+        let limits = Limits { corners: vec![corner.clone()], options: "gmin=1e-18".into(), init: Vec::new() };
+        let deck = write(&cell(), &corner, &limits, "/opt/pdk", "cell.spice", 1);
+
+        // Two estimates and twelve cases, each with a run for each edge
+        assert_eq!(deck.matches("tran $&tstep $&tstop 0 $&tstep\n").count(), 2 * 2 + 12 * 2);
+
+        // CIN with A = 1 and B = 0: the rise from its operating point with
+        // CIN low, then the fall from its operating point with CIN high
+        let case = &deck[deck.find("* CIN with the other inputs at 10\n").unwrap()..];
+        let case = &case[..case.find("end\nend\n").unwrap()];
+        let rise = case.find("alter @vcin[pulse] = [ 0 5e-1 $&t0 $&ramp $&ramp $&hold $&period ]").unwrap();
+        let fall = case.find("alter @vcin[pulse] = [ 5e-1 0 $&t0 $&ramp $&ramp $&hold $&period ]").unwrap();
+        assert!(rise < fall);
+        let between = &case[rise..fall];
+        assert!(between.contains("meas tran d1_cout trig v(CIN) val=2.5e-1 rise=1 targ v(COUT) val=2.5e-1 rise=1 td=$&t0"), "{between}");
+        assert!(between.contains("echo \"rise ") && between.contains("destroy all"));
+        let after = &case[fall..];
+        assert!(after.contains("meas tran d2_cout trig v(CIN) val=2.5e-1 fall=1 targ v(COUT) val=2.5e-1 fall=1 td=$&t0"), "{after}");
+        assert!(after.contains("meas tran p2_pin find v(CIN) at=$&tbefore"));
+        assert!(after.contains("meas tran b2_s find v(S) at=$&tbefore"));
+        assert!(after.contains("meas tran q2_vpwr integ i(vvpwr) from=$&t0 to=$&t1"));
+        assert!(after.contains("echo \"fall "));
+
+        // The input holds its new level past the stop time
+        assert!(deck.contains("let tstop = t1 + tstep\nlet hold = tstop\n"), "{deck}");
     }
 
     #[test]

@@ -22,7 +22,9 @@ pub fn write(corner: &Corner, cells: &[(CellModel, f64)]) -> String {
     writeln!(w, " * Each delay entry is the greatest over the side states that its arc allows,").unwrap();
     writeln!(w, " * and each transition entry the greatest over the same states, chosen on its").unwrap();
     writeln!(w, " * own. Internal energy is the mean over the states in which the output makes").unwrap();
-    writeln!(w, " * the edge. */").unwrap();
+    writeln!(w, " * the edge. Every edge is a run of its own that starts at the operating point").unwrap();
+    writeln!(w, " * of the vector before it: a rise from the input low, a fall from the input").unwrap();
+    writeln!(w, " * high, with the other inputs at their levels. */").unwrap();
     writeln!(w, "library (\"{name}\") {{").unwrap();
     for line in [
         "technology (cmos);",

@@ -111,26 +111,28 @@ fn expected(cell: &Cell) -> Expected<'static> {
     }
 }
 
-/// Run one session in its folder, with its own start-up file
+/// Run one session in its folder, with its own start-up file; standard
+/// error goes to a file of its own, since it is not buffered as the output is
 fn simulate(session: &Session) -> Result<f64, String> {
     let started = Instant::now();
-    let log = std::fs::File::create(session.folder.join("run.log")).map_err(|error| format!("{}: {error}", session.folder.display()))?;
+    let create = |name: &str| std::fs::File::create(session.folder.join(name)).map_err(|error| format!("{}: {error}", session.folder.display()));
+    let (log, errors) = (create("run.log")?, create("run.err")?);
     let status = Command::new("ngspice")
         .arg("-b")
         .arg("deck.sp")
         .current_dir(&session.folder)
         .env("HOME", &session.folder)
         .stdin(Stdio::null())
-        .stdout(log.try_clone().map_err(|error| error.to_string())?)
-        .stderr(log)
+        .stdout(log)
+        .stderr(errors)
         .status()
         .map_err(|error| format!("cannot start ngspice: {error}"))?;
     if !status.success() {
         return Err(format!(
-            "{} at {}: ngspice exited with {status}; see {}",
+            "{} at {}: ngspice exited with {status}; see run.log and run.err in {}",
             session.cell.name,
             session.corner.name,
-            session.folder.join("run.log").display()
+            session.folder.display()
         ));
     }
     Ok(started.elapsed().as_secs_f64())
@@ -156,7 +158,8 @@ fn finished(folder: &Path, deck: &str) -> bool {
 fn model(cell: &Cell, corner: &Corner, folder: &Path) -> Result<CellModel, String> {
     let context = format!("{} at {}", cell.name, corner.name);
     let log = read(&folder.join("run.log"))?;
-    let session = measure::parse(&log, &context, &expected(cell))?;
+    let errors = read(&folder.join("run.err"))?;
+    let session = measure::parse(&log, &errors, &context, &expected(cell))?;
     let logic = cells::logic(&cell.name).ok_or(format!("{} is not drawn yet", cell.name))?;
     cell_model::build(cell, &logic.outputs, corner, &session, &context)
 }
@@ -295,6 +298,28 @@ mod tests {
         assert!(!finished(&folder, "deck fnv64 0001\n"));
         std::fs::remove_dir_all(&folder).unwrap();
         assert!(!finished(&folder, "deck fnv64 0001\n"));
+    }
+
+    #[test]
+    fn a_session_whose_fall_started_from_the_rise_is_not_reused() {
+        let corner = Corner { name: "tt_025C_0v50".into(), process: "tt".into(), vdd: 0.5, temp: 25.0, half_period_ns: 2000.0 };
+        let limits = Limits { corners: vec![corner.clone()], options: "gmin=1e-18".into(), init: Vec::new() };
+        let logic = cells::logic("osa_fa_mirror_1").unwrap();
+        let cell = Cell::new("osa_fa_mirror_1", &logic, ".subckt osa_fa_mirror_1 A B CIN VGND VNB VPB VPWR COUT S\n").unwrap();
+        let current = deck::write(&cell, &corner, &limits, "/opt/pdk", "cell.spice", 1);
+
+        // The old start: the input rises from its low operating point and
+        // falls one span later, in the same run
+        let old = current.replace("[ 5e-1 0 $&t0 $&ramp $&ramp $&hold $&period ]", "[ 0 5e-1 $&t0 $&ramp $&ramp $&span $&period ]");
+        assert_ne!(old, current);
+        let folder = std::env::temp_dir().join(format!("osa_old_start_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("deck.sp"), &old).unwrap();
+        std::fs::write(folder.join("run.log"), "done\n").unwrap();
+        assert!(!finished(&folder, &current));
+        std::fs::write(folder.join("deck.sp"), &current).unwrap();
+        assert!(finished(&folder, &current));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
