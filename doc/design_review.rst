@@ -966,3 +966,77 @@ found while redrawing osa_fa_mirror_1 at 10.58 x 5.44 um.
        stands in ``signoff/pending`` as ``plan:test:dense_mirror``.
      - ``tests/cells.rs``, ``a_mirror_adder_of_single_fingers_fits_in_30_um2``
        (a listed miss)
+
+Edges from rest and the build's own binary
+------------------------------------------
+
+These rows continue the numbering of the dense-cells rows. The first was
+found with a separate deck of the extracted osa_fa_mirror_1, the second with
+builds under a CARGO_TARGET_DIR of the user's, and the router rows by a
+seeded mutation draw of ``src/layout/router.rs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 30
+     - The fall tables were optimistic. Each table point raised the input
+       from its operating point and let it fall one run length later, before
+       the cell had settled: in the mirror adder the node between the
+       parallel A pfets and the series B pfet still drains through the B pfet
+       in deep subthreshold after CIN rises, and a CIN fall must first
+       recharge it. The fall delays came out 0.9 to 1.7% short at tt and 2.2
+       to 5.4% short at ss for CIN to COUT, on the unsafe side of a setup
+       check.
+     - high
+     - Every edge is a run of its own that starts at the operating point of
+       the vector before it, in the same session, so the models are still
+       loaded once for each cell and corner. The runs record the input's and
+       the outputs' levels before the edge, and a run that does not start
+       within 10% of the rails (an input low at a fall run's operating point,
+       so that no edge happens) is refused with the arc named. ngspice's
+       standard error goes to a file of its own, since it is not buffered
+       as the output is and landed beside the wrong run, so an operating
+       point that does not converge is named by its run.
+     - ``tests/char_second.sh``: the CIN to COUT fall within 1% of a deck
+       that starts with CIN high, at both corners, and outside 1% with
+       ``tests/faults/char_fall_after_rise.patch``;
+       ``cell_model::tests::an_edge_that_does_not_start_from_rest_fails``,
+       ``measure::tests::an_operating_point_that_does_not_converge_names_the_run``,
+       ``run::tests::a_session_whose_fall_started_from_the_rise_is_not_reused``
+   * - 31
+     - With CARGO_TARGET_DIR exported, cargo built ``osa`` into that folder
+       while the Makefile ran ``target/release/osa``: a fresh clone stopped
+       at its first step, a tree that had built once judged the views of
+       its old binary after an edit, and a planted copy built under the same
+       variable could put its faulted binary where the project's was taken
+       from.
+     - high
+     - The Makefile sets CARGO_TARGET_DIR to the tree's own ``target`` for
+       every command it runs, whatever the environment or the command line
+       holds, and the planted copies keep building into ``target/fault``.
+     - ``tests/own_binary.sh``
+   * - 32
+     - A notch fill rounded one 5 nm step wider passed every test and the
+       sign-off on the mirror adder: no test held a fill to its size.
+     - low
+     - A unit test places two li1 shapes of one net 0.10 um apart with
+       0.16 um of overlap, in both orders, and wants exactly one fill of
+       0.17 by 0.17 um.
+     - ``router::tests::a_notch_between_two_li1_shapes_is_filled_by_one_li1_square``
+   * - 33
+     - No test reached the router's round limit, so a change that turned the
+       last round's error into a panic, or let an unsigned cost wrap and route
+       on, would not be seen.
+     - medium
+     - A unit test makes two nets cross with met1 kept out and wants the
+       error that names both nets and the place after the last round.
+       Integer overflow now panics in the release build as well
+       (``overflow-checks``); ``osa cells`` takes the same time (0.26 to
+       0.30 s before and after).
+     - ``router::tests::nets_that_must_cross_on_li1_stop_at_the_round_limit``

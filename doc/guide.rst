@@ -255,8 +255,8 @@ it. For osa_fa_mirror_1 S sets it: 21.4 fF at tt and 19.7 fF at ss, against
 a CIN capacitance of about 9.5 fF. At the largest input slew and load the
 slowest output edge in the tables is 246 ns at tt and 26.1 us at ss, 13% and
 19% above the largest slew index, because a slow input ramp slows the output
-edge as well. These figures are from the committed Liberty, which ``make lib``
-wrote with the edges from rest on the working tree of commit 8fd3d75.
+edge as well. These figures are from the Liberty committed at ea459e2, which
+``make lib`` wrote with the edges from rest.
 
 =====================  ====================================================
 Table item             Value

@@ -239,3 +239,36 @@ Area (um2)         72.6          57.6          72.6          57.6
 COUT is faster on shorter wires around the majority stage. S is 11 to 12%
 slower, because SB now runs on met1 from the sum stage at slot 5 to the S
 inverter at slot 40, across most of the upper half.
+
+Edges from rest
+---------------
+
+Since every table point became two runs, each from its own operating point,
+``osa char`` runs 600 transients a full-adder session instead of 300, each
+over about half the time and with at most 500 steps instead of 1,000. The
+two builds ran side by side on the 8-core machine, so that both saw the same
+load: the binary of 8fd3d75 (one run an edge pair) and the one of ea459e2
+(one run an edge, integer overflow checked).
+
+==================  =============  =============
+``osa char``        8fd3d75        ea459e2
+==================  =============  =============
+tt session          201.7 s        202.2 s
+ss session          176.7 s        192.7 s
+Wall time           201.8 s        202.3 s
+CPU time            377.7 s        394.0 s
+==================  =============  =============
+
+Runs one after the other on the same machine varied by up to 25%: the same
+8fd3d75 binary took 185.8 s and 211.6 s of wall time, so only the side-by-side
+pair above is a comparison. Integer overflow checks left ``osa cells`` at 0.26
+to 0.30 s for the library (0.27 to 0.31 s before, three runs each), and its
+views are byte for byte the same.
+
+``tests/char_second.sh`` now characterises a planted copy with the old start
+at both corners, which adds one full ``osa char`` of every drawn cell to
+``make test`` (5 min 53 s for the whole script, 10.7 CPU-minutes, run by hand
+at ea459e2's tree). It grows with the cells: with ten cells drawn it would
+cost about as much as the characterisation itself, so it must then be held to
+the mirror adder. ``tests/own_binary.sh`` builds the crate twice from
+scratch, once in a copy and once in a planted copy, in 66 to 80 s.
