@@ -265,6 +265,20 @@ pair above is a comparison. Integer overflow checks left ``osa cells`` at 0.26
 to 0.30 s for the library (0.27 to 0.31 s before, three runs each), and its
 views are byte for byte the same.
 
+The clean-clone run of ``.ci/run`` at commit be5975a passed in 20 min 24 s
+and 61.3 CPU-minutes, against 12 min 58 s and 38.5 CPU-minutes at 9f5ad4a:
+
+==============  =========  ============
+Step            Wall       CPU
+==============  =========  ============
+``make study``  575 s      1,742 s
+``make test``   647 s      1,933 s
+Whole run       1,224 s    3,678 s
+==============  =========  ============
+
+``make test`` now waits for ``tests/char_second.sh`` (631 s there, beside
+the other scripts) and ``tests/own_binary.sh`` took 184 s.
+
 ``tests/char_second.sh`` now characterises a planted copy with the old start
 at both corners, which adds one full ``osa char`` of every drawn cell to
 ``make test`` (5 min 53 s for the whole script, 10.7 CPU-minutes, run by hand

@@ -171,17 +171,26 @@ liberty_point() {
     echo "char_second: slew $slew ns, load $load pF, cell_rise $rise ns, rise_transition $transition ns, cell_fall $fall ns, fall_transition $fall_transition ns"
 }
 
+# Run the KIND deck (rise or fall) at the point that liberty_point read,
+# once for each point, with the table's delay LENGTH setting the run's length,
+# and read its side states
+run_point() {
+    local kind=$1 deck=$2 corner=$3 section=$4 temp=$5 length=$6
+    local folder="$work/${kind}_${corner}_${slew}_${load}"
+    if [ ! -f "$folder/ngspice.log" ]; then
+        simulate "$deck" "$folder" "$netlist" "$section" "$temp" "$slew" "$load" "$length" 2>"$work/run.err" \
+            || { result 1 "run ngspice on the $kind deck at $corner: $(cat "$work/run.err")"; return 1; }
+    fi
+    side_states "$corner" "$folder/ngspice.log"
+}
+
 # Simulate both side states at one grid point of a corner and compare the
 # greatest rise delay and, on its own, the greatest transition with a
 # Liberty within 5%; sets delay, edge and the Liberty's figures
 check_corner() {
     local corner=$1 section=$2 temp=$3 row=$4 column=$5 liberty=$6 expected=${7:-agree}
     liberty_point "$corner" "$row" "$column" "$liberty" || return 1
-    local folder="$work/rise_${corner}_${slew}_${load}"
-    if [ ! -f "$folder/ngspice.log" ]; then
-        simulate "$rise_deck" "$folder" "$netlist" "$section" "$temp" "$slew" "$load" "$rise" 2>"$work/run.err" || { result 1 "run ngspice on the rise deck at $corner: $(cat "$work/run.err")"; return 1; }
-    fi
-    side_states "$corner" "$folder/ngspice.log" || return 1
+    run_point rise "$rise_deck" "$corner" "$section" "$temp" "$rise" || return 1
     compare "$corner cell_rise against the greatest delay" "$rise" "$delay" agree
     compare "$corner rise_transition against the greatest transition" "$transition" "$edge" "$expected"
 }
@@ -193,11 +202,7 @@ check_corner() {
 check_fall() {
     local corner=$1 section=$2 temp=$3 row=$4 column=$5 liberty=$6 expected=${7:-agree}
     liberty_point "$corner" "$row" "$column" "$liberty" || return 1
-    local folder="$work/fall_${corner}_${slew}_${load}"
-    if [ ! -f "$folder/ngspice.log" ]; then
-        simulate "$fall_deck" "$folder" "$netlist" "$section" "$temp" "$slew" "$load" "$fall" 2>"$work/run.err" || { result 1 "run ngspice on the fall deck at $corner: $(cat "$work/run.err")"; return 1; }
-    fi
-    side_states "$corner" "$folder/ngspice.log" || return 1
+    run_point fall "$fall_deck" "$corner" "$section" "$temp" "$fall" || return 1
     compare "$corner cell_fall against the greatest delay from rest" "$fall" "$delay" "$expected" 1
     if [ "$expected" = agree ]; then
         compare "$corner fall_transition against the greatest transition from rest" "$fall_transition" "$edge" agree 5

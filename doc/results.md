@@ -44,7 +44,7 @@ These tables compare the full adders of the osa library with the kit's sky130_fd
 
 | mark | run or view |
 |---|---|
-| a | signoff 1.6c, `signoff run signoff/osa.toml` at commit 9f5ad4a, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
+| a | signoff 1.6c, `signoff run signoff/osa.toml` at commit be5975a, on netlists extracted from the layouts (report build/signoff/osa/report.json and its spec/values.csv) |
 | b | the schematic cdl/CELL.cdl, its SKY130 fets counted by `osa tables` |
 | c | the SIZE of the cell's MACRO in the kit's LEF, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef |
 | d | the cell's subcircuit in the kit's CDL, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl, its SKY130 fets counted by `osa tables` |
