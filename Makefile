@@ -39,7 +39,7 @@ BLOCK_INPUTS := $(wildcard block/*.v block/*.mk block/*.sdc block/*.tcl block/pl
 PLACEMENTS := build/signoff/osa/drc/placed.gds build/signoff/osa/abutment/placed.gds $(BLOCK)/6_final.gds
 
 # Test scripts, the longest first; a script outside tests/ is named here
-TESTS := vmin_rule char_second kit_leakage compare_miss met1_spacing lvtn9 own_binary vmin_second \
+TESTS := vmin_rule char_second kit_leakage compare_miss met1_spacing router_bound lvtn9 own_binary vmin_second \
 	char_hand router_first_shape compare_slew compare_liberty views lef_access block_odb lvtn9_placements \
 	compare_energy compare_leakage signoff_runs makefile_order study_fail dense_mirror
 SCRIPT_met1_spacing := tests/faults/met1_spacing.sh

@@ -45,17 +45,18 @@ plant() {
     "$copy/osa" cells --out "$out" >/dev/null || { echo "the faulted cells do not build"; return 1; }
 }
 
-# Build the crate of the copy COPY and put its osa at BINARY. The copies share
-# target/fault for the dependencies, so a lock keeps another test's build
-# from replacing the binary before it is taken. cargo takes a copy that was
-# patched before another copy's build ended as already built, so the crate's
-# own output is cleaned first.
+# Build the crate of the copy COPY and put its osa at BINARY; further
+# arguments go to cargo build. The copies share target/fault for the
+# dependencies, so a lock keeps another test's build from replacing the
+# binary before it is taken. cargo takes a copy that was patched before
+# another copy's build ended as already built, so the crate's own output is
+# cleaned first.
 build_copy() {
     local copy=$1 binary=$2
     mkdir -p "$root/target"
     flock "$root/target/fault.lock" bash -c 'cd "$1" && export CARGO_TARGET_DIR="$2/target/fault" \
-        && cargo clean --release --quiet -p osadderstudy && cargo build --release --locked --quiet \
-        && cp "$2/target/fault/release/osa" "$3"' build_copy "$copy" "$root" "$binary"
+        && cargo clean --release --quiet -p osadderstudy && cargo build --release --locked --quiet "${@:4}" \
+        && cp "$2/target/fault/release/osa" "$3"' build_copy "$copy" "$root" "$binary" "${@:3}"
 }
 
 # Run the unit tests named by FILTER in the copy COPY, release build as in

@@ -43,6 +43,31 @@ pub const ROUNDS: usize = 200;
 const HISTORY_STEP: u64 = 10;
 const PRESSURE_CAP: u64 = 100_000;
 
+/// Notch fills of one net on one level in one round
+pub const NOTCH_FILLS: usize = 200;
+
+/// Clashes named in the error of a negotiation that did not converge
+const SHOWN_CLASHES: usize = 12;
+
+/// Counts that bound the router's work, so that a router fault or a
+/// hopeless stick stops with an error instead of running on
+#[derive(Clone, Copy, Debug)]
+pub struct Bounds {
+    /// Rounds of negotiation
+    pub rounds: usize,
+    /// Node expansions of one search; None takes the number of search
+    /// states, since a search expands each state at most once
+    pub expansions: Option<usize>,
+    /// Notch fills of one net on one level in one round
+    pub notch_fills: usize,
+}
+
+pub const BOUNDS: Bounds = Bounds {
+    rounds: ROUNDS,
+    expansions: None,
+    notch_fills: NOTCH_FILLS,
+};
+
 const MET1_HALF: Nm = MET1_WIDTH / 2;
 const PAD_HALF_X: Nm = MCON / 2 + MET1_ENCLOSE_MCON_END;
 const PAD_HALF_Y: Nm = MCON / 2 + MET1_ENCLOSE_MCON;
@@ -94,16 +119,74 @@ struct Halo {
     via: Vec<bool>,
 }
 
+/// A fill that joins two shapes of a net closer than the spacing rule, and
+/// the net whose fixed shape or keep-out forbids it, if any
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Notch {
+    pub level: Level,
+    pub fill: Rect,
+    pub blocked_by: Option<String>,
+}
+
+/// A fault of one round: what it is, and the nodes that grow dearer for it,
+/// as (plane, node) with planes li1, met1 and via
+#[derive(Clone, Debug)]
+struct Clash {
+    text: String,
+    nodes: Vec<(usize, usize)>,
+}
+
+fn plane(level: Level) -> usize {
+    match level {
+        Level::Li1 => 0,
+        Level::Met1 => 1,
+    }
+}
+
+/// A rectangle's centre in um, for messages
+fn centre(rect: &Rect) -> String {
+    format!("({:.3}, {:.3})", (rect.x0 + rect.x1) as f64 / 2000.0, (rect.y0 + rect.y1) as f64 / 2000.0)
+}
+
+/// The first pair of shapes closer than the rule with no shape over the gap
+fn first_notch(own: &[Rect], space: Nm) -> Option<(usize, usize)> {
+    for (first, a) in own.iter().enumerate() {
+        for (second, b) in own.iter().enumerate().skip(first + 1) {
+            if a.too_close(b, space) && !own.iter().any(|c| c.contains(&bridge(a, b, 0))) {
+                return Some((first, second));
+            }
+        }
+    }
+    None
+}
+
 #[derive(Clone, Debug, Default)]
 struct NetRoute {
     paths: Vec<Vec<State>>,
     wiring: Wiring,
+    /// Notch fills, kept apart from the paths' wiring
+    fills: Vec<(Level, Rect)>,
+}
+
+impl NetRoute {
+    /// The wiring with the notch fills
+    fn filled(&self, net: &str) -> Wiring {
+        let mut wiring = self.wiring.clone();
+        for (level, fill) in &self.fills {
+            match level {
+                Level::Li1 => wiring.li1.push((*fill, net.to_string())),
+                Level::Met1 => wiring.met1.push((*fill, net.to_string())),
+            }
+        }
+        wiring
+    }
 }
 
 pub struct Router {
     pub grid: Grid,
     pub spacing: Spacing,
     pub costs: Costs,
+    pub bounds: Bounds,
     /// Shapes drawn before routing; they never move
     pub fixed: Wiring,
     /// Routed shapes, once every net is routed
@@ -119,6 +202,7 @@ impl Router {
             grid,
             spacing: RULES,
             costs: COSTS,
+            bounds: BOUNDS,
             fixed,
             routed: Wiring::default(),
             keepouts,
@@ -230,8 +314,9 @@ impl Router {
         halo
     }
 
-    /// Route every net; nets that collide are ripped up and routed again,
-    /// each round with dearer shared nodes, until none collide
+    /// Route every net; nets that collide, and notches that cannot be
+    /// filled, are ripped up and routed again, each round with dearer
+    /// contested nodes, until none are left or the rounds run out
     pub fn route_all(&mut self, cell: &str, nets: &BTreeMap<String, Vec<Vec<Rect>>>) -> Result<(), String> {
         let mut order: Vec<&String> = nets.keys().filter(|net| nets[*net].len() > 1).collect();
         order.sort_by_key(|net| (Reverse(nets[*net].len()), (*net).clone()));
@@ -240,7 +325,8 @@ impl Router {
         let mut history = [vec![0u64; size], vec![0u64; size], vec![0u64; size]];
         let mut halos: BTreeMap<&String, Halo> = BTreeMap::new();
         let mut pressure = 1u64;
-        for round in 0..ROUNDS {
+        for round in 0..self.bounds.rounds {
+            let mut clashes: Vec<Clash> = Vec::new();
             for net in &order {
                 halos.remove(*net);
                 let mut occupied = [vec![0u64; size], vec![0u64; size], vec![0u64; size]];
@@ -254,15 +340,24 @@ impl Router {
                 let penalty: [Vec<u64>; 3] = std::array::from_fn(|level| {
                     (0..size).map(|at| history[level][at] + pressure * occupied[level][at] * 10).collect()
                 });
-                let route = self
+                let mut route = self
                     .route_net(net, &nets[*net], &legal[*net], &penalty)
                     .map_err(|error| format!("{cell}: {error}"))?;
-                halos.insert(*net, self.halo_of(&route.wiring));
+
+                // Fill the net's notches now, so that the other nets keep
+                // clear of the fills; a fill that another net's fixed shape
+                // or a keep-out forbids is a clash of this round
+                for notch in self.notches(net, &route.wiring).map_err(|error| format!("{cell}: {error}"))? {
+                    match notch.blocked_by {
+                        None => route.fills.push((notch.level, notch.fill)),
+                        Some(other) => clashes.push(self.notch_clash(net, &other, &route, notch.level, &notch.fill)),
+                    }
+                }
+                halos.insert(*net, self.halo_of(&route.filled(net)));
                 self.routes.insert((*net).clone(), route);
             }
 
-            // Find nodes that a net uses inside another net's halo
-            let mut clashes = Vec::new();
+            // Nodes that a net uses inside another net's halo
             for net in &order {
                 for path in &self.routes[*net].paths {
                     for (index, state) in path.iter().enumerate() {
@@ -277,8 +372,34 @@ impl Router {
                                 Level::Met1 => halo.met1[at],
                             } || (via && halo.via[at]);
                             if hit {
-                                clashes.push(((*net).clone(), (*other).clone(), state.level, at, via));
+                                let plane = if via { 2 } else { plane(state.level) };
+                                clashes.push(Clash {
+                                    text: format!("{net} with {other} on {:?} at {}", state.level, self.place(state.column, state.row)),
+                                    nodes: vec![(plane, at)],
+                                });
                             }
+                        }
+                    }
+                }
+            }
+
+            // Fills that come too near another net's wires, which the paths
+            // alone do not show
+            for net in &order {
+                let route = &self.routes[*net];
+                for (level, fill) in &route.fills {
+                    let space = match level {
+                        Level::Li1 => self.spacing.li1,
+                        Level::Met1 => self.spacing.met1,
+                    };
+                    for (other, theirs) in self.routes.iter().filter(|(other, _)| other != net) {
+                        let wiring = theirs.filled(other);
+                        let list = match level {
+                            Level::Li1 => &wiring.li1,
+                            Level::Met1 => &wiring.met1,
+                        };
+                        if list.iter().any(|(rect, _)| conflicts(fill, rect, space)) {
+                            clashes.push(self.notch_clash(net, other, route, *level, fill));
                         }
                     }
                 }
@@ -286,45 +407,85 @@ impl Router {
             if clashes.is_empty() {
                 return self.finish(cell);
             }
-            for (_, _, level, at, via) in &clashes {
-                let level = if *via { 2 } else if *level == Level::Li1 { 0 } else { 1 };
-                history[level][*at] += HISTORY_STEP;
+            for clash in &clashes {
+                for (plane, at) in &clash.nodes {
+                    history[*plane][*at] += HISTORY_STEP;
+                }
             }
             pressure = (pressure * 11 / 10 + 1).min(PRESSURE_CAP);
-            if round + 1 == ROUNDS {
-                let mut pairs: Vec<String> = clashes
-                    .iter()
-                    .map(|(a, b, level, at, _)| {
-                        let (x, y) = self.grid.point(at % self.grid.columns, at / self.grid.columns);
-                        format!("{a} with {b} on {level:?} at ({:.2}, {:.2})", x as f64 / 1000.0, y as f64 / 1000.0)
-                    })
-                    .collect();
-                pairs.dedup();
-                return Err(format!("{cell}: nets still collide after {ROUNDS} rounds: {}", pairs.join(", ")));
+            if round + 1 == self.bounds.rounds {
+                let mut texts: Vec<&str> = Vec::new();
+                for clash in &clashes {
+                    if !texts.contains(&clash.text.as_str()) {
+                        texts.push(&clash.text);
+                    }
+                }
+                let more = match texts.len().saturating_sub(SHOWN_CLASHES) {
+                    0 => String::new(),
+                    left => format!(" and {left} more"),
+                };
+                texts.truncate(SHOWN_CLASHES);
+                return Err(format!("{cell}: nets still collide after {} rounds: {}{more}", self.bounds.rounds, texts.join(", ")));
             }
         }
-        unreachable!()
+        Err(format!("{cell}: the router has no rounds to route in"))
     }
 
-    /// Grow a net's tree one group at a time, nearest group first
+    /// A grid node's place in um, for messages
+    fn place(&self, column: usize, row: usize) -> String {
+        let (x, y) = self.grid.point(column, row);
+        format!("({:.2}, {:.2})", x as f64 / 1000.0, y as f64 / 1000.0)
+    }
+
+    /// A notch that cannot be filled: the net's own nodes beside the fill
+    /// grow dearer, so that a later round routes around it
+    fn notch_clash(&self, net: &str, other: &str, route: &NetRoute, level: Level, fill: &Rect) -> Clash {
+        let space = match level {
+            Level::Li1 => self.spacing.li1,
+            Level::Met1 => self.spacing.met1,
+        };
+        let mut nodes = Vec::new();
+        for state in route.paths.iter().flatten().filter(|state| state.level == level) {
+            let (x, y) = self.grid.point(state.column, state.row);
+            let node = match level {
+                Level::Li1 => li1_box(x, y),
+                Level::Met1 => met1_box(x, y),
+            };
+            if conflicts(&node, fill, space) {
+                nodes.push((plane(level), self.at(state.column, state.row)));
+            }
+        }
+        nodes.sort();
+        nodes.dedup();
+        let (x, y) = ((fill.x0 + fill.x1) / 2, (fill.y0 + fill.y1) / 2);
+        Clash {
+            text: format!(
+                "a notch of {net} on {level:?} at ({:.3}, {:.3}) that {other} keeps from being filled",
+                x as f64 / 1000.0,
+                y as f64 / 1000.0
+            ),
+            nodes,
+        }
+    }
+
+    /// Grow a net's tree one group at a time, nearest group first; each
+    /// join takes one group, so a net of n groups makes n - 1 joins
     fn route_net(&self, net: &str, groups: &[Vec<Rect>], legal: &Halo, penalty: &[Vec<u64>; 3]) -> Result<NetRoute, String> {
         let mut tree_li1: Vec<Rect> = groups[0].clone();
         let mut tree_met1: Vec<Rect> = Vec::new();
         let mut remaining: Vec<usize> = (1..groups.len()).collect();
         let mut route = NetRoute::default();
         let mut legal = legal.clone();
-        while !remaining.is_empty() {
-            let (states, reached) = self
-                .search(&tree_li1, &tree_met1, groups, &remaining, &legal, penalty)
-                .ok_or_else(|| {
-                    let left: Vec<String> = remaining.iter().map(|group| format!("{:?}", groups[*group][0])).collect();
-                    format!(
-                        "net {net} cannot be routed ({} of {} groups joined; not reached: {})",
-                        groups.len() - remaining.len(),
-                        groups.len(),
-                        left.join(", ")
-                    )
-                })?;
+        for _ in 1..groups.len() {
+            let (states, reached) = self.search(net, &tree_li1, &tree_met1, groups, &remaining, &legal, penalty)?.ok_or_else(|| {
+                let left: Vec<String> = remaining.iter().map(|group| centre(&groups[*group][0])).collect();
+                format!(
+                    "net {net} cannot be routed ({} of {} terminals joined; not reached: {})",
+                    groups.len() - remaining.len(),
+                    groups.len(),
+                    left.join(", ")
+                )
+            })?;
             let (li1, met1, cuts) = self.shapes_of(&states);
             for rect in &li1 {
                 route.wiring.li1.push((*rect, net.to_string()));
@@ -352,6 +513,16 @@ impl Router {
             remaining.retain(|group| *group != reached);
             route.paths.push(states);
         }
+        if !remaining.is_empty() {
+            let left: Vec<String> = remaining.iter().map(|group| centre(&groups[*group][0])).collect();
+            return Err(format!(
+                "net {net}: {} joins made for {} terminals and {} still unjoined: {}",
+                groups.len() - 1,
+                groups.len(),
+                remaining.len(),
+                left.join(", ")
+            ));
+        }
         Ok(route)
     }
 
@@ -359,15 +530,24 @@ impl Router {
         self.grid.index(state.level, state.column, state.row) * 12 + state.run_x as usize * 4 + state.run_y as usize
     }
 
+    /// Search states: a node on a level, with the met1 step counts
+    fn states(&self) -> usize {
+        self.grid.size() * 12
+    }
+
+    /// A* from the tree to the nearest unjoined group: None when no path
+    /// exists, an error when the search passes its count of expansions
+    #[allow(clippy::too_many_arguments)]
     fn search(
         &self,
+        net: &str,
         tree_li1: &[Rect],
         tree_met1: &[Rect],
         groups: &[Vec<Rect>],
         remaining: &[usize],
         legal: &Halo,
         penalty: &[Vec<u64>; 3],
-    ) -> Option<(Vec<State>, usize)> {
+    ) -> Result<Option<(Vec<State>, usize)>, String> {
         let grid = &self.grid;
         let mut target: BTreeMap<(usize, usize), usize> = BTreeMap::new();
         for group in remaining {
@@ -380,7 +560,7 @@ impl Router {
             }
         }
         if target.is_empty() {
-            return None;
+            return Ok(None);
         }
 
         // A* towards the box of all target nodes; every step costs at least
@@ -424,6 +604,8 @@ impl Router {
             }
         }
 
+        let most = self.bounds.expansions.unwrap_or(self.states());
+        let mut expansions = 0usize;
         while let Some(Reverse((guess, _, state))) = heap.pop() {
             let index = self.state_index(&state);
             let cost = best[index];
@@ -432,15 +614,16 @@ impl Router {
             }
             if state.level == Level::Li1 {
                 if let Some(group) = target.get(&(state.column, state.row)) {
-                    let mut states = vec![state];
-                    let mut at = state;
-                    while let Some(previous) = before[self.state_index(&at)] {
-                        states.push(previous);
-                        at = previous;
-                    }
-                    states.reverse();
-                    return Some((states, *group));
+                    let states = self.walk_back(net, state, &before)?;
+                    return Ok(Some((states, *group)));
                 }
+            }
+            expansions += 1;
+            if expansions > most {
+                return Err(format!(
+                    "net {net}: a search passed its bound of {most} node expansions at {} without reaching a terminal",
+                    self.place(state.column, state.row)
+                ));
             }
             let here = self.at(state.column, state.row);
             let mut moves: Vec<(State, u64)> = Vec::new();
@@ -486,24 +669,42 @@ impl Router {
                 push(&mut heap, &mut best, &mut before, next, cost + step, Some(state), next_index);
             }
         }
-        None
+        Ok(None)
+    }
+
+    /// The path to a state from the tree; a path visits each state at most
+    /// once, so a longer walk is a fault
+    fn walk_back(&self, net: &str, state: State, before: &[Option<State>]) -> Result<Vec<State>, String> {
+        let mut states = vec![state];
+        let mut at = state;
+        while let Some(previous) = before[self.state_index(&at)] {
+            if states.len() >= self.states() {
+                return Err(format!("net {net}: a path back from {} is longer than the {} search states", self.place(state.column, state.row), self.states()));
+            }
+            states.push(previous);
+            at = previous;
+        }
+        states.reverse();
+        Ok(states)
     }
 
     /// The step counts of a state are a lower bound on how far it lies from
     /// its via up, but a path that turns back can come near it again, so
-    /// walk back to that via and measure
+    /// walk back to that via and measure; a walk longer than the search
+    /// states has met a loop, and the via is refused
     fn clear_of_via_up(&self, state: &State, before: &[Option<State>]) -> bool {
         let (x, y) = self.grid.point(state.column, state.row);
         let here = mcon_box(x, y);
         let mut at = *state;
-        while let Some(previous) = before[self.state_index(&at)] {
+        for _ in 0..self.states() {
+            let Some(previous) = before[self.state_index(&at)] else { return true };
             if previous.level == Level::Li1 {
                 let (ux, uy) = self.grid.point(previous.column, previous.row);
                 return !conflicts(&here, &mcon_box(ux, uy), self.spacing.mcon);
             }
             at = previous;
         }
-        true
+        false
     }
 
     /// Wires, pads and cuts of a path; straight stretches become one rectangle
@@ -533,26 +734,32 @@ impl Router {
         (merge(li1), merge(met1), cuts)
     }
 
-    /// Gather the routes, fill same-net notches and check every spacing
+    /// Gather the routes, whose notches the rounds have filled, and check
+    /// every spacing
     fn finish(&mut self, cell: &str) -> Result<(), String> {
         let mut routed = self.last_round();
         routed.mcon.sort();
         routed.mcon.dedup();
         self.routed = routed;
-        let nets: Vec<String> = self.routes.keys().cloned().collect();
-        for net in &nets {
-            self.fill_notches(net).map_err(|error| format!("{cell}: {error}"))?;
-        }
         self.check_spacing(cell)
     }
 
-    /// The wires of every net as the last round left them
+    /// The wires of every net as the last round left them, and then their
+    /// notch fills, net by net
     pub fn last_round(&self) -> Wiring {
         let mut wiring = Wiring::default();
         for route in self.routes.values() {
             wiring.li1.extend(route.wiring.li1.iter().cloned());
             wiring.met1.extend(route.wiring.met1.iter().cloned());
             wiring.mcon.extend(route.wiring.mcon.iter().cloned());
+        }
+        for (net, route) in &self.routes {
+            for (level, fill) in &route.fills {
+                match level {
+                    Level::Li1 => wiring.li1.push((*fill, net.clone())),
+                    Level::Met1 => wiring.met1.push((*fill, net.clone())),
+                }
+            }
         }
         wiring
     }
@@ -565,45 +772,61 @@ impl Router {
         all
     }
 
-    /// Join same-net shapes that lie closer than the spacing rule, which
-    /// Magic would read as a notch
-    fn fill_notches(&mut self, net: &str) -> Result<(), String> {
-        for _ in 0..200 {
-            let all = self.all();
-            let mut added = false;
-            for level in [Level::Li1, Level::Met1] {
-                let (list, space, width) = match level {
-                    Level::Li1 => (&all.li1, self.spacing.li1, LI_WIDTH),
-                    Level::Met1 => (&all.met1, self.spacing.met1, MET1_WIDTH),
-                };
-                let own: Vec<Rect> = list.iter().filter(|(_, owner)| owner == net).map(|(rect, _)| *rect).collect();
-                let mut fill = None;
-                'pairs: for (first, a) in own.iter().enumerate() {
-                    for b in own.iter().skip(first + 1) {
-                        if a.too_close(b, space) && !own.iter().any(|c| c.contains(&bridge(a, b, 0))) {
-                            fill = Some(bridge(a, b, width));
-                            break 'pairs;
-                        }
-                    }
+    /// Fills that join a net's shapes where they lie closer than the
+    /// spacing rule, which Magic would read as a notch, from its fixed
+    /// shapes and its wiring; each names the net whose fixed shape or
+    /// keep-out forbids it, if one does
+    pub fn notches(&self, net: &str, wiring: &Wiring) -> Result<Vec<Notch>, String> {
+        let mut found = Vec::new();
+        for level in [Level::Li1, Level::Met1] {
+            let (fixed, routed, space, width) = match level {
+                Level::Li1 => (&self.fixed.li1, &wiring.li1, self.spacing.li1, LI_WIDTH),
+                Level::Met1 => (&self.fixed.met1, &wiring.met1, self.spacing.met1, MET1_WIDTH),
+            };
+            let drawn: Vec<Rect> = fixed.iter().filter(|(_, owner)| owner == net).map(|(rect, _)| *rect).collect();
+            let mut own: Vec<Rect> = drawn.clone();
+            own.extend(routed.iter().filter(|(_, owner)| owner == net).map(|(rect, _)| *rect));
+            let mut fills = 0;
+            while let Some((a, b)) = first_notch(&own, space) {
+                if fills == self.bounds.notch_fills {
+                    return Err(format!(
+                        "net {net}: notches on {level:?} keep appearing after {fills} fills, the last at {}",
+                        centre(&bridge(&own[a], &own[b], 0))
+                    ));
                 }
-                if let Some(rect) = fill {
-                    let legal = list.iter().all(|(other, owner)| owner == net || !conflicts(&rect, other, space))
-                        && (level == Level::Li1 || self.keepouts.iter().all(|keepout| !rect.overlaps(keepout)));
-                    if !legal {
-                        return Err(format!("net {net}: a notch on {:?} at ({}, {}) cannot be filled", level, rect.x0, rect.y0));
-                    }
-                    match level {
-                        Level::Li1 => self.routed.li1.push((rect, net.to_string())),
-                        Level::Met1 => self.routed.met1.push((rect, net.to_string())),
-                    }
-                    added = true;
+                if a < drawn.len() && b < drawn.len() {
+                    return Err(format!(
+                        "net {net}: drawn {level:?} shapes at {} and {} leave a notch that routing cannot fill",
+                        centre(&own[a]),
+                        centre(&own[b])
+                    ));
                 }
-            }
-            if !added {
-                return Ok(());
+                let fill = bridge(&own[a], &own[b], width);
+                let blocked_by = fixed
+                    .iter()
+                    .find(|(other, owner)| owner != net && conflicts(&fill, other, space))
+                    .map(|(_, owner)| owner.clone())
+                    .or_else(|| (level == Level::Met1 && self.keepouts.iter().any(|keepout| fill.overlaps(keepout))).then(|| "a pin keep-out".to_string()));
+                found.push(Notch { level, fill, blocked_by });
+                own.push(fill);
+                fills += 1;
             }
         }
-        Err(format!("net {net}: notches keep appearing"))
+        Ok(found)
+    }
+
+    /// Fill a net's notches among the fixed and routed shapes, as a round does
+    pub fn fill_notches(&mut self, net: &str) -> Result<(), String> {
+        for notch in self.notches(net, &self.routed.clone())? {
+            if let Some(other) = notch.blocked_by {
+                return Err(format!("net {net}: a notch on {:?} at {} cannot be filled beside {other}", notch.level, centre(&notch.fill)));
+            }
+            match notch.level {
+                Level::Li1 => self.routed.li1.push((notch.fill, net.to_string())),
+                Level::Met1 => self.routed.met1.push((notch.fill, net.to_string())),
+            }
+        }
+        Ok(())
     }
 
     /// Every pair of shapes of different nets keeps its rule; cuts keep theirs always
@@ -817,9 +1040,8 @@ mod tests {
         }
     }
 
-    #[test]
-    fn walled_in_net_fails_by_name() {
-        eprintln!("router: a terminal boxed in by another net's li1 and met1");
+    /// A terminal at node (5, 4) boxed in by another net's li1 ring and met1
+    fn walled() -> (Rect, Wiring) {
         let grid = small();
         let (x, y) = grid.point(5, 4);
         let inside = li1_box(x, y);
@@ -838,10 +1060,93 @@ mod tests {
             met1: ring(wall.grow(200)),
             mcon: Vec::new(),
         };
+        (inside, fixed)
+    }
+
+    #[test]
+    fn walled_in_net_fails_by_name() {
+        eprintln!("router: a terminal boxed in by another net's li1 and met1");
+        let grid = small();
+        let (inside, fixed) = walled();
         let outside = li1_box(grid.x(10), grid.y(1));
         let mut router = Router::new(grid, fixed, Vec::new());
         let error = router.route_all("boxed", &nets(&[("TRAPPED", vec![vec![inside], vec![outside]])])).unwrap_err();
         assert!(error.contains("boxed") && error.contains("TRAPPED"), "{error}");
+    }
+
+    #[test]
+    fn a_search_stops_at_its_count_of_expansions() {
+        eprintln!("router: terminals nine columns and five rows apart, under bounds of node expansions");
+        let grid = small();
+        let ends = vec![vec![li1_box(grid.x(1), grid.y(1))], vec![li1_box(grid.x(10), grid.y(6))]];
+        let route = |most: usize| {
+            let mut router = Router::new(grid.clone(), Wiring::default(), Vec::new());
+            router.bounds.expansions = Some(most);
+            router.route_all("bounded", &nets(&[("X", ends.clone())]))
+        };
+        let needed = (1..=grid.size() * 12).find(|most| route(*most).is_ok()).expect("the pair routes within the search states");
+        eprintln!("router: the search needs {needed} expansions");
+        assert!(needed > 14, "at least one expansion a step");
+        let error = route(needed - 1).unwrap_err();
+        let want = format!("bounded: net X: a search passed its bound of {} node expansions at (", needed - 1);
+        assert!(error.starts_with(&want), "{error}");
+    }
+
+    #[test]
+    fn a_search_with_no_path_stops_at_its_count_or_names_the_terminal() {
+        eprintln!("router: a walled-in terminal, with 5 expansions and with the default bound");
+        let grid = small();
+        let (inside, fixed) = walled();
+        let list = nets(&[("TRAPPED", vec![vec![li1_box(grid.x(10), grid.y(1))], vec![inside]])]);
+        let mut router = Router::new(grid.clone(), fixed.clone(), Vec::new());
+        router.bounds.expansions = Some(5);
+        let error = router.route_all("boxed", &list).unwrap_err();
+        assert!(error.starts_with("boxed: net TRAPPED: a search passed its bound of 5 node expansions"), "{error}");
+        let error = Router::new(grid, fixed, Vec::new()).route_all("boxed", &list).unwrap_err();
+        assert_eq!(error, "boxed: net TRAPPED cannot be routed (1 of 2 terminals joined; not reached: (1.150, 0.680))");
+    }
+
+    /// Net X from column 2 to column 27 of row 2, which met1 serves best,
+    /// with a met1 shape of X 0.10 um above the row at column 13 and a pin
+    /// keep-out in the gap, so that the straight route leaves a notch that
+    /// cannot be filled
+    fn notched(rounds: usize) -> Result<Router, String> {
+        let grid = Grid { columns: 30, rows: 8 };
+        let (x, y) = grid.point(13, 2);
+        let above = Rect::new(x - 70, y + 70 + 100, x + 70, y + 70 + 240);
+        let keepout = Rect::new(x - 70, y + 70 + 40, x + 70, y + 70 + 70);
+        let fixed = Wiring { met1: vec![owned(above, "X")], ..Default::default() };
+        let ends = vec![vec![li1_box(grid.x(2), grid.y(2))], vec![li1_box(grid.x(27), grid.y(2))]];
+        let mut router = Router::new(grid, fixed, vec![keepout]);
+        router.bounds.rounds = rounds;
+        router.route_all("notched", &nets(&[("X", ends)])).map(|()| router)
+    }
+
+    #[test]
+    fn a_notch_that_cannot_be_filled_is_routed_around_in_the_rounds() {
+        eprintln!("router: a met1 notch under a keep-out, in one round and in the full rounds");
+        let error = notched(1).err().expect("one round leaves the notch");
+        assert!(error.starts_with("notched: nets still collide after 1 rounds: a notch of X on Met1 at (2.990, 0.460) that a pin keep-out keeps from being filled"), "{error}");
+        let router = notched(ROUNDS).unwrap();
+        let near: Vec<&Rect> = router.routed.met1.iter().map(|(rect, _)| rect).filter(|rect| rect.y1 > 340 + 70 && rect.x0 < 3060 && rect.x1 > 2920).collect();
+        assert!(near.is_empty(), "met1 of X still passes under the shape above: {near:?}");
+        assert!(!router.routed.met1.is_empty(), "X is routed on met1");
+    }
+
+    #[test]
+    fn a_negotiation_stops_at_its_count_of_rounds() {
+        eprintln!("router: the crossed nets of the round limit under bounds of 1 and 3 rounds");
+        let grid = small();
+        let ends = |net: &'static str, a: (usize, usize), b: (usize, usize)| {
+            (net, vec![vec![li1_box(grid.x(a.0), grid.y(a.1))], vec![li1_box(grid.x(b.0), grid.y(b.1))]])
+        };
+        let list = [ends("X", (1, 4), (10, 4)), ends("Y", (5, 0), (5, 7))];
+        for rounds in [1, 3] {
+            let mut router = Router::new(grid.clone(), Wiring::default(), vec![Rect::new(-1000, -1000, 10_000, 10_000)]);
+            router.bounds.rounds = rounds;
+            let error = router.route_all("crossed", &nets(&list)).unwrap_err();
+            assert!(error.starts_with(&format!("crossed: nets still collide after {rounds} rounds: ")), "{error}");
+        }
     }
 
     #[test]
@@ -886,10 +1191,10 @@ mod tests {
         let left = Rect::new(0, 0, 500, 170);
         let right = Rect::new(600, 10, 1100, 180);
         for list in [[left, right], [right, left]] {
-            let fixed = Wiring { li1: list.iter().map(|rect| owned(*rect, "X")).collect(), ..Default::default() };
-            let mut router = Router::new(small(), fixed, Vec::new());
+            let mut router = Router::new(small(), Wiring::default(), Vec::new());
+            router.routed.li1 = list.iter().map(|rect| owned(*rect, "X")).collect();
             router.fill_notches("X").unwrap();
-            let filled: Vec<Rect> = router.routed.li1.iter().map(|(rect, _)| *rect).collect();
+            let filled: Vec<Rect> = router.routed.li1[2..].iter().map(|(rect, _)| *rect).collect();
             assert_eq!(filled, vec![Rect::new(465, 5, 635, 175)], "0.17 by 0.17 um, centred on the gap");
             router.check_spacing("notch").unwrap();
         }
