@@ -826,10 +826,16 @@ the sign-off.
        cells`` ran past 300 s instead of stopping with an error, because the
        Lee search has no bound by count.
      - medium
-     - Open: the bounded router of the dense cells work stops it. Until then
-       no test can run the case within CI's time, so it stands in
-       ``signoff/pending`` as ``plan:test:router_search_bound``.
-     - none yet
+     - Every search, join and walk of the router is bounded by a count
+       (rows 35 and 36). The same mutant on the bounded router, run
+       once in a copy outside CI: with the release build's overflow checks
+       ``osa cells`` stopped in 0.2 s with Rust's overflow panic at the
+       subtraction, and with them off for the crate it stopped in 0.13 s
+       with ``net COUTB: a path back from (6.21, 0.51) is longer than the
+       36432 search states``.
+     - ``tests/router_bound.sh`` on the planted
+       ``tests/faults/router_step_subtracted.patch``, a search step's cost
+       subtracted, which fails the same way
 
 Third review of the plan: dense cells
 -------------------------------------
@@ -840,7 +846,7 @@ doubled left half a column empty. The plan was amended with independent
 halves, offset gate contacts, exact fingers and a break token, and given to a
 fresh reviewer with the requirements. These are the rows of that review that
 the dense-cells work covers. Row 19 (the transmission-gate column) comes with
-osa_fa_tg_1, and row 21 (floor-plan variants) with the bounded router.
+osa_fa_tg_1.
 
 .. list-table::
    :header-rows: 1
@@ -894,6 +900,25 @@ osa_fa_tg_1, and row 21 (floor-plan variants) with the bounded router.
        ``stick::tests::a_cut_column_takes_the_cut_limit``,
        ``device::tests::end_caps_of_a_cut_column_keep_exactly_poly2``,
        ``stick::tests::an_uncontacted_node_appears_once``
+   * - 21
+     - Keeping the first floor-plan variant that routes can keep a layout
+       that fails drc. The router sees only li1, met1 and mcon, so different
+       gate nets contacted on neighbouring slots of one row route, while
+       their poly pads break poly.2 (the variant of the mirror adder whose
+       lower half takes every majority-stage contact, on slots 4, 6 to 8 and
+       10).
+     - medium
+     - ``osa cells --search`` keeps a variant only when it passes the stick
+       check, the generator's checks of its drawn shapes and the router,
+       and stops at the first that does. ``osa cells`` draws the committed
+       variant, and the search fails when the first that passes is another.
+       Four different gate contacts on neighbouring slots of one row are
+       refused by the stick check before routing.
+     - ``tests/cells.rs``:
+       ``a_variant_that_routes_but_breaks_a_generator_check_is_refused``
+       (the four contacts of ``tests/cases/variants.rs`` route when drawn
+       without the checks, and the generator refuses them) and
+       ``a_stick_that_passes_only_at_its_third_variant_keeps_the_third``
    * - 22
      - A break of exactly difftap.3 (0.27 um) between two contacted
        diffusions moves the later columns 0.10 um off the slot grid, where the
@@ -937,18 +962,22 @@ found while redrawing osa_fa_mirror_1 at 10.58 x 5.44 um.
        step (10 to 40) only two routed the clean cell in all three floor
        plans tried. The cell takes one of the two floor plans that route with
        and without the planted fault (A's pin on slots 23 and 25), so that
-       the fault's stand-in has a planted build to measure. Choosing among
-       committed floor-plan variants is the next dense-cells issue's work.
+       the fault's stand-in has a planted build to measure. That floor plan
+       is now variant 1 of the cell's eight, and ``osa cells --search``
+       finds it the first that passes (row 37).
      - ``osa cells`` on osa_fa_mirror_1; ``tests/faults/met1_spacing.sh``;
-       the router's unit tests, including the round limit
+       the router's unit tests, including the round limit;
+       ``tests/cells.rs``, ``the_committed_floor_plans_are_the_first_that_pass``
    * - 28
      - A pin placed over another net's diffusion strip, or a pin on the last
        grid column, was accepted before routing and failed later, or not at
        all: the router never compares fixed shapes with each other.
      - medium
-     - The stick check refuses a pin on the last grid column, and the check
-       of the fixed shapes refuses the overlap with both nets named (li.3).
-     - ``stick::tests::a_pin_on_the_last_grid_column_is_refused``,
+     - The stick check refuses a pin or a gate contact outside the router's
+       usable columns, and the check of the fixed shapes refuses the overlap
+       with both nets named (li.3).
+     - ``stick::tests::a_pin_or_contact_outside_the_usable_columns_is_refused``,
+       ``device::tests::a_pin_on_the_last_usable_column_builds``,
        ``device::tests::a_pin_over_another_nets_strip_is_refused``
    * - 29
      - The mirror adder with one finger per device does not fit 11 sites
@@ -1040,3 +1069,93 @@ seeded mutation draw of ``src/layout/router.rs``.
        (``overflow-checks``); ``osa cells`` takes the same time (0.26 to
        0.30 s before and after).
      - ``router::tests::nets_that_must_cross_on_li1_stop_at_the_round_limit``
+
+The bounded router and floor-plan variants
+------------------------------------------
+
+These rows continue the numbering of the rows on edges from rest. The first
+three were found with a 24-device transmission-gate adder drawn on the
+generator at commit cd71717 and with a seeded mutation draw of
+``src/layout/router.rs`` at that commit; the last with the mirror adder's
+own floor plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 34
+     - Notches were filled only after the rounds had converged, so a route
+       that left a notch next to another net stopped the build (``net SB: a
+       notch on Met1 at (10855, 4435) cannot be filled`` on the
+       transmission-gate adder with gaps 4, 4, 3, 4 between its stages),
+       where one more round could have routed around it.
+     - medium
+     - Each round fills the notches of each net as it is routed, and the
+       other nets keep clear of the fills. A fill that another net's fixed
+       shape or a pin keep-out forbids is a clash of that round: the net's
+       nodes beside it grow dearer, and the next round routes around it. A
+       fill that comes too near another net's wires is a clash too. Drawn
+       shapes of one net that leave a notch between them stop the build at
+       once, since no routing can fill it.
+     - ``router::tests::a_notch_that_cannot_be_filled_is_routed_around_in_the_rounds``:
+       a met1 route beside a shape of its own net with a keep-out in the gap.
+       At commit acd693a the same case stopped with ``net X: a notch on Met1
+       at (2920, 390) cannot be filled``; now one round names the notch and
+       the full rounds route around it
+   * - 35
+     - Two mutants of the router ran for over 300 s in ``osa cells``
+       instead of stopping: a joined terminal group kept in the list of
+       groups still to join, and a search step's cost subtracted instead of
+       added. The join loop, the search and the walks back along a path had
+       no bound by count.
+     - medium
+     - A net of n terminal groups makes at most n - 1 joins, and fails
+       naming the groups still unjoined. A search stops after as many node
+       expansions as it has states (a node on a level with its met1 step
+       counts), since a search expands each state at most once, and a walk
+       back along a path after as many steps. Notch fills are bounded for
+       each net and round, and negotiation by its 200 rounds. Each bound is
+       a field of the router, so a unit test can set it low.
+     - ``tests/router_bound.sh`` plants both mutants in copies: the join
+       stops at its bound naming the net and the place of each unjoined
+       terminal and writes the last round; the subtraction stops at the
+       release build's overflow check, and with that check off at the bound
+       on expansions. ``router::tests::a_search_stops_at_its_count_of_expansions``
+       (the pair routes at the number of expansions it needs and fails one
+       below), ``a_search_with_no_path_stops_at_its_count_or_names_the_terminal``,
+       ``a_negotiation_stops_at_its_count_of_rounds``
+   * - 36
+     - A failed route named the nets but not always where: a net that
+       could not be reached printed its terminal's rectangle in nm, and a
+       negotiation that did not converge printed every clash, hundreds on
+       a large cell.
+     - low
+     - A route that fails names the cell, the nets and each clash's place in
+       um (the first 12, and how many more). The last round is written to
+       ``build/debug/CELL.gds`` and no views are written for the cell.
+     - ``tests/cells.rs``, the first variant of
+       ``a_stick_that_passes_only_at_its_third_variant_keeps_the_third``;
+       the walled-in case of the router's unit tests; ``tests/router_bound.sh``
+       (the debug GDS)
+   * - 37
+     - The mirror adder's floor plan was chosen by a search outside the
+       repository, so a change to its stick could leave it without a floor
+       plan that routes, and nothing in the repository would find another.
+     - medium
+     - The cell's stick is a function of its floor plan, with eight variants
+       in ``src/cells/mirror.rs`` (one or three free slots at the break
+       between the COUTB columns, two or four spare slots, the sum stage's
+       first A gate contacted below or above) and the committed one beside
+       them. ``osa cells --search`` on them kept variant 1 in 0.3 s. Run
+       once outside CI over all eight: the four with the A contact above
+       are refused by li.3 against CIN's pin, the two with three free slots
+       at the break stop at the round limit after 5.1 and 5.9 s, and the
+       other two route.
+     - ``tests/cells.rs``, ``the_committed_floor_plans_are_the_first_that_pass``
+       and ``osa_cells_prints_the_kept_variant_and_search_agrees``
+

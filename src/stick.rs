@@ -360,12 +360,21 @@ impl Stick {
     }
 
     fn check_contacts(&self, known: &BTreeSet<&str>) -> Result<(), StickError> {
+        let columns = (self.width() / PITCH_X) as usize;
         for contact in &self.contacts {
             if !known.contains(contact.net.as_str()) {
                 return self.fail(format!("{} contact at slot {:?}", contact.half, contact.slots), format!("unknown net {}", contact.net));
             }
             if contact.slots.is_empty() {
                 return self.fail(format!("{} contact", contact.half), "no slot".into());
+            }
+            // Its li1 pad is a terminal, which the router reaches only on
+            // the usable columns
+            if let Some(slot) = contact.slots.iter().find(|slot| **slot < 1 || **slot + 2 > columns) {
+                return self.fail(
+                    format!("{} contact of {} at slot {slot}", contact.half, contact.net),
+                    format!("lies outside the router's usable columns 1 to {} of the cell's {columns}", columns.saturating_sub(2)),
+                );
             }
             for (index, slot) in contact.slots.iter().enumerate() {
                 if slot % 2 == 1 {
@@ -445,7 +454,10 @@ impl Stick {
             }
             // The router never uses the first and last grid columns
             if slot_a.max(slot_b) + 2 > columns {
-                return self.fail(format!("pin {} at slot {}", pin.net, slot_a.max(slot_b)), format!("lies on the cell's last grid column ({} columns); widen the cell with a spare slot", columns));
+                return self.fail(
+                    format!("pin {} at slot {}", pin.net, slot_a.max(slot_b)),
+                    format!("lies outside the router's usable columns 1 to {} of the cell's {columns}; widen the cell with a spare slot", columns.saturating_sub(2)),
+                );
             }
         }
         for port in &self.ports {
@@ -649,16 +661,19 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn a_pin_on_the_last_grid_column_is_refused() {
-        let stick = || {
-            Stick::new("osa_test_9", "A VGND VNB VPB VPWR Y", "Y")
-                .run(Half::Lower, Band::N, 3, 420, "VGND A Y")
-                .run(Half::Lower, Band::P, 3, 1000, "VPWR A Y")
-                .contact(Half::Lower, &[4], "A")
-                .pin("Y", (5, 1530), (5, 1870))
-        };
-        // Four sites make eight grid columns; column 7 is the last
-        stick().pin("A", (5, 850), (5, 510)).check().unwrap();
-        refused(stick().pin("A", (7, 850), (7, 510)), &["osa_test_9", "pin A at slot 7", "last grid column"]);
+    fn a_pin_or_contact_outside_the_usable_columns_is_refused() {
+        // Six sites make twelve grid columns; the router uses columns 1 to 10,
+        // and the stick's pins reach slot 9, the last odd one of them
+        let stick = stacked(975);
+        assert_eq!(stick.width() / PITCH_X, 12);
+        stick.check().unwrap();
+        let mut further = stacked(975);
+        further.pins[1].points = [(9, 4250), (11, 4250)];
+        refused(further, &["osa_test_4", "pin B at slot 11", "outside the router's usable columns 1 to 10 of the cell's 12"]);
+        for slot in [0, 12] {
+            let mut contact = stacked(975);
+            contact.contacts[1].slots = vec![slot];
+            refused(contact, &["osa_test_4", &format!("upper contact of B at slot {slot}"), "outside the router's usable columns 1 to 10"]);
+        }
     }
 }

@@ -11,13 +11,16 @@ use osadderstudy::study::results;
 use osadderstudy::tech::Layer;
 use osadderstudy::write::{gds, lef, mag};
 
-const USAGE: &str = "usage: osa cells [--out DIR] [CELL ...]
+const USAGE: &str = "usage: osa cells [--search] [--out DIR] [CELL ...]
        osa char [-j N] [--reuse] [--limits FILE] [--extracted DIR] [--lef DIR] [--out DIR] [CELL ...]
        osa verilog [--limits FILE] [--lib DIR] [--models DIR] [--out DIR] [CELL ...]
        osa tables [--report FILE] [--out FILE] [--run TEXT]
 
   cells    build the GDS, Magic and LEF views of the drawn cells into DIR
-           (default build): DIR/gds, DIR/mag and DIR/lef, with DIR/lef/osa_site.lef
+           (default build): DIR/gds, DIR/mag and DIR/lef, with DIR/lef/osa_site.lef,
+           each from the floor plan committed beside its stick; --search tries
+           the cell's floor-plan variants in order, keeps the first that passes
+           every check and routes, and fails when that is not the committed one
   char     simulate the drawn cells (default: all) at every corner of the limits
            (default signoff/osa.limits.toml), one ngspice session a cell and corner
            and N at a time (default: the number of cores), from the netlists of
@@ -56,8 +59,9 @@ fn main() -> ExitCode {
 }
 
 fn run_cells(args: &[String]) -> Result<(), String> {
-    let parsed = parse(args, &["--out"])?;
+    let parsed = parse_with_flags(args, &["--out"], &["--search"])?;
     let out = parsed.path("--out", "build");
+    let searching = parsed.flags.iter().any(|flag| flag == "--search");
     let names: Vec<String> = if parsed.cells.is_empty() { CELLS.iter().map(|name| name.to_string()).collect() } else { parsed.cells };
 
     for folder in ["gds", "mag", "lef"] {
@@ -66,48 +70,70 @@ fn run_cells(args: &[String]) -> Result<(), String> {
     }
     lef::write_site_lef(&out.join("lef/osa_site.lef"))?;
 
-    // Build each drawn cell; a failure writes nothing for that cell
+    // Build each drawn cell from its committed floor plan, or with --search
+    // from the first variant that passes; a failure writes no views
     let start = Instant::now();
     let mut failures = Vec::new();
+    let mut moved = Vec::new();
     for name in &names {
-        let Some(stick) = cells::stick(name) else {
+        let Some(plans) = cells::floor_plans(name) else {
             println!("{name}: not drawn yet");
             continue;
         };
-        let began = Instant::now();
-        match build(&stick) {
-            Ok(cell) => {
-                write_views(&cell, &out)?;
-                let cuts = cell
-                    .shapes
-                    .iter()
-                    .filter(|shape| shape.layer == Layer::Mcon && shape.net.as_deref() == Some("COUT"))
-                    .count();
-                println!(
-                    "{name}: {:.2} x {:.2} um, COUT mcons {cuts}, built in {} ms",
-                    cell.width as f64 / 1000.0,
-                    cell.height as f64 / 1000.0,
-                    began.elapsed().as_millis()
-                );
-            }
-            Err(error) => {
-                eprintln!("osa: {error}");
-                if let Some(layout) = &error.last_round {
-                    let path = out.join(format!("debug/{name}.gds"));
-                    std::fs::create_dir_all(out.join("debug")).map_err(|error| format!("cannot create {}: {error}", out.join("debug").display()))?;
-                    gds::write_gds(layout, &path)?;
-                    eprintln!("osa: {name}: the last round of routing is in {}", path.display());
+        let (kept_place, kept) = plans.kept().map_err(|error| format!("{name}: {error}"))?;
+        let trials = if searching {
+            cells::search(&plans)
+        } else {
+            let began = Instant::now();
+            let outcome = build(&kept.stick);
+            vec![cells::Trial { place: kept_place, name: kept.name.clone(), outcome, millis: began.elapsed().as_millis() }]
+        };
+        let count = plans.variants.len();
+        for trial in &trials {
+            let variant = format!("variant {} of {count}, '{}'", trial.place, trial.name);
+            match &trial.outcome {
+                Ok(cell) => {
+                    write_views(cell, &out)?;
+                    let cuts = cell
+                        .shapes
+                        .iter()
+                        .filter(|shape| shape.layer == Layer::Mcon && shape.net.as_deref() == Some("COUT"))
+                        .count();
+                    println!(
+                        "{name}: {variant}, {:.2} x {:.2} um, COUT mcons {cuts}, built in {} ms",
+                        cell.width as f64 / 1000.0,
+                        cell.height as f64 / 1000.0,
+                        trial.millis
+                    );
                 }
-                failures.push(name.clone());
+                Err(error) => {
+                    eprintln!("osa: {name}: {variant} refused after {} ms: {error}", trial.millis);
+                    if let Some(layout) = &error.last_round {
+                        let path = out.join(format!("debug/{name}.gds"));
+                        std::fs::create_dir_all(out.join("debug")).map_err(|error| format!("cannot create {}: {error}", out.join("debug").display()))?;
+                        gds::write_gds(layout, &path)?;
+                        eprintln!("osa: {name}: the last round of routing is in {}", path.display());
+                    }
+                }
+            }
+        }
+        if !trials.last().is_some_and(|trial| trial.outcome.is_ok()) {
+            failures.push(name.clone());
+        } else if searching {
+            if let Err(error) = cells::verdict(&plans, &trials) {
+                moved.push(format!("{name}: {error}"));
             }
         }
     }
     println!("osa cells: {} cells in {} ms", names.len(), start.elapsed().as_millis());
-    if failures.is_empty() {
-        Ok(())
-    } else {
-        Err(format!("not built: {}", failures.join(", ")))
+    if !failures.is_empty() {
+        let hint = if searching { "no variant passes" } else { "run osa cells --search to try the other floor plans" };
+        return Err(format!("not built: {} ({hint})", failures.join(", ")));
     }
+    if !moved.is_empty() {
+        return Err(format!("{}; commit that variant beside the cell's stick", moved.join("; ")));
+    }
+    Ok(())
 }
 
 fn write_views(cell: &osadderstudy::layout::CellLayout, out: &Path) -> Result<(), String> {

@@ -37,8 +37,11 @@ impl std::fmt::Display for Failed {
 /// gives an error and no layout
 pub fn build(stick: &Stick) -> Result<CellLayout, Failed> {
     let drawn = draw(stick).map_err(|error| Failed { message: error.to_string(), last_round: None })?;
+    route(stick, &drawn)
+}
 
-    // Route on top of the fixed li1, met1 and mcon shapes
+/// Route a drawn stick on top of its fixed li1, met1 and mcon shapes
+pub fn route(stick: &Stick, drawn: &Drawn) -> Result<CellLayout, Failed> {
     let mut fixed = Wiring::default();
     for shape in &drawn.shapes {
         let net = shape.net.clone().unwrap_or_default();
@@ -56,10 +59,10 @@ pub fn build(stick: &Stick) -> Result<CellLayout, Failed> {
         .collect();
     let mut router = Router::new(Grid::new(drawn.width), fixed, keepouts);
     if let Err(message) = router.route_all(&stick.name, &drawn.terminals) {
-        let last_round = Some(assemble(stick, &drawn, &router.last_round()));
+        let last_round = Some(assemble(stick, drawn, &router.last_round()));
         return Err(Failed { message, last_round });
     }
-    Ok(assemble(stick, &drawn, &router.routed))
+    Ok(assemble(stick, drawn, &router.routed))
 }
 
 /// The views' shapes, pins and obstructions from the fixed shapes and the wiring

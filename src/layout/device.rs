@@ -104,9 +104,18 @@ struct PolyItem {
     region: (Half, Option<Band>),
 }
 
-/// Draw the stick's devices, strips, contacts, rails, wells and implants
+/// Draw the stick's devices, strips, contacts, rails, wells and implants,
+/// between the stick check and the check of the fixed shapes
 pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
     stick.check()?;
+    let drawn = draw_shapes(stick)?;
+    check_fixed(stick, &drawn)?;
+    Ok(drawn)
+}
+
+/// The shapes of a stick, without the stick check before them or the check
+/// of the fixed shapes after them; only what cannot be drawn at all fails
+pub fn draw_shapes(stick: &Stick) -> Result<Drawn, StickError> {
     let mut drawn = Drawn { width: stick.width(), ..Default::default() };
     let shifts = contact_shifts(stick);
     draw_diffusion(stick, &mut drawn)?;
@@ -115,7 +124,6 @@ pub fn draw(stick: &Stick) -> Result<Drawn, StickError> {
     draw_rails(&mut drawn);
     draw_wells(stick, &mut drawn);
     draw_pins(stick, &mut drawn)?;
-    check_fixed(stick, &drawn)?;
     Ok(drawn)
 }
 
@@ -453,6 +461,18 @@ mod tests {
         // The cell routes as well
         let cell = build(&stacked(PDIFF_CUT_MAX_W)).unwrap();
         eprintln!("device: osa_test_4 is {} nm wide", cell.width);
+    }
+
+    #[test]
+    fn a_pin_on_the_last_usable_column_builds() {
+        // osa_test_4 is twelve grid columns wide, and the pins of A and B
+        // reach slot 9; the router's last usable column is 10
+        let stick = stacked(PDIFF_CUT_MAX_W);
+        let last = stick.pins.iter().flat_map(|pin| pin.points.iter().map(|point| point.0)).max().unwrap();
+        assert_eq!((last, stick.width() / crate::layout::template::PITCH_X), (9, 12));
+        let cell = build(&stick).unwrap();
+        let pin = cell.pins.iter().find(|pin| pin.name == "B").unwrap();
+        assert_eq!(pin.shapes[0].rect.x1, slot_x(9) + 85, "B's pin ends on slot 9");
     }
 
     #[test]

@@ -41,7 +41,7 @@ The Makefile builds the crate into the tree's `target/` folder and runs `target/
 |---|---|
 | `src/tech.rs` | SKY130 layers and rule values |
 | `src/stick.rs` | the stick-diagram model and its checks |
-| `src/cells/` | one stick diagram for each drawn cell |
+| `src/cells/` | the stick diagrams of each drawn cell: its floor-plan variants in the order they are tried, and the one committed beside them |
 | `src/layout/` | the cell template, devices, the routing grid and the router |
 | `src/write/` | the GDS, Magic and LEF writers |
 | `src/study/` | `osa tables`: `signoff.rs` reads the sign-off configuration, report, values and pending list, `views.rs` counts transistors in CDL and reads areas from LEF, `results.rs` gathers each adder's figures by corner, and `markdown.rs` writes them as `doc/results.md` |
@@ -59,3 +59,13 @@ The Makefile builds the crate into the tree's `target/` folder and runs `target/
 | `doc/` | the user guide, the review table, measured run times and the study's result tables (`results.md`, written by `osa tables`) |
 
 `make cells` writes `build/gds`, `build/mag` and `build/lef`. Nothing under `build/` is committed.
+
+## Floor plans and the router
+
+Each drawn cell has an ordered list of floor-plan variants (free slots at a break between runs, spare slots, which half contacts a gate), and the name of the one committed beside them, `KEPT` in the cell's source. `osa cells` draws the committed variant and prints its place in the list and its build time:
+
+    osa_fa_mirror_1: variant 1 of 8, 'break 1, spare 2, sum-stage A below', 10.58 x 5.44 um, COUT mcons 2, built in 292 ms
+
+After a change to a stick, run `osa cells --search`. It builds the variants in order and keeps the first that passes every stick and geometry check of the generator and routes, printing why each earlier one was refused. It fails when none passes, or when the first that passes is not the committed one, and names it, so that `KEPT` can be set to it. A variant that routes is not enough: the router never sees poly, so the generator's own checks must pass as well.
+
+The router's work is bounded by count: node expansions for each search (the number of search states), one join for each terminal of a net, notch fills for each net and round, and 200 rounds of negotiation. Notches are filled inside the rounds, and a notch that another net's shape or a pin keep-out forbids is routed around in the next round. A cell that cannot be routed stops `osa cells` with the cell, the nets and the places of the clashes in um, writes no views for that cell, and writes the last round of routing to `build/debug/CELL.gds`.
