@@ -105,14 +105,37 @@ fourth neighbour needs a free slot or the other half's row. After drawing, the
 generator checks poly.2 and li.3 between every pair of its fixed shapes of
 different nets and licon.14 and licon.9 (to P diffusion through its psdm)
 for every poly contact, because the router keeps only its own wires clear of
-them. Pins are li1 rectangles through two points of the hd track grid, never
-on the last grid column.
+them. Pins are li1 rectangles through two points of the hd track grid.
 
 The stick is checked before anything is drawn. A stick that names an unknown
 net, has a gate with no diffusion beside it, draws a width off the 5 nm grid
 or outside its band, gives one half of a column two gate nets, places a
-fourth neighbouring contact in a row or an uncontacted node twice, stops the
-build with the cell and the column named.
+fourth neighbouring contact in a row or an uncontacted node twice, or puts a
+pin or a gate contact outside the router's usable columns (all but the first
+and the last grid column), stops the build with the cell and the column named.
+
+Floor plans
+-----------
+
+A cell's stick is written as a function of its floor plan, and the cell has
+an ordered list of floor-plan variants, likeliest first: free slots at a break
+between runs, spare slots at the right edge, and which half contacts a gate
+whose net runs through both halves. The name of the variant in use is
+committed beside the list (``KEPT`` in ``src/cells/mirror.rs``). ``osa cells``
+draws that variant and prints its place in the list. ``osa cells --search``
+builds the variants in order and keeps the first that passes the stick check,
+the generator's checks of its drawn shapes and the router; it prints why each
+earlier variant was refused, and fails when none passes or when the first that
+passes is not the committed one. Routing alone does not make a variant good:
+the router never sees poly, so four different gate contacts on neighbouring
+slots of one row route, and only the stick check refuses them.
+
+osa_fa_mirror_1 has eight variants: one or three free slots at the break
+between its COUTB columns, two or four spare slots, and the sum stage's first
+A gate contacted below or above. The committed variant is the first, and
+``osa cells --search`` finds it the first that passes in 0.3 s. A variant that
+fails routing costs up to 6 s, so the list is searched only after a change
+to the stick.
 
 Router
 ------
@@ -129,15 +152,28 @@ Lee search with a cost for every step and for each mcon. Nets are then ripped
 up and routed again in rounds until no two nets collide. A node held by
 another net costs more each round, by a tenth, and every node where two nets
 collided keeps a history cost, so that nets move off contested nodes over
-several rounds rather than meeting each other's routes as walls. A net that
-still collides after 200 rounds, or that cannot reach a terminal at all, stops
-the build with the cell, the nets and the coordinates of the clashes named.
-Nothing is written to the views for that cell, and the fixed shapes with the
-wires of the last round go to ``build/debug/CELL.gds`` for inspection. The same
-source gives the same bytes in every view.
+several rounds rather than meeting each other's routes as walls.
 
-After the last round the router fills same-net notches and checks every pair
-of shapes on li1 and met1, and every pair of mcons, once more. The unit test
+Each round also fills the notches of each net as it is routed: where two of a
+net's shapes lie closer than the spacing rule without touching, a fill joins
+them, and the nets routed after it keep clear of the fill. A fill that another
+net's fixed shape or a pin keep-out forbids, or that comes too near another
+net's wires, counts as a clash of that round, and the net's nodes beside it
+grow dearer, so that the next round routes around the notch.
+
+Every loop of the router is bounded by a count: a search stops after as many
+node expansions as it has states, a net of n terminals makes at most n - 1
+joins, each net fills at most 200 notches on a level in a round, and the
+negotiation stops after 200 rounds. A net that still collides after the last
+round, that cannot reach a terminal, or that passes a bound, stops the build
+with the cell, the nets and the places of the clashes named in um (the first
+12 clashes, and how many more). Nothing is written to the views for that cell,
+and the fixed shapes with the wires of the last round go to
+``build/debug/CELL.gds`` for inspection. The same source gives the same bytes
+in every view.
+
+After the last round the router checks every pair of shapes on li1 and met1,
+and every pair of mcons, once more. The unit test
 ``the_final_check_compares_the_first_shape_with_the_third`` gives that check
 two nets' shapes 0.10 um apart, the first and the third of the layer's list,
 in both orders; ``tests/router_first_shape.sh`` plants a check that skips the
@@ -149,7 +185,8 @@ Views
 
 ``make cells`` writes ``build/gds/CELL.gds`` (gds21), ``build/mag/CELL.mag``
 and ``build/lef/CELL.lef`` (lef21), with ``build/lef/osa_site.lef``, and prints
-each cell's size, the number of mcons on its COUT net and its build time. The
+each cell's floor-plan variant, size, the number of mcons on its COUT net and
+its build time. The
 GDS is the view that sign-off judges. The .mag file carries the nsdm, psdm,
 lvtn, npc and areaid.standardc shapes as mask hints, and ``make test`` checks
 that the GDS Magic writes from it equals the gds21 view on every layer.

@@ -34,7 +34,7 @@ stopped() {
 echo "bound: a joined group kept as unjoined"
 if copy_patched tests/faults/router_join_kept.patch "$work/join" && build_copy "$work/join" "$work/join/osa"; then
     stopped "$work/join/osa" "$work/join_out" \
-        && grep -q "^osa: osa_fa_mirror_1: net [A-Za-z0-9_]*: [0-9]* joins made for [0-9]* terminals and [0-9]* still unjoined: (" "$work/join_out/err" \
+        && grep -q "refused after [0-9]* ms: osa_fa_mirror_1: net [A-Za-z0-9_]*: [0-9]* joins made for [0-9]* terminals and [0-9]* still unjoined: (" "$work/join_out/err" \
         && [ -s "$work/join_out/debug/osa_fa_mirror_1.gds" ]
     result $? "the join fault stops at the bound on joins, names the cell, net and terminals, and writes the last round"
 else
@@ -49,7 +49,7 @@ if copy_patched tests/faults/router_step_subtracted.patch "$work/step" && build_
     result $? "the subtraction stops at the release profile's overflow check"
     if build_copy "$work/step" "$work/step/osa_wrapping" --config 'profile.release.package.osadderstudy.overflow-checks=false'; then
         stopped "$work/step/osa_wrapping" "$work/wrap_out" \
-            && grep -q "^osa: osa_fa_mirror_1: net [A-Za-z0-9_]*: a search passed its bound of [0-9]* node expansions at (" "$work/wrap_out/err"
+            && grep -q "refused after [0-9]* ms: osa_fa_mirror_1: net [A-Za-z0-9_]*: a search passed its bound of [0-9]* node expansions at (" "$work/wrap_out/err"
         result $? "with overflow checks off, the subtraction stops at the bound on node expansions and names the cell and net"
     else
         result 1 "the subtraction's copy builds with overflow checks off"
