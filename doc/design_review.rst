@@ -1106,7 +1106,13 @@ own floor plan.
        a met1 route beside a shape of its own net with a keep-out in the gap.
        At commit acd693a the same case stopped with ``net X: a notch on Met1
        at (2920, 390) cannot be filled``; now one round names the notch and
-       the full rounds route around it
+       the full rounds route around it. ``tests/cells.rs``,
+       ``a_route_that_left_an_unfillable_notch_now_builds``: the two-input
+       NAND of ``tests/cases/notch_nand2.rs``, found by a seeded search over
+       small gates, stopped at acd693a with ``net Y: a notch on Met1 at
+       (1655, 1375) cannot be filled`` and now builds. Its GDS was checked
+       once outside CI with the kit's ``sky130A_mr.drc``, front and back end:
+       no error in 161 rules
    * - 35
      - Two mutants of the router ran for over 300 s in ``osa cells``
        instead of stopping: a joined terminal group kept in the list of

@@ -188,3 +188,13 @@ fn osa_cells_prints_the_kept_variant_and_search_agrees() {
         assert!(text.starts_with(&format!("osa_fa_mirror_1: variant 1 of 8, '{kept}', 10.58 x 5.44 um,")), "{text}");
     }
 }
+
+#[path = "cases/notch_nand2.rs"]
+mod notch_nand2;
+
+#[test]
+fn a_route_that_left_an_unfillable_notch_now_builds() {
+    let stick = notch_nand2::stick();
+    let cell = build(&stick).unwrap_or_else(|error| panic!("{error}"));
+    eprintln!("cells: {} built at {:.2} x {:.2} um", stick.name, cell.width as f64 / 1000.0, cell.height as f64 / 1000.0);
+}
