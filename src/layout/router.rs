@@ -388,10 +388,7 @@ impl Router {
             for net in &order {
                 let route = &self.routes[*net];
                 for (level, fill) in &route.fills {
-                    let space = match level {
-                        Level::Li1 => self.spacing.li1,
-                        Level::Met1 => self.spacing.met1,
-                    };
+                    let space = self.space(*level);
                     for (other, theirs) in self.routes.iter().filter(|(other, _)| other != net) {
                         let wiring = theirs.filled(other);
                         let list = match level {
@@ -440,10 +437,7 @@ impl Router {
     /// A notch that cannot be filled: the net's own nodes beside the fill
     /// grow dearer, so that a later round routes around it
     fn notch_clash(&self, net: &str, other: &str, route: &NetRoute, level: Level, fill: &Rect) -> Clash {
-        let space = match level {
-            Level::Li1 => self.spacing.li1,
-            Level::Met1 => self.spacing.met1,
-        };
+        let space = self.space(level);
         let mut nodes = Vec::new();
         for state in route.paths.iter().flatten().filter(|state| state.level == level) {
             let (x, y) = self.grid.point(state.column, state.row);
@@ -457,14 +451,14 @@ impl Router {
         }
         nodes.sort();
         nodes.dedup();
-        let (x, y) = ((fill.x0 + fill.x1) / 2, (fill.y0 + fill.y1) / 2);
-        Clash {
-            text: format!(
-                "a notch of {net} on {level:?} at ({:.3}, {:.3}) that {other} keeps from being filled",
-                x as f64 / 1000.0,
-                y as f64 / 1000.0
-            ),
-            nodes,
+        Clash { text: format!("a notch of {net} on {level:?} at {} that {other} keeps from being filled", centre(fill)), nodes }
+    }
+
+    /// The spacing rule of a level
+    fn space(&self, level: Level) -> Nm {
+        match level {
+            Level::Li1 => self.spacing.li1,
+            Level::Met1 => self.spacing.met1,
         }
     }
 
