@@ -1110,9 +1110,16 @@ own floor plan.
        ``a_route_that_left_an_unfillable_notch_now_builds``: the two-input
        NAND of ``tests/cases/notch_nand2.rs``, found by a seeded search over
        small gates, stopped at acd693a with ``net Y: a notch on Met1 at
-       (1655, 1375) cannot be filled`` and now builds. Its GDS was checked
-       once outside CI with the kit's ``sky130A_mr.drc``, front and back end:
-       no error in 161 rules
+       (1655, 1375) cannot be filled`` and now builds. The same search, run
+       outside CI at acd693a, found 336 small gates and mirror-adder floor
+       plans that stopped with the notch error, most where a met1 route that
+       climbs diagonally leaves inside corners whose fills reach past the
+       wires into another net's via pad or a pin keep-out. On the bounded
+       router 329 of them build and 7 stop at the round limit with nets
+       that collide. The five that the search reported (a buffer with a
+       met1 and one with an li1 notch, this NAND and two floor plans of the
+       mirror adder) all build, and were checked once outside CI with the kit's ``sky130A_mr.drc``, front
+       and back end: no error in 161 rules
    * - 35
      - Two mutants of the router ran for over 300 s in ``osa cells``
        instead of stopping: a joined terminal group kept in the list of
