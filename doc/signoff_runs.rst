@@ -286,3 +286,34 @@ at ea459e2's tree). It grows with the cells: with ten cells drawn it would
 cost about as much as the characterisation itself, so it must then be held to
 the mirror adder. ``tests/own_binary.sh`` builds the crate twice from
 scratch, once in a copy and once in a planted copy, in 66 to 80 s.
+
+The bounded router and floor-plan variants
+------------------------------------------
+
+The clean-clone run of ``.ci/run`` at commit aa1d260, with the router's
+bounds, notches filled inside the rounds, the floor-plan variants and
+``tests/router_bound.sh``, passed in 17 min 37 s and 55.7 CPU-minutes, 23 of
+23 scripts:
+
+==============  =========  ============
+Step            Wall       CPU
+==============  =========  ============
+``make study``  482 s      1,456 s
+``make test``   574 s      1,885 s
+Whole run       1,057 s    3,344 s
+==============  =========  ============
+
+``tests/router_bound.sh`` is the script this work adds. Run alone it took
+57 s of wall time and 148 s of CPU: three release builds of the crate in a
+planted copy (the dependencies are already built in ``target/fault``), and
+the subtraction's run with overflow checks off, which reaches its bound on
+node expansions after 9.3 s. Inside ``make test`` it took 428 s, most of
+it waiting for the lock of ``target/fault`` while the other planted builds
+ran; ``make test`` still waits longest for ``tests/char_second.sh`` (560 s).
+
+``osa cells`` took 300, 367 and 405 ms for the library with the binary of
+acd693a and 319, 299 and 411 ms with that of 27c3ac9, run one after the other
+three times, and the views are byte for byte the same. ``osa cells --search``
+on osa_fa_mirror_1 takes 0.29 s, since the committed variant is the first
+that passes. A variant that fails at the round limit costs 5 to 6 s on the
+mirror adder (5.1 and 5.9 s for the two with three free slots at the break).
