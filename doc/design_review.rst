@@ -1141,7 +1141,8 @@ own floor plan.
        on expansions. ``router::tests::a_search_stops_at_its_count_of_expansions``
        (the pair routes at the number of expansions it needs and fails one
        below), ``a_search_with_no_path_stops_at_its_count_or_names_the_terminal``,
-       ``a_negotiation_stops_at_its_count_of_rounds``
+       ``nets_that_must_cross_on_li1_stop_at_the_round_limit`` (under
+       bounds of 1, 3 and 200 rounds)
    * - 36
      - A failed route named the nets but not always where: a net that
        could not be reached printed its terminal's rectangle in nm, and a

@@ -1128,22 +1128,6 @@ mod tests {
     }
 
     #[test]
-    fn a_negotiation_stops_at_its_count_of_rounds() {
-        eprintln!("router: the crossed nets of the round limit under bounds of 1 and 3 rounds");
-        let grid = small();
-        let ends = |net: &'static str, a: (usize, usize), b: (usize, usize)| {
-            (net, vec![vec![li1_box(grid.x(a.0), grid.y(a.1))], vec![li1_box(grid.x(b.0), grid.y(b.1))]])
-        };
-        let list = [ends("X", (1, 4), (10, 4)), ends("Y", (5, 0), (5, 7))];
-        for rounds in [1, 3] {
-            let mut router = Router::new(grid.clone(), Wiring::default(), vec![Rect::new(-1000, -1000, 10_000, 10_000)]);
-            router.bounds.rounds = rounds;
-            let error = router.route_all("crossed", &nets(&list)).unwrap_err();
-            assert!(error.starts_with(&format!("crossed: nets still collide after {rounds} rounds: ")), "{error}");
-        }
-    }
-
-    #[test]
     fn a_path_that_turns_back_keeps_ct2_from_its_via_up() {
         eprintln!("router: met1 out two columns, up a row and back; the cut below must be refused");
         let router = Router::new(small(), Wiring::default(), Vec::new());
@@ -1196,17 +1180,20 @@ mod tests {
 
     #[test]
     fn nets_that_must_cross_on_li1_stop_at_the_round_limit() {
-        eprintln!("router: met1 kept out everywhere, X across the grid and Y up it, {ROUNDS} rounds");
+        eprintln!("router: met1 kept out everywhere, X across the grid and Y up it, under bounds of 1, 3 and {ROUNDS} rounds");
         let grid = small();
         let ends = |net: &'static str, a: (usize, usize), b: (usize, usize)| {
             (net, vec![vec![li1_box(grid.x(a.0), grid.y(a.1))], vec![li1_box(grid.x(b.0), grid.y(b.1))]])
         };
         let list = [ends("X", (1, 4), (10, 4)), ends("Y", (5, 0), (5, 7))];
         let keepout = Rect::new(-1000, -1000, 10_000, 10_000);
-        let mut router = Router::new(grid, Wiring::default(), vec![keepout]);
-        let error = router.route_all("crossed", &nets(&list)).unwrap_err();
-        assert!(error.starts_with(&format!("crossed: nets still collide after {ROUNDS} rounds: ")), "{error}");
-        assert!(error.contains("X with Y on Li1 at (") || error.contains("Y with X on Li1 at ("), "{error}");
-        assert!(router.routed.li1.is_empty(), "nothing is kept from a failed route");
+        for rounds in [1, 3, ROUNDS] {
+            let mut router = Router::new(grid.clone(), Wiring::default(), vec![keepout]);
+            router.bounds.rounds = rounds;
+            let error = router.route_all("crossed", &nets(&list)).unwrap_err();
+            assert!(error.starts_with(&format!("crossed: nets still collide after {rounds} rounds: ")), "{error}");
+            assert!(error.contains("X with Y on Li1 at (") || error.contains("Y with X on Li1 at ("), "{error}");
+            assert!(router.routed.li1.is_empty(), "nothing is kept from a failed route");
+        }
     }
 }
