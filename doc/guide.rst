@@ -126,7 +126,8 @@ draws that variant and prints its place in the list. ``osa cells --search``
 builds the variants in order and keeps the first that passes the stick check,
 the generator's checks of its drawn shapes and the router; it prints why each
 earlier variant was refused, and fails when none passes or when the first that
-passes is not the committed one. Routing alone does not make a variant good:
+passes is not the committed one; that variant's views are not written, so the
+views always come from the committed floor plan. Routing alone does not make a variant good:
 the router never sees poly, so four different gate contacts on neighbouring
 slots of one row route, and only the stick check refuses them.
 

@@ -19,8 +19,9 @@ const USAGE: &str = "usage: osa cells [--search] [--out DIR] [CELL ...]
   cells    build the GDS, Magic and LEF views of the drawn cells into DIR
            (default build): DIR/gds, DIR/mag and DIR/lef, with DIR/lef/osa_site.lef,
            each from the floor plan committed beside its stick; --search tries
-           the cell's floor-plan variants in order, keeps the first that passes
-           every check and routes, and fails when that is not the committed one
+           the cell's floor-plan variants in order up to the first that passes
+           every check and routes, and fails, writing no views for the cell,
+           when that is not the committed one
   char     simulate the drawn cells (default: all) at every corner of the limits
            (default signoff/osa.limits.toml), one ngspice session a cell and corner
            and N at a time (default: the number of cores), from the netlists of
@@ -93,6 +94,12 @@ fn run_cells(args: &[String]) -> Result<(), String> {
             let variant = format!("variant {} of {count}, '{}'", trial.place, trial.name);
             match &trial.outcome {
                 Ok(cell) => {
+                    // Views come only from the committed floor plan, so that
+                    // they always match the source
+                    if trial.name != kept.name {
+                        println!("{name}: {variant} passes, but is not the committed floor plan; its views are not written");
+                        continue;
+                    }
                     write_views(cell, &out)?;
                     let cuts = cell
                         .shapes

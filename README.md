@@ -66,6 +66,6 @@ Each drawn cell has an ordered list of floor-plan variants (free slots at a brea
 
     osa_fa_mirror_1: variant 1 of 8, 'break 1, spare 2, sum-stage A below', 10.58 x 5.44 um, COUT mcons 2, built in 292 ms
 
-After a change to a stick, run `osa cells --search`. It builds the variants in order and keeps the first that passes every stick and geometry check of the generator and routes, printing why each earlier one was refused. It fails when none passes, or when the first that passes is not the committed one, and names it, so that `KEPT` can be set to it. A variant that routes is not enough: the router never sees poly, so the generator's own checks must pass as well.
+After a change to a stick, run `osa cells --search`. It builds the variants in order and keeps the first that passes every stick and geometry check of the generator and routes, printing why each earlier one was refused. It fails when none passes, or when the first that passes is not the committed one, which it names without writing its views, so that `KEPT` can be set to it and the views always come from the committed floor plan. A variant that routes is not enough: the router never sees poly, so the generator's own checks must pass as well.
 
 The router's work is bounded by count: node expansions for each search (the number of search states), one join for each terminal of a net, notch fills for each net and round, and 200 rounds of negotiation. Notches are filled inside the rounds, and a notch that another net's shape or a pin keep-out forbids is routed around in the next round. A cell that cannot be routed stops `osa cells` with the cell, the nets and the places of the clashes in um, writes no views for that cell, and writes the last round of routing to `build/debug/CELL.gds`.
