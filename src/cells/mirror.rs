@@ -30,9 +30,10 @@ impl Plan {
     }
 }
 
-/// The variants in the order osa cells --search tries them: the narrowest
-/// first, and at each width the contact as the majority stage's A contacts
-/// lie, below
+/// The variants in the order osa cells --search tries them: the one-slot
+/// break before the three-slot one and two spare slots before four, and for
+/// each, the sum stage's first A contact below, as the majority stage's A
+/// contacts lie, before above
 pub fn floor_plans() -> FloorPlans {
     let mut variants = Vec::new();
     for (break_slots, spare) in [(1, 2), (1, 4), (3, 2), (3, 4)] {
@@ -55,8 +56,8 @@ fn stick(plan: &Plan) -> Stick {
     // the upper half the series stack B, A, CIN, two COUT fingers and the S
     // inverter. The break between the two COUTB columns at slots 15 and 19
     // (with one free slot) leaves slot 17 free, where COUTB goes from NMOS to
-    // PMOS in each half and n1 crosses the rail; n2 crosses at the spare slot
-    // 43. A wider break moves every later column right.
+    // PMOS in each half and n1 crosses the rail; n2 crosses at the first
+    // spare slot, 43. A wider break moves every later column right.
     let lower_n = ["SB COUTB m1 CIN VGND A m1 B VGND A n1 B COUTB", "COUTB B n1 A VGND A n2 CIN COUTB CIN n2 B VGND B n2 A VGND COUTB COUT"];
     let lower_p = ["SB COUTB q1 CIN VPWR A q1 B VPWR A p1 B COUTB", "COUTB B p1 A VPWR A p2 CIN COUTB CIN p2 B VPWR B p2 A VPWR COUTB COUT"];
     let upper_n = ["SB CIN (m3) A (m2) B VGND A n1 B COUTB", "COUTB B n1 A VGND A n2 CIN COUTB CIN n2 B VGND B n2 A VGND COUTB COUT COUTB VGND SB S"];
