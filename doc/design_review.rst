@@ -1173,3 +1173,10 @@ own floor plan.
      - ``tests/cells.rs``, ``the_committed_floor_plans_are_the_first_that_pass``
        and ``osa_cells_prints_the_kept_variant_and_search_agrees``
 
+   * - 38
+     - The guide gave the old cell's area, least supplies without the
+       chain's vector, no temperature span, and setup slack that is no
+       margin at 0.5 V.
+     - medium
+     - Stated in the guide and ``doc/results.md``.
+     - ``tests/tables.rs``; runs outside CI at f54aacd

@@ -232,6 +232,18 @@ series stack B, A, CIN from VGND to SB, with CIN nearest the output because it
 arrives last in a ripple chain, two COUT fingers and the S inverter. Each of
 these faces a majority finger or COUT finger of the same gate net.
 
+The cells are specified and checked at 0.5 V at tt, 25 C and at ss, -40 C
+only. osa_fa_mirror_1 fails at 0.5 V from 100 C up at the skewed section fs of
+``libs.tech/combined/sky130.lib.spice``, which makes nfet_01v8_lvt slow and
+pfet_01v8 fast, although the file's header calls it fast N, slow P (at 25 C
+and 0.5 V the on current of a 0.42 um nfet_01v8_lvt is 3.5 nA there against
+47 nA at tt). In state A = B = CIN = 1 its S stays low, because the sum stage's
+three series nfets cannot hold SB low against the off current of its three
+parallel pfets, which the on COUTB pfet joins to SB. At 85 C the cell holds at
+fs, and at tt, ss, ff and sf it holds up to 125 C. These are operating points
+of the extracted cell in all eight input states, run once outside CI at commit
+f54aacd.
+
 =============  ==================================================================
 Slots          Columns, lower and upper half
 =============  ==================================================================
@@ -486,6 +498,16 @@ flip-flops have no 0.5 V Liberty and are timed from their 1.8 V tables. For
 the same reason the final report lists the D pins of the five output
 registers as max-slew violations.
 
+At 0.5 V the kit's registers do not work at the 4,000 ns clock, so the block
+does not add correctly at it on transistors. The period serves the flow only,
+and the setup slack in the table below is not a margin at 0.5 V. At tt,
+25 C, 0.5 V, dfxtp_1 alone takes 2.0 us from the clock edge to a rising Q and
+2.2 us to a falling Q with 5 fF on Q. A transient of the netlist of
+``block/osa_block.v`` at that corner, on the kit's dfxtp_1 netlists and the
+extracted adders with no clock tree or wires, gave a wrong sum for each of
+eight vectors at the 4,000 ns clock and the right sum for all eight at
+40,000 ns. Both were run once outside CI at commit f54aacd.
+
 The figures below are from ``make block`` on the working tree of commit
 174294a with the block files added, on 4 cores. Two runs gave the same
 database, and GDS files that differ only in their time stamps.
@@ -690,15 +712,20 @@ macro's SIZE from LEF through lef21 (the characteriser takes a cell's area
 from the same reader), ``results.rs`` gathers the figures and ``markdown.rs``
 writes the document.
 
-In the sign-off run of ``.ci/run`` at commit 805d7fc, osa_fa_mirror_1 at tt
-switched CIN to COUT in 259 ns against 4,270 ns for the kit's fa_1, 16 times
-faster, because its nfet_01v8_lvt and pfet_01v8 devices carry 6 and 26 times
-the current of the kit's nfet_01v8 and pfet_01v8_hvt at 0.5 V. It paid for it
-with 2.2 times the energy per add (7.70 against 3.43 fJ), 3.6 times the area
-(72.6 against 20.0 um\ :sup:`2`) and about a thousand times the leakage
-(24.6 pW against 0.021 pW in the kit bench's tt log). Its 4-bit chain worked
-down to 175 mV at tt and 275 mV at ss, -40 C, and met its clock down to
-475 and 500 mV.
+In the sign-off run at commit be5975a that ``doc/results.md`` lists as its
+run a, osa_fa_mirror_1 at tt switched CIN to COUT in 234 ns against 4,270 ns
+for the kit's fa_1, 18 times faster, because its nfet_01v8_lvt and pfet_01v8
+devices carry 6 and 26 times the current of the kit's nfet_01v8 and
+pfet_01v8_hvt at 0.5 V. It paid for it with 2.2 times the energy per add
+(7.50 against 3.43 fJ), 2.9 times the area (57.6 against 20.0 um\ :sup:`2`)
+and about a thousand times the leakage (24.6 pW against 0.0205 pW). Its
+4-bit chain, with A = 1111, B = 0000 and CIN toggling, worked down to 175 mV
+at tt and 275 mV at ss, -40 C, and met its clock down to 475 and 500 mV.
+These are the least supplies of that chain, in which every adder sees only
+A = 1 and B = 0, and not of the adder in every input state. At tt the
+adder's S fails for A = B = CIN = 1 at the chain's least supply of 175 mV,
+where it settles at 55 mV at its operating point (a run of the kind given
+under Cells, for the same reason).
 
 These tests in ``make test`` hold the benches to their rules and their
 figures to a second simulation or a hand calculation at one point. They read

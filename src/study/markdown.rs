@@ -36,6 +36,11 @@ pub struct Tables {
     pub runs: BTreeMap<Mark, String>,
 }
 
+/// What the least-supply columns measure, and a state that they miss
+const LEAST_SUPPLY: &str = "The two least-supply columns are those of a 4-bit ripple chain of the adder with A = 1111, B = 0000 and CIN toggling, \
+    so every adder of the chain sees only A = 1 and B = 0. They are not the least supplies of the adder in every input state. \
+    At tt, 25 C, the S output of osa_fa_mirror_1 fails for A = B = CIN = 1 at 175 mV, the chain's least supply in the sign-off run at commit be5975a.\n\n";
+
 /// Three significant figures in plain decimal, so that a small value
 /// never reads as 0 and a large one has no exponent
 pub fn format_number(value: f64) -> String {
@@ -96,6 +101,7 @@ pub fn render(tables: &Tables) -> String {
         tables.library
     )
     .unwrap();
+    text.push_str(LEAST_SUPPLY);
 
     // Write one table per corner
     let mut notes: Vec<String> = Vec::new();
