@@ -724,8 +724,9 @@ at tt and 275 mV at ss, -40 C, and met its clock down to 475 and 500 mV.
 These are the least supplies of that chain, in which every adder sees only
 A = 1 and B = 0, and not of the adder in every input state. At tt the
 adder's S fails for A = B = CIN = 1 at the chain's least supply of 175 mV,
-where it settles at 55 mV at its operating point (a run of the kind given
-under Cells, for the same reason).
+where it settles at 55 mV at its operating point, for the reason given under
+Cells (an operating point of the extracted cell, run once outside CI at
+commit f54aacd).
 
 These tests in ``make test`` hold the benches to their rules and their
 figures to a second simulation or a hand calculation at one point. They read
